@@ -1,0 +1,3 @@
+* fill: rails, wells and oxide only
+.subckt fill VDD VSS
+.ends fill

@@ -1,0 +1,40 @@
+# edtile
+
+edtile is a library of Positive Feedback Adiabatic Logic (PFAL) cells for IHP SG13G2. The cells use the kit's 3.3 V thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`, L = 0.45 um) on one row template, `pal3v3`, and are driven by four-phase trapezoidal power clocks. The project draws the cells, writes their views, and signs them off, and it will tile them into a four-phase pipeline macro whose peak supply current is compared with that of static CMOS on extracted layout.
+
+## Set-up
+
+On a machine with the kit under `$PDK_ROOT/ihp-sg13g2` and the tools below on `PATH`, two commands do all the set-up and checking:
+
+```
+make         # builds the Python environment, the cells and their views, the studies, and runs the sign-off
+make test    # the project's own tests (pytest)
+```
+
+`make` stops with the name of a missing kit, tool or file. The stages can also be run one by one: `make venv`, `make cells`, `make extract`, `make studies`, `make signoff`.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, abutment, LEF, originality and logic of every cell, and the specification's rows |
+| ngspice 45 with the kit's OSDI models | the studies and benches |
+| KLayout 0.30, Magic, Netgen | called by `signoff` |
+| Python 3.11 | the `build/venv` environment, pinned in `requirements.txt` |
+| GNU Make, patch | the build and the planted faults |
+
+`signoff run signoff/edtile.toml` prints a verdict on its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list, `signoff/pending`, which lists everything that is not met or not built yet.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `edtile/` | the Python package: row template, schematic reader, layout backends, cell generators, view writers, measurements and studies |
+| `cells/spice/` | the hand-written schematics, which are the LVS reference |
+| `views/` | committed LEF and Verilog views |
+| `benches/` | SPICE benches for the sign-off |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, with own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the user guide, the design review table and study reports |
+
+Everything that is built goes to `build/`, which is never committed.
