@@ -12,7 +12,7 @@ export PDK_ROOT
 
 CELLS := pfal_buf pfal_and2 tap tie fill
 
-.PHONY: all check-env venv cells extract char macro studies signoff test clean
+.PHONY: all check-env venv cells views extract char macro studies signoff test clean
 
 all: signoff
 
@@ -33,6 +33,11 @@ $(VENV)/.done: requirements.txt
 # layouts, LEF and the build report
 cells: venv check-env
 	$(PYTHON) -m edtile.cells --out build $(CELLS)
+	$(PYTHON) -m edtile.views.lef --gds build/gds --out build/lef $(CELLS)
+
+# copy the rebuilt LEF into the committed views
+views: cells
+	$(PYTHON) -m edtile.views.lef --out build/lef --copy-to views/lef
 
 extract: cells
 	signoff extract signoff/edtile.toml

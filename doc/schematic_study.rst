@@ -1,0 +1,206 @@
+Schematic study of the PFAL cells
+=================================
+
+The schematic study runs the hand-written schematics of ``pfal_buf`` and ``pfal_and2`` in ngspice at both locked corners, before any layout exists. It shows what the PMOS bulk on the power clock is worth against a bulk on VDD (Design review, finding R1), and it is where the width ratio of the function NMOS to the latch NMOS was chosen. The study reads the device sizes from the X lines of ``cells/spice/pfal_buf.spice`` and ``cells/spice/pfal_and2.spice`` on every run, so it always runs the committed schematics.
+
+The committed sizes are the outcome of the study. Every device has L = 0.45 um and one finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - ``pfal_buf``
+     - ``pfal_and2``
+     - W (um)
+   * - Function NMOS
+     - XF1, XF2
+     - XFA, XFB, XFAN, XFBN
+     - 0.5
+   * - Latch NMOS
+     - XN1, XN2
+     - XN1, XN2
+     - 0.5
+   * - PMOS (bulk on PC)
+     - XP1, XP2
+     - XP1, XP2
+     - 0.6
+
+The function-to-latch width ratio is therefore 1. The reasons are given in `Choice of the ratio`_ below.
+
+Running the study
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Runs
+     - Tables
+   * - ``build/venv/bin/python -m edtile.studies.schematic --out build/studies/schematic --jobs N`` (``make studies``)
+     - 30 ngspice runs, 70 s of wall time with ``--jobs 2`` on the project machine
+     - both corner tables, the ratio sweep at ``typ_3p3V_25C`` and T = 100 ns, the NMOS thresholds
+   * - the same with ``--sweep``
+     - 90 ngspice runs, about 3 minutes with ``--jobs 3``
+     - in addition the ratio sweep at ``slow_3p0V_125C`` and at T = 10 ns and 2 ns at both corners
+
+The study writes ``results.csv`` (one row per case, and for ``pfal_and2`` one per input vector) and ``report.rst`` into its ``--out`` folder, and each deck with its waveforms into a folder of its own below it. It prints a line per finished run. It exits with status 1 when a committed cell with its bulk on PC misses the stated swing at either corner, that is when its residue is above 0.6 V or not below the measured NMOS threshold, its highest low is above 0.6 V, or its lowest high is below 90 % of the PC amplitude. The rows with the bulk on VDD are reported and not judged. A failed ngspice run or an output that cannot be read stops the study with the path of the deck.
+
+Testbench
+---------
+
+The stage under test sits on PC1. The power clocks are trapezoids of period T = 100 ns in four 25 ns quarters (evaluate, hold, recover, wait), with the corner's supply as amplitude. Its inputs are PWL sources shaped as the outputs of a stage on PC0 would be. They rise during the wait of PC1, are valid through evaluate, fall during hold and are 00 through recover. The clocks and input shapes come from ``edtile/clocks.py``. The inputs carry one word beyond the last measured cycle, so every measurement window starts and ends on the same input levels.
+
+The load of Y and Y_N is one ``pfal_buf`` on PC2 with the same sizes and the same bulk choice as the stage under test, plus 2 fF of wiring capacitance from each of Y and Y_N to VSS. For ``pfal_and2`` the load is a ``pfal_buf`` at the same ratio. The load's outputs carry 2 fF each, and its VDD pin is on a source of its own. For the bulk-on-VDD runs the study rewrites the PMOS bulk node of a copy of the schematic in the run folder.
+
+``pfal_buf`` runs six alternating words (1, 0, 1, ...) and six constant words (1), and its figures come from the last two cycles. ``pfal_and2`` runs 17 words that form a de Bruijn sequence over the vectors AB = 00, 01, 10, 11, so that every vector follows every vector exactly once. A vector's row gives the worst of its four cycles, each measured alone, so its energy includes the charge that the node between XFA and XFB carries from one cycle to the next. The row ``all`` gives the worst levels, residue and peak over the 16 cycles and the energies averaged over them. Because the sequence ends on its first word, that average is a steady-state figure.
+
+The NMOS threshold is the gate voltage at which ``sg13_hv_nmos`` with the latch NMOS's W and L draws 100 nA times W/L at V_DS = 0.1 V, with source and bulk on VSS. The latch NMOS is the device whose gate the residue drives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - residue
+     - higher of Y and Y_N at the end of recover, which is the level the falling rail kept
+   * - lowest high, highest low
+     - levels of the rail that should be high and of the one that should be low at the end of hold
+   * - energy
+     - per cycle, signed integral of v i for PC1 plus the positive part only for VDD, from the sampled waveforms with numpy (columns PC and VDD give the two parts)
+   * - inputs
+     - signed energy per cycle of the input sources, negative where the cell hands energy back to the rails that drive it
+   * - heat
+     - signed energy per cycle into every port of the cell, which is what the cell dissipates
+   * - peak
+     - largest magnitude of the PC1 current
+   * - latency
+     - from PC1 at 50 % of its swing to the rising output at 50 %
+
+The energy column is the figure that characterisation reports, and for ``pfal_buf`` it is close to the per-stage energy of a chain of equal stages. A single stage's PC also trades energy with its neighbours through the gates of the function NMOS. While PC rises under a function NMOS whose gate is held high, the channel follows PC and the gate charge goes back to the input rail. A stage's PC therefore pays energy that the stage before it gets back (the negative inputs column) and receives the same from the stage after it. The two cancel in a chain of equal stages, which is why ``pfal_buf``, loaded by a ``pfal_buf`` of its own size, shows about 1 fJ. ``pfal_and2`` turns on two function NMOS for some vectors and drives a single ``pfal_buf``, so most of its PC energy is this transfer. The heat column is free of it.
+
+Results at the committed sizes
+------------------------------
+
+Both tables come from the default command.
+
+``typ_3p3V_25C`` (tt, 3.3 V, 25 C), NMOS threshold 0.611 V:
+
+=========  ====  ===========  ======  =======  ========  =======  ======  ====  ====  ======  ====  =====
+cell       bulk  pattern      vector  residue  lowest    highest  energy  PC    VDD   inputs  heat  peak
+                                      (V)      high (V)  low (V)  (fJ)    (fJ)  (fJ)  (fJ)    (fJ)  (uA)
+=========  ====  ===========  ======  =======  ========  =======  ======  ====  ====  ======  ====  =====
+pfal_buf   pc    alternating          0.361    3.300     0.000    1.1     1.1   0.0   -6.4    0.9   1.56
+pfal_buf   pc    constant             0.361    3.300     0.000    0.8     0.8   0.0   -6.3    0.9   1.28
+pfal_buf   vdd   alternating          1.227    3.300     0.000    43.0    32.0  11.0  -6.4    30.6  13.88
+pfal_buf   vdd   constant             1.227    3.300     0.000    16.4    4.6   11.8  -6.2    4.3   4.84
+pfal_and2  pc    vectors      00      0.367    3.300     0.000    7.5     7.5   0.0   -12.4   1.3   1.89
+pfal_and2  pc    vectors      01      0.367    3.300     0.000    1.6     1.6   0.0   -4.8    3.1   1.97
+pfal_and2  pc    vectors      10      0.367    3.300     0.000    7.5     7.5   0.0   -11.5   2.2   2.69
+pfal_and2  pc    vectors      11      0.364    3.300     0.000    5.5     5.5   0.0   -10.3   1.6   1.82
+pfal_and2  pc    vectors      all     0.367    3.300     0.000    5.4     5.4   0.0   -10.1   1.5   2.69
+=========  ====  ===========  ======  =======  ========  =======  ======  ====  ====  ======  ====  =====
+
+``slow_3p0V_125C`` (ss, 3.0 V, 125 C), NMOS threshold 0.598 V:
+
+=========  ====  ===========  ======  =======  ========  =======  ======  ====  ====  ======  ====  ====
+cell       bulk  pattern      vector  residue  lowest    highest  energy  PC    VDD   inputs  heat  peak
+                                      (V)      high (V)  low (V)  (fJ)    (fJ)  (fJ)  (fJ)    (fJ)  (uA)
+=========  ====  ===========  ======  =======  ========  =======  ======  ====  ====  ======  ====  ====
+pfal_buf   pc    alternating          0.313    3.000     0.000    1.1     1.1   0.0   -4.9    0.9   1.26
+pfal_buf   pc    constant             0.313    3.000     0.000    0.8     0.8   0.0   -4.9    0.9   1.02
+pfal_buf   vdd   alternating          1.151    3.000     0.000    28.3    18.6  9.7   -4.9    17.5  6.88
+pfal_buf   vdd   constant             1.151    3.000     0.000    14.7    4.2   10.5  -4.7    4.0   3.56
+pfal_and2  pc    vectors      00      0.320    3.000     0.000    6.1     6.1   0.0   -9.5    1.2   1.46
+pfal_and2  pc    vectors      01      0.320    3.000     0.000    1.5     1.5   0.0   -3.8    2.6   1.58
+pfal_and2  pc    vectors      10      0.320    3.000     0.000    6.1     6.1   0.0   -8.9    2.0   1.94
+pfal_and2  pc    vectors      11      0.315    3.000     0.000    4.5     4.5   0.0   -7.9    1.6   1.50
+pfal_and2  pc    vectors      all     0.320    3.000     0.000    4.4     4.4   0.0   -7.8    1.5   1.94
+=========  ====  ===========  ======  =======  ========  =======  ======  ====  ====  ======  ====  ====
+
+Both cells with the bulk on PC meet the stated swing at both corners, for every pattern and every vector. The latency is below 0.1 ns in every case and is listed in ``results.csv``.
+
+For ``pfal_and2`` the output levels do not depend on the vector. The worst vector for the peak PC current is AB = 10 (2.69 uA at tt, 1.94 uA at ss), because XFA charges the node between XFA and XFB from PC while XFB stays off, and that charge returns to PC through XFA when A rises again in the next wait. The worst vector for heat is AB = 01 (3.1 fJ at tt), because XFB then connects that node to the low rail and its charge is lost.
+
+Residue and the NMOS threshold
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NMOS threshold (V)
+     - Residue, bulk on PC (V)
+     - Margin (V)
+     - Residue, bulk on VDD (V)
+   * - ``typ_3p3V_25C``
+     - 0.611
+     - 0.361
+     - 0.250
+     - 1.227
+   * - ``slow_3p0V_125C``
+     - 0.598
+     - 0.313
+     - 0.285
+     - 1.151
+
+With the bulk on PC the residue stays well below the threshold at both corners, so the latch NMOS on the opposite rail is off when the next evaluate begins. With the bulk on VDD the residue lies 0.55 V to 0.62 V above the threshold. On alternating words that residue holds the opposite latch NMOS on while the function NMOS drives the same rail from PC, so the energy per cycle rises from 1.1 fJ to 43.0 fJ at tt and the peak from 1.56 uA to 13.88 uA. The VDD source alone delivers 10 fJ to 12 fJ per cycle, the charge that the junctions of the VDD well take as PC and the outputs swing, and a DC supply never gets it back. On constant words the residue sits on the rail that rises again, so there is no fight, but the residue is dumped into PC through the function NMOS when the input rises in the wait, which sets the 4.84 uA peak. The review's peak of 21 to 38 uA was measured at other device sizes.
+
+Choice of the ratio
+-------------------
+
+The sweep keeps the latch NMOS at 0.5 um and the PMOS at 0.6 um and sets the function NMOS of both cells to 0.5 um to 3.0 um, ratios 1 to 6. This table comes from the default command (``typ_3p3V_25C``, T = 100 ns, alternating words for ``pfal_buf``, the vector sequence for ``pfal_and2``, with the ``all`` row's figures).
+
+=========  ====  =====  ========  =======  ======  ====  =====
+cell       bulk  ratio  function  residue  energy  heat  peak
+                        W (um)    (V)      (fJ)    (fJ)  (uA)
+=========  ====  =====  ========  =======  ======  ====  =====
+pfal_buf   pc    1      0.50      0.361    1.1     0.9   1.56
+pfal_buf   pc    2      1.00      0.380    1.2     0.8   1.70
+pfal_buf   pc    3      1.50      0.394    1.3     0.9   1.96
+pfal_buf   pc    4      2.00      0.407    1.5     1.1   2.38
+pfal_buf   pc    5      2.50      0.417    1.7     1.4   2.80
+pfal_buf   pc    6      3.00      0.426    1.9     1.7   3.21
+pfal_and2  pc    1      0.50      0.367    5.4     1.5   2.69
+pfal_and2  pc    2      1.00      0.389    10.0    2.3   5.26
+pfal_and2  pc    3      1.50      0.406    14.7    3.2   7.42
+pfal_and2  pc    4      2.00      0.420    19.4    4.1   9.57
+pfal_and2  pc    5      2.50      0.432    24.1    5.1   11.49
+pfal_and2  pc    6      3.00      0.443    28.9    6.2   13.54
+pfal_buf   vdd   1      0.50      1.227    43.0    30.6  13.88
+pfal_buf   vdd   2      1.00      1.233    25.7    12.2  6.12
+pfal_buf   vdd   3      1.50      1.239    20.1    5.7   3.23
+pfal_buf   vdd   4      2.00      1.244    18.8    3.5   2.68
+pfal_buf   vdd   5      2.50      1.248    19.1    3.1   3.05
+pfal_buf   vdd   6      3.00      1.253    19.9    3.2   3.45
+=========  ====  =====  ========  =======  ======  ====  =====
+
+This table comes from the command with ``--sweep`` and gives ratios 1 and 4 with the bulk on PC. Every ratio from 1 to 6 at these points has a lowest high of at least 99 % of the PC amplitude and a highest low below 0.03 V. Note that the residue at T = 2 ns is above 0.6 V at every ratio, so that rate is outside the stated swing whatever the sizes.
+
+=========  ==================  ====  =======  =======  ====  ====  =====  ======
+cell       corner              T     residue  residue  heat  heat  peak   peak
+                               (ns)  r1 (V)   r4 (V)   r1    r4    r1     r4
+                                                       (fJ)  (fJ)  (uA)   (uA)
+=========  ==================  ====  =======  =======  ====  ====  =====  ======
+pfal_buf   ``slow_3p0V_125C``  100   0.313    0.363    0.9   1.3   1.26   2.10
+pfal_buf   ``typ_3p3V_25C``    10    0.524    0.600    4.0   6.2   14.01  24.23
+pfal_buf   ``slow_3p0V_125C``  10    0.500    0.585    4.6   7.6   11.77  21.22
+pfal_buf   ``typ_3p3V_25C``    2     0.803    0.932    13.8  20.5  58.26  115.52
+pfal_buf   ``slow_3p0V_125C``  2     0.751    0.836    16.2  22.3  49.23  92.14
+pfal_and2  ``slow_3p0V_125C``  100   0.320    0.379    1.5   3.9   1.94   6.43
+pfal_and2  ``typ_3p3V_25C``    10    0.536    0.629    4.8   11.3  16.97  61.50
+pfal_and2  ``slow_3p0V_125C``  10    0.514    0.616    5.4   12.4  14.38  45.74
+pfal_and2  ``typ_3p3V_25C``    2     0.824    0.980    15.3  30.0  70.95  211.04
+pfal_and2  ``slow_3p0V_125C``  2     0.764    0.876    17.3  30.9  61.56  156.11
+=========  ==================  ====  =======  =======  ====  ====  =====  ======
+
+Ratio 1 was chosen for both cells for these reasons:
+
+* A large function NMOS is needed only to overpower a latch NMOS that a residue above the threshold holds on. With the bulk on PC the residue at 25 ns ramps is 0.25 V to 0.29 V below the threshold, so at the start of evaluate both latch NMOS are off and nothing has to be overpowered. Every ratio from 1 to 6 meets the stated swing at both corners.
+* Every cost grows with the ratio. The function NMOS gate is the load of the stage before, its drain and source add to the load of its own rails, and in ``pfal_and2`` the node between the series NMOS carries more charge. From ratio 1 to ratio 4 at tt the peak rises from 1.56 uA to 2.38 uA for ``pfal_buf`` and from 2.69 uA to 9.57 uA for ``pfal_and2``, the heat of ``pfal_and2`` from 1.5 fJ to 4.1 fJ, and the residue by about 0.05 V. The same order holds at the slow corner and at T = 10 ns and 2 ns, where the residue approaches or passes the threshold.
+* The ratio pays only with the bulk on VDD, where the heat falls from 30.6 fJ at ratio 1 to 3.5 fJ at ratio 4. The architecture rules that well out for these cells. A cell that keeps its PMOS on a VDD well (``dcdb_pfal_buf``) must not take ratio 1 from this study, because the same sweep points to a ratio of 3 to 4 there.
+* Ratio 1 puts the function NMOS at 0.5 um, the smallest width the layout generator accepts, so it also gives the smallest cells and the smallest input capacitance.
+
+What was not run
+----------------
+
+The study runs schematics only, with ideal PWL inputs and a stated wiring capacitance. Extracted netlists, the well capacitance of a PC row, real PFAL stages as input drivers, the ``fast_3p6V_m40C`` corner, the skewed corners and device mismatch are not part of it. The PMOS (0.6 um) and latch NMOS (0.5 um) widths were not swept.

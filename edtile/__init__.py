@@ -1,0 +1,1 @@
+"""edtile, PFAL adiabatic logic cells on IHP SG13G2"""

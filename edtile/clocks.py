@@ -1,0 +1,127 @@
+"""Four-phase power clocks"""
+
+from dataclasses import dataclass
+
+PHASES = 4
+
+
+def pwl(points):
+    """SPICE PWL text for a list of (time, voltage) points, times in seconds."""
+    if not points:
+        raise ValueError("a PWL source needs at least one point")
+    previous = None
+    for time, _ in points:
+        if time < 0:
+            raise ValueError(f"PWL time {time:g} s is negative")
+        if previous is not None and time <= previous:
+            raise ValueError(f"PWL times must rise, got {time:g} s after {previous:g} s")
+        previous = time
+
+    pairs = [f"{time:.9g} {voltage:.6g}" for time, voltage in points]
+    lines = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+    return "PWL(" + "\n+ ".join(lines) + ")"
+
+
+def source(name, plus, minus, points):
+    """A voltage source card with a PWL waveform."""
+    return f"{name} {plus} {minus} {pwl(points)}"
+
+
+def _append(points, time, voltage):
+    # merge a corner that falls on the previous point
+    if points and abs(points[-1][0] - time) < 1e-15:
+        points[-1] = (points[-1][0], voltage)
+    else:
+        points.append((time, voltage))
+
+
+@dataclass(frozen=True)
+class FourPhase:
+    """Trapezoid power clocks of period T in four equal quarters, phase k lagging phase 0 by k T/4.
+
+    Cycle n of phase k starts its evaluate ramp at start + n T + k T/4.
+    """
+
+    period: float
+    amplitude: float
+    start: float = 0.0
+
+    def __post_init__(self):
+        if self.period <= 0:
+            raise ValueError(f"period must be positive, got {self.period:g} s")
+        if self.amplitude <= 0:
+            raise ValueError(f"amplitude must be positive, got {self.amplitude:g} V")
+        if self.start < 0:
+            raise ValueError(f"start must not be negative, got {self.start:g} s")
+
+    @property
+    def ramp(self):
+        return self.period / PHASES
+
+    def evaluate_start(self, phase, cycle):
+        return self.start + cycle * self.period + phase * self.ramp
+
+    def hold_start(self, phase, cycle):
+        return self.evaluate_start(phase, cycle) + self.ramp
+
+    def recover_start(self, phase, cycle):
+        return self.evaluate_start(phase, cycle) + 2 * self.ramp
+
+    def wait_start(self, phase, cycle):
+        return self.evaluate_start(phase, cycle) + 3 * self.ramp
+
+    def _trapezoids(self, phase, cycles):
+        points = [(0.0, 0.0)]
+        for cycle in cycles:
+            begin = self.evaluate_start(phase, cycle)
+            if begin < 0:
+                raise ValueError(
+                    f"phase {phase} cycle {cycle} would start at {begin:g} s, before t = 0; "
+                    f"raise the start time to at least a quarter period")
+            if begin < points[-1][0] - 1e-15:
+                raise ValueError("trapezoids must come in time order")
+            _append(points, begin, 0.0)
+            _append(points, begin + self.ramp, self.amplitude)
+            _append(points, begin + 2 * self.ramp, self.amplitude)
+            _append(points, begin + 3 * self.ramp, 0.0)
+        return points
+
+    def clock(self, phase, cycles):
+        """PWL points of power clock PC<phase> over the given number of cycles."""
+        if phase not in range(PHASES):
+            raise ValueError(f"phase must be 0 to {PHASES - 1}, got {phase}")
+        if cycles < 1:
+            raise ValueError(f"a clock needs at least one cycle, got {cycles}")
+        return self._trapezoids(phase, range(cycles))
+
+    def rails(self, bits, phase):
+        """PWL points of the true and complement rail of an input to a stage on PC<phase>.
+
+        The rails behave as outputs of a stage on the previous phase, so the rail of word n
+        rises during the wait before evaluate n, is valid through evaluate n, falls during
+        hold and is low through recover.
+        """
+        if phase not in range(PHASES):
+            raise ValueError(f"phase must be 0 to {PHASES - 1}, got {phase}")
+        bits = [int(bit) for bit in bits]
+        if not bits:
+            raise ValueError("an input needs at least one word")
+        if any(bit not in (0, 1) for bit in bits):
+            raise ValueError(f"bits must be 0 or 1, got {bits}")
+
+        # the driving stage sits on the previous phase, one quarter earlier
+        driver = phase - 1
+        true_cycles = [n for n, bit in enumerate(bits) if bit]
+        false_cycles = [n for n, bit in enumerate(bits) if not bit]
+        return self._trapezoids(driver, true_cycles), self._trapezoids(driver, false_cycles)
+
+    def clock_sources(self, cycles, nodes=("pc0", "pc1", "pc2", "pc3")):
+        """Source cards for the four power clocks, named V<NODE>."""
+        return [source(f"V{node.upper()}", node, "0", self.clock(phase, cycles))
+                for phase, node in enumerate(nodes)]
+
+    def input_sources(self, name, bits, phase, true_node, false_node):
+        """Source cards for one dual-rail input of a stage on PC<phase>."""
+        true_points, false_points = self.rails(bits, phase)
+        return [source(f"V{name}", true_node, "0", true_points),
+                source(f"V{name}_N", false_node, "0", false_points)]

@@ -1,0 +1,587 @@
+"""PFAL schematic study"""
+
+import argparse
+import csv
+import re
+import shutil
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from edtile.characterise import measure, ngspice
+from edtile.clocks import FourPhase, pwl
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ROOT / "cells" / "spice"
+LIMITS = ROOT / "signoff" / "edtile.limits.toml"
+COMMAND = "build/venv/bin/python -m edtile.studies.schematic --out build/studies/schematic --jobs N"
+
+PERIOD = 100e-9
+TYPICAL = "typ_3p3V_25C"
+DUT_PHASE = 1
+LOAD_PHASE = 2
+WIRE_CAPACITANCE = 2e-15
+STEADY_CYCLES = 2
+BUFFER_WORDS = 6
+RATIOS = (1, 2, 3, 4, 5, 6)
+
+# widths the layout generator accepts, in um
+LIMITS_UM = {"function": (0.5, 3.0), "latch": (0.3, 1.0), "pmos": (0.3, 1.2)}
+
+# pfal_and2 words (A, B): a de Bruijn sequence, so that every vector follows every vector once
+AND2_SYMBOLS = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0)
+AND2_WORDS = tuple((symbol >> 1, symbol & 1) for symbol in AND2_SYMBOLS)
+
+# short ramps of the sweep, to show where the residue crosses the threshold
+FAST_PERIODS = (10e-9, 2e-9)
+
+# NMOS threshold by constant current at a small drain voltage
+THRESHOLD_CURRENT_PER_SQUARE = 100e-9
+THRESHOLD_DRAIN_VOLTAGE = 0.1
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+# read the committed schematic
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+    @property
+    def width_um(self):
+        return round(spice_number(self.params["w"]) * 1e6, 4)
+
+    @property
+    def role(self):
+        if self.model.endswith("pmos"):
+            return "pmos"
+        if self.name.upper().startswith("XF"):
+            return "function"
+        if self.name.upper() in ("XN1", "XN2"):
+            return "latch"
+        raise ValueError(f"device {self.name} is neither function, latch nor PMOS")
+
+
+@dataclass
+class Subckt:
+    path: Path
+    name: str
+    ports: list
+    lines: list
+    devices: dict = field(default_factory=dict)
+
+    def widths(self, role):
+        return sorted({device.width_um for device in self.devices.values() if device.role == role})
+
+    def width(self, role):
+        widths = self.widths(role)
+        if len(widths) != 1:
+            raise ValueError(f"{self.path}: {role} devices of {self.name} have widths {widths} um, "
+                             f"the study expects one")
+        return widths[0]
+
+
+def read_subckt(path):
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    name, ports, devices = None, None, {}
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            name, ports = fields[1], fields[2:]
+        elif fields[0][0].upper() == "X" and name:
+            params = {}
+            positional = []
+            for token in fields[1:]:
+                if "=" in token:
+                    key, _, value = token.partition("=")
+                    params[key.lower()] = value
+                else:
+                    positional.append(token)
+            if len(positional) != 5 or "w" not in params:
+                raise ValueError(f"{path}:{number + 1}: expected four nodes, a model and w= in {line!r}")
+            devices[fields[0]] = Device(fields[0], positional[:4], positional[4], params)
+    if name is None or not devices:
+        raise ValueError(f"{path}: no subcircuit with devices")
+    return Subckt(path, name, ports, lines, devices)
+
+
+def write_variant(subckt, path, widths=None, pmos_bulk=None):
+    """Copy of a subcircuit with new widths by role (um) or with its PMOS bulk on another port."""
+    widths = widths or {}
+    out = []
+    for line in subckt.lines:
+        fields = line.split()
+        if fields and fields[0] in subckt.devices:
+            device = subckt.devices[fields[0]]
+            nodes = list(device.nodes)
+            params = dict(device.params)
+            if device.role in widths:
+                params["w"] = f"{widths[device.role]:.3f}u"
+            if pmos_bulk and device.role == "pmos":
+                nodes[3] = pmos_bulk
+            text = " ".join(f"{key}={value}" for key, value in params.items())
+            line = f"{device.name} {' '.join(nodes)} {device.model} {text}"
+        out.append(line)
+    Path(path).write_text("\n".join(out) + "\n")
+    return read_subckt(path)
+
+
+# study cases
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def read_corners():
+    with LIMITS.open("rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                  float(entry["temp"])) for entry in corners}
+
+
+@dataclass(frozen=True)
+class Case:
+    study: str
+    cell: str
+    corner: Corner
+    bulk: str
+    pattern: str
+    ratio: float = None
+    period: float = PERIOD
+
+    @property
+    def label(self):
+        ratio = "committed" if self.ratio is None else f"r{self.ratio:g}"
+        period = "" if self.period == PERIOD else f"_t{self.period * 1e9:g}ns"
+        return f"{self.study}/{self.corner.name}/{self.cell}_{ratio}_bulk_{self.bulk}_{self.pattern}{period}"
+
+
+def sized(cell, ratio):
+    """Widths by role for a function-to-latch ratio on the committed latch and PMOS widths."""
+    latch = cell.width("latch")
+    widths = {"function": round(ratio * latch, 3), "latch": latch, "pmos": cell.width("pmos")}
+    for role, value in widths.items():
+        low, high = LIMITS_UM[role]
+        if not low - 1e-9 <= value <= high + 1e-9:
+            return None
+    return widths
+
+
+def words(case):
+    """The words the cell evaluates, one per cycle of its clock."""
+    if case.cell == "pfal_and2":
+        return AND2_WORDS
+    if case.pattern == "alternating":
+        return tuple((n + 1) % 2 for n in range(BUFFER_WORDS))
+    return tuple(1 for _ in range(BUFFER_WORDS))
+
+
+def input_words(case):
+    """The words on the inputs: one more than the cell evaluates.
+
+    A cycle window starts and ends in evaluate, where the inputs are valid, so the word after the
+    last measured cycle must be driven as well or the window would not close on the state it
+    opened with.
+    """
+    sequence = words(case)
+    return sequence + (sequence[1] if case.cell == "pfal_and2" else sequence[-2],)
+
+
+def expected(case, word):
+    if case.cell == "pfal_and2":
+        return word[0] & word[1]
+    return word
+
+
+def prepare_cells(case, folder):
+    """Copy or rewrite the cells of one case into its folder; returns (dut, load)."""
+    buffer = read_subckt(CELLS / "pfal_buf.spice")
+    dut = read_subckt(CELLS / f"{case.cell}.spice")
+    bulk = "VDD" if case.bulk == "vdd" else None
+
+    if case.ratio is None and bulk is None:
+        shutil.copyfile(dut.path, folder / dut.path.name)
+        dut = read_subckt(folder / dut.path.name)
+    else:
+        widths = sized(dut, case.ratio) if case.ratio is not None else None
+        dut = write_variant(dut, folder / dut.path.name, widths=widths, pmos_bulk=bulk)
+
+    # the load is one following pfal_buf of the same variant as the stage it loads
+    if case.cell == "pfal_buf":
+        return dut, dut
+    if case.ratio is None:
+        shutil.copyfile(buffer.path, folder / buffer.path.name)
+        return dut, read_subckt(folder / buffer.path.name)
+    return dut, write_variant(buffer, folder / buffer.path.name, widths=sized(buffer, case.ratio))
+
+
+def cell_deck(case, dut, load):
+    corner = case.corner
+    clocks = FourPhase(case.period, corner.vdd)
+    sequence = words(case)
+    stop = clocks.evaluate_start(DUT_PHASE, len(sequence))
+
+    lines = [
+        f"* schematic study {case.label}",
+        f"* written by {COMMAND}",
+        f".lib cornerMOShv.lib mos_{corner.process}",
+        f".include {dut.path.name}",
+    ]
+    if load.path != dut.path:
+        lines.append(f".include {load.path.name}")
+    lines += [f".temp {corner.temp:g}", ""]
+
+    # power clocks, supplies and protocol inputs
+    lines.append(f"VPC1 pc1 0 {pwl(clocks.clock(DUT_PHASE, len(sequence)))}")
+    lines.append(f"VPC2 pc2 0 {pwl(clocks.clock(LOAD_PHASE, len(sequence)))}")
+    lines.append(f"VDD vdd 0 {corner.vdd:g}")
+    lines.append(f"VDDL vddl 0 {corner.vdd:g}")
+    driven = input_words(case)
+    if case.cell == "pfal_and2":
+        inputs = {"a": [word[0] for word in driven], "b": [word[1] for word in driven]}
+    else:
+        inputs = {"a": list(driven)}
+    for node, bits in inputs.items():
+        lines += clocks.input_sources(node.upper(), bits, DUT_PHASE, node, f"{node}_n")
+    lines.append("")
+
+    # stage under test, its output ammeters, its load stage and the wiring
+    ports = {"PC": "pc1", "Y": "y_cell", "Y_N": "y_n_cell", "VDD": "vdd", "VSS": "0"}
+    for node in inputs:
+        ports[node.upper()] = node
+        ports[f"{node.upper()}_N"] = f"{node}_n"
+    lines.append("XDUT " + " ".join(ports[port] for port in dut.ports) + f" {dut.name}")
+    lines.append("VMY y_cell y 0")
+    lines.append("VMY_N y_n_cell y_n 0")
+    load_ports = {"A": "y", "A_N": "y_n", "PC": "pc2", "Y": "z", "Y_N": "z_n", "VDD": "vddl", "VSS": "0"}
+    lines.append("XLOAD " + " ".join(load_ports[port] for port in load.ports) + f" {load.name}")
+    for node in ("y", "y_n", "z", "z_n"):
+        lines.append(f"CW{node.upper()} {node} 0 {WIRE_CAPACITANCE:g}")
+    lines.append("")
+
+    vectors = ["v(pc1)", "i(vpc1)", "v(vdd)", "i(vdd)", "v(y)", "v(y_n)", "i(vmy)", "i(vmy_n)"]
+    for node in inputs:
+        vectors += [f"v({node})", f"i(v{node})", f"v({node}_n)", f"i(v{node}_n)"]
+    lines.append(ngspice.control(f"tran {case.period / 1000:.6g} {stop:.6g}", vectors))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def measure_cell(case, waves):
+    """Figures of one cell run, worst over the steady cycles and, for pfal_and2, per vector."""
+    corner = case.corner
+    clocks = FourPhase(case.period, corner.vdd)
+    sequence = words(case)
+    rails = ["a", "a_n"] + (["b", "b_n"] if case.cell == "pfal_and2" else [])
+
+    def cycle_figures(cycles):
+        start = clocks.evaluate_start(DUT_PHASE, cycles[0])
+        clock_energy, supply_energy = measure.energy_per_cycle(
+            waves, start, case.period, len(cycles), clocks=[("v(pc1)", "i(vpc1)")],
+            supplies=[("v(vdd)", "i(vdd)")])
+        input_energy, _ = measure.energy_per_cycle(
+            waves, start, case.period, len(cycles),
+            clocks=[(f"v({rail})", f"i(v{rail})") for rail in rails])
+
+        # every port of the cell, signed, gives the heat inside it over whole cycles
+        port_energy, _ = measure.energy_per_cycle(
+            waves, start, case.period, len(cycles),
+            clocks=[("v(pc1)", "i(vpc1)"), ("v(vdd)", "i(vdd)"), ("v(y)", "i(vmy)"),
+                    ("v(y_n)", "i(vmy_n)")] + [(f"v({rail})", f"i(v{rail})") for rail in rails])
+        bits = [expected(case, sequence[n]) for n in cycles]
+        lowest_high, highest_low = measure.swing(
+            waves, "v(y)", "v(y_n)", [clocks.recover_start(DUT_PHASE, n) for n in cycles], bits)
+        latencies = [measure.latency(waves, "v(pc1)", "v(y)" if bit else "v(y_n)", corner.vdd,
+                                     clocks.evaluate_start(DUT_PHASE, n),
+                                     clocks.recover_start(DUT_PHASE, n))
+                     for n, bit in zip(cycles, bits)]
+        return {
+            "residue_v": measure.residue(waves, ["v(y)", "v(y_n)"],
+                                         [clocks.wait_start(DUT_PHASE, n) for n in cycles]),
+            "lowest_high_v": lowest_high,
+            "highest_low_v": highest_low,
+            "energy_fj": (clock_energy + supply_energy) * 1e15,
+            "energy_pc_fj": clock_energy * 1e15,
+            "energy_vdd_fj": supply_energy * 1e15,
+            "energy_inputs_fj": input_energy * 1e15,
+            "dissipated_fj": port_energy * 1e15,
+            "peak_pc_ua": measure.peak_current(waves, "i(vpc1)", start,
+                                               start + len(cycles) * case.period) * 1e6,
+            "latency_ns": max(latencies) * 1e9,
+        }
+
+    if case.cell != "pfal_and2":
+        steady = list(range(len(sequence) - STEADY_CYCLES, len(sequence)))
+        return {"-": cycle_figures(steady)}
+
+    # each word after the first is its own cycle, gathered by input vector
+    per_cycle = {n: cycle_figures([n]) for n in range(1, len(sequence))}
+    results = {}
+    for vector in sorted({sequence[n] for n in per_cycle}):
+        figures = [per_cycle[n] for n in per_cycle if sequence[n] == vector]
+        results["".join(map(str, vector))] = worst(figures)
+
+    # the sequence returns to its first word, so its mean energy is a steady-state figure
+    results["all"] = worst(list(per_cycle.values()))
+    mean = cycle_figures(list(per_cycle))
+    results["all"].update({key: mean[key] for key in ENERGIES})
+    return results
+
+
+ENERGIES = ("energy_fj", "energy_pc_fj", "energy_vdd_fj", "energy_inputs_fj", "dissipated_fj")
+
+
+def worst(figures):
+    """Worst of each figure over several cycles: the least high level, the greatest of the rest."""
+    picks = {"lowest_high_v": min}
+    return {key: picks.get(key, max)(entry[key] for entry in figures) for key in figures[0]}
+
+
+def threshold_deck(corner, latch):
+    width = latch.width("latch")
+    length = spice_number(next(device.params["l"] for device in latch.devices.values()
+                               if device.role == "latch")) * 1e6
+    return "\n".join([
+        f"* schematic study NMOS threshold {corner.name}",
+        f"* written by {COMMAND}",
+        f".lib cornerMOShv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f"VD d 0 {THRESHOLD_DRAIN_VOLTAGE:g}",
+        "VG g 0 0",
+        f"XN d g 0 0 sg13_hv_nmos w={width:.3f}u l={length:.3f}u",
+        ngspice.control("dc VG 0 1.5 0.002", ["i(vd)"]),
+        ".end",
+    ]) + "\n", width / length
+
+
+# run the study
+
+class Study:
+    def __init__(self, out, jobs, sweep):
+        self.out = Path(out)
+        self.jobs = jobs
+        self.sweep = sweep
+        self.corners = read_corners()
+        self.lock = threading.Lock()
+        self.done = 0
+        self.total = 0
+        self.thresholds = {}
+
+    def progress(self, text):
+        with self.lock:
+            self.done += 1
+            print(f"[{self.done:2d}/{self.total}] {text}", flush=True)
+
+    def cases(self):
+        cases = []
+        for corner in self.corners.values():
+            for bulk in ("pc", "vdd"):
+                for pattern in ("alternating", "constant"):
+                    cases.append(Case("main", "pfal_buf", corner, bulk, pattern))
+            cases.append(Case("main", "pfal_and2", corner, "pc", "vectors"))
+
+        # the ratio sweep at the typical corner, and with --sweep at every corner and short ramps
+        typical = self.corners[TYPICAL]
+        for corner in self.corners.values() if self.sweep else [typical]:
+            for ratio in RATIOS:
+                cases.append(Case("sweep", "pfal_buf", corner, "pc", "alternating", ratio))
+                cases.append(Case("sweep", "pfal_and2", corner, "pc", "vectors", ratio))
+        for ratio in RATIOS:
+            cases.append(Case("sweep", "pfal_buf", typical, "vdd", "alternating", ratio))
+        if self.sweep:
+            for corner in self.corners.values():
+                for period in FAST_PERIODS:
+                    for ratio in RATIOS:
+                        cases.append(Case("sweep", "pfal_buf", corner, "pc", "alternating", ratio, period))
+                        cases.append(Case("sweep", "pfal_and2", corner, "pc", "vectors", ratio, period))
+        runnable = []
+        for case in cases:
+            if case.ratio is not None and sized(read_subckt(CELLS / f"{case.cell}.spice"), case.ratio) is None:
+                print(f"skip {case.label}: widths outside the generator's range", flush=True)
+                continue
+            runnable.append(case)
+        return runnable
+
+    def run_threshold(self, corner):
+        folder = self.out / corner.name / "nmos_threshold"
+        latch = read_subckt(CELLS / "pfal_buf.spice")
+        deck, squares = threshold_deck(corner, latch)
+        started = time.monotonic()
+        [path] = ngspice.run(folder, deck)
+        try:
+            waves = measure.read_waveforms(path)
+            value = measure.threshold_voltage(waves, "i(vd)", THRESHOLD_CURRENT_PER_SQUARE * squares)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{folder / 'deck.cir'}: {error}") from error
+        self.thresholds[corner.name] = value
+        self.progress(f"{corner.name} NMOS threshold {value:.3f} V ({time.monotonic() - started:.1f} s)")
+
+    def run_case(self, case):
+        folder = self.out / case.label
+        folder.mkdir(parents=True, exist_ok=True)
+        started = time.monotonic()
+        dut, load = prepare_cells(case, folder)
+        [path] = ngspice.run(folder, cell_deck(case, dut, load))
+        try:
+            figures_by_vector = measure_cell(case, measure.read_waveforms(path))
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{folder / 'deck.cir'}: {error}") from error
+        rows = []
+        for vector, figures in figures_by_vector.items():
+            rows.append({
+                "study": case.study, "cell": case.cell, "corner": case.corner.name,
+                "bulk": case.bulk, "pattern": case.pattern, "vector": vector,
+                "ratio": round(dut.width("function") / dut.width("latch"), 3),
+                "w_function_um": dut.width("function"), "w_latch_um": dut.width("latch"),
+                "w_pmos_um": dut.width("pmos"), "amplitude_v": case.corner.vdd,
+                "period_ns": round(case.period * 1e9, 3), **figures,
+                "deck": str(folder.relative_to(self.out) / "deck.cir"),
+            })
+        self.progress(f"{case.label} ({time.monotonic() - started:.1f} s)")
+        return rows
+
+    def execute(self):
+        self.out.mkdir(parents=True, exist_ok=True)
+        cases = self.cases()
+        self.total = len(cases) + len(self.corners)
+        print(f"schematic study: {self.total} ngspice runs, at most {self.jobs} at a time", flush=True)
+
+        rows = []
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futures = [pool.submit(self.run_threshold, corner) for corner in self.corners.values()]
+            futures += [pool.submit(self.run_case, case) for case in cases]
+            _, pending = wait(futures, return_when=FIRST_EXCEPTION)
+            for future in pending:
+                future.cancel()
+            for future in futures:
+                if future.done() and not future.cancelled() and future.exception():
+                    raise future.exception()
+            for future in futures[len(self.corners):]:
+                rows.extend(future.result())
+
+        for row in rows:
+            row["nmos_threshold_v"] = self.thresholds[row["corner"]]
+            misses = measure.swing_misses(row["amplitude_v"], row["residue_v"], row["lowest_high_v"],
+                                          row["highest_low_v"], threshold=row["nmos_threshold_v"])
+            row["meets_swing"] = "yes" if not misses else "no: " + "; ".join(misses)
+        return rows
+
+
+# results and report
+
+COLUMNS = ["study", "cell", "corner", "period_ns", "bulk", "pattern", "vector", "ratio", "w_function_um",
+           "w_latch_um", "w_pmos_um", "amplitude_v", "nmos_threshold_v", "residue_v",
+           "lowest_high_v", "highest_low_v", "energy_fj", "energy_pc_fj", "energy_vdd_fj",
+           "energy_inputs_fj", "dissipated_fj", "peak_pc_ua", "latency_ns", "meets_swing", "deck"]
+
+
+def formatted(value):
+    if isinstance(value, float):
+        return f"{value:.6g}"
+    return str(value)
+
+
+def write_results(rows, path):
+    with path.open("w", newline="") as handle:
+        handle.write(f"# written by {COMMAND}\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: formatted(row[key]) for key in COLUMNS})
+
+
+def table(title, header, body):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *body)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [title, "", rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)), rule]
+    lines += ["  ".join(str(item).ljust(w) for item, w in zip(line, widths)) for line in body]
+    lines += [rule, ""]
+    return "\n".join(lines)
+
+
+def write_report(rows, corners, thresholds, path):
+    out = [f".. written by {COMMAND}", "", "Schematic study results", "=======================", ""]
+
+    # one table per corner for the committed sizes
+    for corner in corners.values():
+        body = [[row["cell"], row["bulk"], row["pattern"], row["vector"], f"{row['residue_v']:.3f}",
+                 f"{row['lowest_high_v']:.3f}", f"{row['highest_low_v']:.3f}",
+                 f"{row['energy_fj']:.1f}", f"{row['energy_pc_fj']:.1f}", f"{row['energy_vdd_fj']:.1f}",
+                 f"{row['energy_inputs_fj']:.1f}", f"{row['dissipated_fj']:.1f}",
+                 f"{row['peak_pc_ua']:.2f}", "yes" if row["meets_swing"] == "yes" else "no"]
+                for row in rows if row["study"] == "main" and row["corner"] == corner.name]
+        header = ["cell", "bulk", "pattern", "vector", "residue (V)", "lowest high (V)",
+                  "highest low (V)", "energy (fJ)", "PC (fJ)", "VDD (fJ)", "inputs (fJ)",
+                  "heat (fJ)", "peak (uA)", "swing met"]
+        out.append(table(f"{corner.name}, NMOS threshold {thresholds[corner.name]:.3f} V", header, body))
+
+    # the ratio sweep, one table per clock period
+    sweep = [row for row in rows if row["study"] == "sweep" and row["vector"] in ("-", "all")]
+    for period in sorted({row["period_ns"] for row in sweep}, reverse=True):
+        body = [[row["cell"], row["corner"], row["bulk"], f"{row['ratio']:g}",
+                 f"{row['w_function_um']:.2f}", f"{row['residue_v']:.3f}", f"{row['lowest_high_v']:.3f}",
+                 f"{row['highest_low_v']:.3f}", f"{row['energy_fj']:.1f}", f"{row['energy_inputs_fj']:.1f}",
+                 f"{row['dissipated_fj']:.1f}", f"{row['peak_pc_ua']:.2f}", f"{row['latency_ns']:.3f}"]
+                for row in sorted(sweep, key=lambda row: (row["cell"] != "pfal_buf", row["bulk"],
+                                                          row["corner"], row["ratio"]))
+                if row["period_ns"] == period]
+        header = ["cell", "corner", "bulk", "ratio", "function W (um)", "residue (V)",
+                  "lowest high (V)", "highest low (V)", "energy (fJ)", "inputs (fJ)", "heat (fJ)",
+                  "peak (uA)", "latency (ns)"]
+        out.append(table(f"Ratio sweep at T = {period:g} ns", header, body))
+    path.write_text("\n".join(out))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m edtile.studies.schematic",
+                                     description="pfal_buf and pfal_and2 as schematics at both corners")
+    parser.add_argument("--out", default="build/studies/schematic", help="run folder")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--sweep", action="store_true",
+                        help="add the ratio sweep at the slow corner and at short ramps")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+
+    started = time.monotonic()
+    study = Study(arguments.out, arguments.jobs, sweep=arguments.sweep)
+    rows = study.execute()
+    write_results(rows, study.out / "results.csv")
+    write_report(rows, study.corners, study.thresholds, study.out / "report.rst")
+    print(f"wrote {study.out / 'results.csv'} and {study.out / 'report.rst'} "
+          f"in {time.monotonic() - started:.0f} s", flush=True)
+
+    # the committed cells with their bulk on PC must meet the stated swing
+    misses = [row for row in rows if row["study"] == "main" and row["bulk"] == "pc"
+              and row["meets_swing"] != "yes"]
+    for row in misses:
+        print(f"miss: {row['cell']} {row['corner']} {row['pattern']} {row['vector']}: "
+              f"{row['meets_swing'][4:]}", file=sys.stderr)
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

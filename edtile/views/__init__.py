@@ -1,0 +1,1 @@
+"""edtile view writers"""

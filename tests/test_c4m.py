@@ -1,0 +1,192 @@
+"""PDKMaster backend tests"""
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from edtile.layout import c4m
+from edtile.template import LAYERS, PAL3V3
+
+CASES = Path(__file__).parent / "cases"
+SUPPLIES = {"PC", "VDD", "VSS"}
+VIA_X, VIA_Y = 105, 145  # half the Metal1 a Via1 needs, across and along a pad
+
+
+def nm(microns):
+    return int(round(microns * 1000))
+
+
+def variant(tmp_path, cell, **widths):
+    """The test case of cell with some devices' w (um) changed."""
+    text = (CASES / f"c4m_{cell}.spice").read_text()
+    for device, w in widths.items():
+        text, count = re.subn(rf"^({device} .*?)w=\S+", rf"\g<1>w={w}u", text, flags=re.M)
+        assert count == 1, f"{device} is not in the test case of {cell}"
+    path = tmp_path / f"{cell}_{'_'.join(f'{k}{v}' for k, v in widths.items())}.spice"
+    path.write_text(text)
+    return path
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def pins(layout):
+    """{label: pin box in nm} of the top cell."""
+    top = layout.top_cell()
+    boxes = [shape.box for shape in top.shapes(layout.layer(*LAYERS["Metal1.pin"])).each()]
+    found = {}
+    for shape in top.shapes(layout.layer(*LAYERS["Metal1.text"])).each():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            inside = [box for box in boxes if box.contains(db.Point(point.x, point.y))]
+            assert inside, f"label {shape.text.string} lies on no pin shape"
+            found[shape.text.string] = inside[0]
+    return found
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    out = tmp_path_factory.mktemp("c4m")
+    cells = {}
+    for cell in c4m.CELLS:
+        for case in ("built", "case"):
+            schematic = None if case == "built" else CASES / f"c4m_{cell}.spice"
+            folder = out / case
+            plan = c4m.draw(cell, folder, schematic)
+            print(f"drew {cell} from the {case} schematic, {plan.sites} sites")
+            cells[cell, case] = (read(folder / f"{cell}.gds"), plan)
+    return cells
+
+
+def test_one_top_cell_named_as_the_cell(drawn):
+    for (cell, case), (layout, plan) in drawn.items():
+        assert [one.name for one in layout.each_cell()] == [cell]
+
+
+def test_every_shape_on_the_grid(drawn):
+    grid = nm(PAL3V3.grid)
+    for (cell, case), (layout, plan) in drawn.items():
+        assert layout.dbu == pytest.approx(0.001)
+        top = layout.top_cell()
+        for index in layout.layer_indexes():
+            for shape in top.shapes(index).each():
+                points = [shape.text.trans.disp] if shape.is_text() else list(shape.polygon.each_point_hull())
+                off = [point for point in points if point.x % grid or point.y % grid]
+                assert not off, f"{cell} ({case}): {layout.get_info(index)} has points off the grid: {off[:3]}"
+
+
+def test_outline_is_whole_sites(drawn):
+    site, height = nm(PAL3V3.site_width), nm(PAL3V3.height)
+    for (cell, case), (layout, plan) in drawn.items():
+        outline = db.Region(layout.top_cell().shapes(layout.layer(*LAYERS["prBoundary"]))).bbox()
+        assert (outline.left, outline.bottom, outline.top) == (0, 0, height)
+        assert outline.width() % site == 0 and outline.width() == plan.width, f"{cell} ({case}) is {outline.width()} nm wide"
+        oxide = db.Region(layout.top_cell().shapes(layout.layer(*LAYERS["ThickGateOx"]))).bbox()
+        assert oxide == outline
+
+
+def test_pc_pad_on_the_pc_track(drawn):
+    for (cell, case), (layout, plan) in drawn.items():
+        pad = pins(layout)["PC"]
+        assert pad.center().y == nm(PAL3V3.pc_track), f"{cell} ({case}): PC pad at {pad}"
+        assert pad.height() >= 2 * VIA_Y
+
+
+def test_every_port_has_metal_pin_and_label(drawn):
+    for (cell, case), (layout, plan) in drawn.items():
+        found = pins(layout)
+        assert set(found) == set(plan.ports), f"{cell} ({case}) labels {sorted(found)}"
+        metal = db.Region(layout.top_cell().shapes(layout.layer(*LAYERS["Metal1"])))
+        for port, box in found.items():
+            assert (db.Region(box) - metal).is_empty(), f"{cell} ({case}): pin {port} is not all on Metal1"
+
+
+def test_each_signal_pin_crosses_a_metal2_track(drawn):
+    pitch, offset = nm(PAL3V3.m2_pitch), nm(PAL3V3.m2_offset)
+    avoid = [nm(PAL3V3.pc_track), nm(PAL3V3.vbias_track)]
+    for (cell, case), (layout, plan) in drawn.items():
+        for port, box in pins(layout).items():
+            if port in SUPPLIES:
+                continue
+            y = box.center().y
+            tracks = [offset + k * pitch for k in range(box.right // pitch + 1)]
+            room = [x for x in tracks if box.left <= x - VIA_X and x + VIA_X <= box.right and box.bottom <= y - VIA_Y
+                    and y + VIA_Y <= box.top]
+            assert room, f"{cell} ({case}): pin {port} at {box} has no Via1 on a Metal2 track"
+            assert min(abs(y - track) for track in avoid) >= nm(PAL3V3.track_pitch), f"{cell} ({case}): pin {port} at y = {y} nm"
+
+
+def test_unknown_cell_fails(tmp_path):
+    with pytest.raises(c4m.C4mError, match="not 'pfal_xor2'"):
+        c4m.draw("pfal_xor2", tmp_path)
+    assert c4m.main(["--out", str(tmp_path), "pfal_xor2"]) == 1
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_device_outside_the_range_fails(tmp_path):
+    with pytest.raises(c4m.C4mError, match=r"XP1 has w = 1.5 um, outside the pmos range of 0.3 to 1.2 um"):
+        c4m.draw("pfal_buf", tmp_path, CASES / "c4m_wide_pmos.spice")
+    assert not list(tmp_path.glob("*.gds"))
+
+
+LIMITS = [("XP1", "pmos"), ("XN2", "latch"), ("XF1", "function")]
+
+
+@pytest.mark.parametrize("device,role", LIMITS)
+def test_sizes_just_past_each_limit_fail(tmp_path, device, role):
+    low, high = c4m.SUPPORTED[role]
+    for w in (round(low - 0.005, 3), round(high + 0.005, 3)):
+        with pytest.raises(c4m.C4mError, match=rf"{device} has w = {w:g} um, outside the {role} range"):
+            c4m.plan_for("pfal_buf", variant(tmp_path, "pfal_buf", **{device: w}))
+
+
+@pytest.mark.parametrize("device,role", LIMITS)
+def test_sizes_at_each_limit_are_placed(tmp_path, device, role):
+    for w in c4m.SUPPORTED[role]:
+        plan = c4m.plan_for("pfal_buf", variant(tmp_path, "pfal_buf", **{device: w}))
+        widths = sum(gate.width for gate, *_ in plan.transistors if gate.device.name == device)
+        assert widths == nm(w)
+
+
+@pytest.mark.parametrize("near,far", [(3.0, 1.0), (1.0, 3.0)])
+def test_series_pair_of_unequal_widths_folds_alike(tmp_path, near, far):
+    plan = c4m.plan_for("pfal_and2", variant(tmp_path, "pfal_and2", XFA=near, XFB=far))
+    for device, w in (("XFA", near), ("XFB", far)):
+        gates = [gate for gate, *_ in plan.transistors if gate.device.name == device]
+        assert len(gates) == 2 and sum(gate.width for gate in gates) == nm(w)
+
+
+def test_series_pair_too_unequal_to_fold_fails(tmp_path):
+    with pytest.raises(c4m.C4mError, match=r"XFB: w = 0.5 um would fold into fingers under 0.3 um"):
+        c4m.plan_for("pfal_and2", variant(tmp_path, "pfal_and2", XFA=3.0, XFB=0.5))
+
+
+@pytest.mark.parametrize("p1,p2", [(0.3, 1.2), (1.2, 0.3)])
+def test_shared_column_takes_the_shorter_gate(tmp_path, p1, p2):
+    plan = c4m.plan_for("pfal_buf", variant(tmp_path, "pfal_buf", XP1=p1, XP2=p2))
+    strips = [box for net, kind, box in plan.actives if net == "PC" and kind == "p" and box[2] - box[0] == c4m.STRIP]
+    assert len(strips) == 1 and strips[0][3] - strips[0][1] == nm(min(p1, p2))
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(c4m.C4mError, match="does not exist"):
+        c4m.plan_for("pfal_buf", tmp_path / "pfal_buf.spice")
+
+
+def test_garbled_schematics_fail(tmp_path):
+    text = (CASES / "c4m_pfal_buf.spice").read_text()
+    path = tmp_path / "pfal_buf.spice"
+    path.write_text(text.replace("XP1 Y Y_N PC PC", "XP1 Y Y_N PC VDD"))
+    with pytest.raises(c4m.C4mError, match="XP1 has its bulk on VDD, not PC"):
+        c4m.plan_for("pfal_buf", path)
+    path.write_text(text.replace("w=1.5u l=0.45u\nXF2", "w=wide l=0.45u\nXF2"))
+    with pytest.raises(c4m.C4mError, match="'wide' is not a number"):
+        c4m.plan_for("pfal_buf", path)
+    path.write_text(text.replace("XF2 PC A_N Y_N", "XF2 PC A_N Y"))
+    with pytest.raises(c4m.C4mError, match="function network to Y"):
+        c4m.plan_for("pfal_buf", path)
