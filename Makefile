@@ -42,14 +42,17 @@ views: cells
 extract: cells
 	signoff extract signoff/edtile.toml
 
+# stages that are not built yet print so and stand on signoff/pending
 char: extract
+	@echo "char: no characterisation yet; see signoff/pending"
 
 macro: char
+	@echo "macro: no routed block yet; see signoff/pending"
 
 studies: venv check-env
 	$(PYTHON) -m edtile.studies.schematic --out build/studies/schematic --jobs $(JOBS)
 
-signoff: cells studies
+signoff: macro studies
 	signoff run signoff/edtile.toml
 
 test: venv

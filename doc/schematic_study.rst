@@ -200,6 +200,59 @@ Ratio 1 was chosen for both cells for these reasons:
 * The ratio pays only with the bulk on VDD, where the heat falls from 30.6 fJ at ratio 1 to 3.5 fJ at ratio 4. The architecture rules that well out for these cells. A cell that keeps its PMOS on a VDD well (``dcdb_pfal_buf``) must not take ratio 1 from this study, because the same sweep points to a ratio of 3 to 4 there.
 * Ratio 1 puts the function NMOS at 0.5 um, the smallest width the layout generator accepts, so it also gives the smallest cells and the smallest input capacitance.
 
+Second measurements
+-------------------
+
+The study's figures come from numpy on the sampled waveforms, and ``signoff`` does not simulate them again. Each kind of figure was therefore compared once with a second measurement on ``pfal_buf`` at ``typ_3p3V_25C`` with the bulk on PC and alternating words. The test ``tests/test_study_crosscheck.py`` runs the study's own deck for that case once, with ngspice ``meas`` commands added after the transient, and compares the study's figures for the two steady cycles with them. The second measurements are the ngspice integral of -v(pc1) i(vpc1), the ngspice maximum of the PC1 current, ngspice ``trig``/``targ`` from PC1 at 50 % to the rising output at 50 %, ngspice ``find ... at=`` at the ends of hold and recover, and the hand figure C V / T_ramp for the peak, with C the charge that PC1 delivers during evaluate divided by V (Design review, finding R3). The table comes from ``build/venv/bin/python -m pytest -q -s tests/test_study_crosscheck.py``, which takes about 3 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Study (numpy)
+     - Second measurement
+     - Bound
+     - Test
+   * - PC1 energy of one evaluate ramp
+     - 43.225 fJ
+     - 43.225 fJ (ngspice integral)
+     - 2 % and positive
+     - ``test_pc_energy_against_the_ngspice_integral``
+   * - PC1 energy of one recover ramp
+     - -35.687 fJ
+     - -35.679 fJ and -35.688 fJ (ngspice integral, both cycles)
+     - 2 % and negative
+     - ``test_pc_energy_against_the_ngspice_integral``
+   * - PC1 energy per cycle, signed
+     - 1.124 fJ
+     - 1.122 fJ (ngspice integral)
+     - 2 %
+     - ``test_pc_energy_against_the_ngspice_integral``
+   * - Peak PC1 current
+     - 1.559 uA
+     - 1.559 uA (ngspice maximum), 1.038 uA (C V / T_ramp)
+     - 0.5 % from the maximum, and a factor of 1.5 either way from C V / T_ramp
+     - ``test_peak_pc_current_against_ngspice_max`` and ``test_peak_pc_current_against_charge_over_ramp``
+   * - Latency
+     - 32.21 ps
+     - 32.21 ps (ngspice ``trig``/``targ``)
+     - 5 %
+     - ``test_latency_against_ngspice_trig_targ``
+   * - Residue
+     - 0.3614 V
+     - 0.3614 V (ngspice ``find``)
+     - 1 mV
+     - ``test_residue_and_lowest_high_against_ngspice_find``
+   * - Lowest high
+     - 3.3002 V
+     - 3.3002 V (ngspice ``find``)
+     - 1 mV
+     - ``test_residue_and_lowest_high_against_ngspice_find``
+
+The latency is tens of picoseconds, so the bound is 5 % and not 0.1 ns, which would not catch a factor of 2. Note that the ngspice measures read the same samples as numpy. They check the window, the edge, the sign convention of the source current and the arithmetic, not the time step of the study's runs.
+
+The peak is 1.503 times C V / T_ramp, just outside the factor of 1.5, so ``test_peak_pc_current_against_charge_over_ramp`` fails. It stays in the suite as an expected failure and is listed on the pending list. The peak itself agrees with the ngspice maximum. C V / T_ramp is the mean current of the evaluate ramp, and the current is not flat. It is lower while both rails still rise together and peaks where the latch decides, as the latch NMOS of the rail that started evaluate at its residue turns on and pulls that rail to VSS.
+
 What was not run
 ----------------
 

@@ -29,13 +29,10 @@ DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # kit rules that the generators draw to, in um
 RULES = {
-    "Act.a": 0.15,
     "Act.b": 0.21,
     "Act.d": 0.122,
-    "Gat.a3": 0.45,
     "Gat.b": 0.18,
     "Gat.b1": 0.25,
-    "Gat.c": 0.18,
     "Gat.d": 0.07,
     "Cnt.a": 0.16,
     "Cnt.b": 0.18,
@@ -50,20 +47,15 @@ RULES = {
     "V1.a": 0.19,
     "V1.c": 0.01,
     "V1.c1": 0.05,
-    "NW.a": 0.62,
-    "NW.b1": 1.8,
     "NW.c1": 0.62,
     "NW.d1": 0.62,
     "NW.e1": 0.62,
-    "NW.f1": 0.62,
-    "pSD.a": 0.31,
     "pSD.b": 0.31,
     "pSD.c": 0.18,
     "pSD.c1": 0.03,
     "pSD.d1": 0.03,
     "pSD.i1": 0.40,
     "pSD.j1": 0.40,
-    "TGO.a": 0.27,
 }
 
 
@@ -101,7 +93,11 @@ class Template:
     # wells on different clocks (NW.b1)
     well_spacing: float = 1.8
 
-    # NWell that the tie cell keeps at each side edge, so that a one-site fill between two ties meets NW.a
+    # PC NWell of the tie cell, a band along its VDD edge and a strip down each side edge, so that ties keep a row
+    # pair's well whole. With the flipped row's well the band makes at least 3.1 um of NWell across the VDD edge,
+    # so the nBuLay that the kit derives from wide NWell runs unbroken (NBL.a, NBL.b). The strips keep a one-site fill
+    # between two ties at NW.a.
+    tie_band: float = 1.55
     edge_well: float = 0.31
 
     def track_y(self, index):

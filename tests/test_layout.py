@@ -1,153 +1,100 @@
-"""Tests of the cell generators"""
+"""Tests of the cell build command"""
 
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from edtile.cells import CellError, build, check_kit, draw
-from edtile.cells.__main__ import main
-from edtile.layout.kdb import nm
+from edtile.cells import CELLS, Built, CellError, build, check_kit
+from edtile.cells.__main__ import KDB_SITES, density, main
 from edtile.template import LAYERS, PAL3V3
 
 CASES = Path(__file__).parent / "cases"
-CELLS = ["pfal_buf", "pfal_and2", "tap", "tie", "fill"]
-SIGNALS = {"A", "A_N", "B", "B_N", "Y", "Y_N", "HI", "LO"}
-VIA, SIDE, END = 190, 10, 50
 
 
-def shapes(canvas):
-    layout = canvas.layout
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in canvas.cell.shapes(index).each():
-            yield (info.layer, info.datatype), shape
+def outline(path):
+    """(top cell name, width in sites) of a GDS file."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    box = db.Region(top.shapes(layout.layer(*LAYERS["prBoundary"]))).bbox()
+    return top.name, PAL3V3.sites(box.width() * layout.dbu)
 
 
-def pins(canvas):
-    """{net: [pin boxes]} from the labels on Metal1 and the pin shapes under them."""
-    boxes = list(db.Region(canvas.cell.shapes(canvas.layout.layer(*LAYERS["Metal1.pin"]))).each())
-    found = {}
-    for layer, shape in shapes(canvas):
-        if layer == LAYERS["Metal1.text"]:
-            point = shape.text.trans.disp
-            found[shape.text.string] = [box.bbox() for box in boxes if box.bbox().contains(point)]
-    return found
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    print(f"drawing {' '.join(CELLS)} into {out}")
+    assert main(["--out", str(out), *CELLS]) == 0
+    return out
 
 
-def via_sites(box, template=PAL3V3):
-    """Centres (x, y) where a Via1 on a Metal2 track fits in box with its enclosure."""
-    pitch, offset = nm(template.m2_pitch), nm(template.m2_offset)
-    sites = []
-    for x in range(offset, box.right, pitch):
-        for across, along in ((VIA // 2 + SIDE, VIA // 2 + END), (VIA // 2 + END, VIA // 2 + SIDE)):
-            if box.left <= x - across and x + across <= box.right and box.height() >= 2 * along:
-                sites.append((x, box.center().y))
-    return sites
+def test_command_draws_every_cell(built):
+    for name in CELLS:
+        top, sites = outline(built / "gds" / f"{name}.gds")
+        print(f"{name}: {sites} sites")
+        assert top == name
 
 
-@pytest.fixture(scope="module", params=[("cells/spice", name) for name in CELLS]
-                + [(str(CASES / folder), name) for folder in ("sizes_a", "sizes_b") for name in ("pfal_buf", "pfal_and2", "tie")])
-def drawn(request):
-    folder, name = request.param
-    print(f"drawing {name} from {folder}")
-    return name, draw(name, folder)
+def test_report_names_its_command_backend_and_widths(built):
+    report = (built / "report" / "cells.md").read_text()
+    assert report.splitlines()[0] == f"<!-- written by build/venv/bin/python -m edtile.cells --out {built} {' '.join(CELLS)} -->"
+    for name in CELLS:
+        sites = outline(built / "gds" / f"{name}.gds")[1]
+        row = re.search(rf"^\| `{name}` \| PDKMaster \| (.+) \| (\d+) \|$", report, re.M)
+        assert row and len(row[1]) > 40 and int(row[2]) == sites, f"{name}: no table row of {sites} sites"
+        assert f"| `{name}` | {KDB_SITES[name]} | {sites} | {sites - KDB_SITES[name]:+d} |" in report
 
 
-def test_every_shape_on_the_grid(drawn):
-    name, canvas = drawn
-    grid = nm(PAL3V3.grid)
-    for layer, shape in shapes(canvas):
-        points = [shape.text.trans.disp] if shape.is_text() else list(shape.polygon.each_point_hull())
-        assert all(point.x % grid == 0 and point.y % grid == 0 for point in points), f"{name}: {layer} {shape} off grid"
+def test_report_explains_the_well_of_a_lone_cell(built):
+    report = (built / "report" / "cells.md").read_text()
+    note = report.split("## Well of a lone cell")[1].split("## Density")[0]
+    assert "substrate tie to VSS" in note
+    assert f"band {PAL3V3.tie_band:g} um high" in note and f"strips {PAL3V3.edge_well:g} um wide" in note
+    assert f"at least {2 * PAL3V3.tie_band:g} um of NWell" in note
 
 
-def test_width_in_whole_sites(drawn):
-    name, canvas = drawn
-    outline = db.Region(canvas.cell.shapes(canvas.layout.layer(*LAYERS["prBoundary"]))).bbox()
-    assert outline.left == 0 and outline.bottom == 0 and outline.height() == nm(PAL3V3.height)
-    assert outline.width() % nm(PAL3V3.site_width) == 0
-    assert PAL3V3.sites(outline.width() / 1000) >= 1
+@pytest.mark.parametrize("before,now,words", [
+    (9, 11, "draws `pfal_buf` in 11 sites against 9, so those cells take more"),
+    (11, 9, "draws `pfal_buf` in 9 sites against 11, so those cells take less"),
+    (11, 11, "`pfal_buf` is as wide from both backends"),
+])
+def test_density_finding_says_which_way(monkeypatch, before, now, words):
+    monkeypatch.setitem(KDB_SITES, "pfal_buf", before)
+    text = " ".join(density([Built("pfal_buf", Path("pfal_buf.gds"), "PDKMaster", "", now)]))
+    assert words in text and f"| `pfal_buf` | {before} | {now} | {now - before:+d} |" in text
 
 
-def test_ports_labelled_on_pins(drawn):
-    name, canvas = drawn
-    found = pins(canvas)
-    from edtile.schematic import load
-    ports = set(load(name, "cells/spice").ports)
-    assert set(found) == ports, f"{name}: labels {sorted(found)} against ports {sorted(ports)}"
-    assert all(found[port] for port in ports), f"{name}: a label lies on no pin shape"
-
-
-def test_pc_pad_on_the_pc_track(drawn):
-    name, canvas = drawn
-    pad = pins(canvas).get("PC")
-    if name in ("tie", "fill"):
-        assert pad is None
-        return
-    track = nm(PAL3V3.pc_track)
-    assert any(box.bottom < track < box.top and via_sites(box) for box in pad), f"{name}: no PC pad with a via on y = {track}"
-
-
-def test_signal_pins_cross_a_metal2_track(drawn):
-    name, canvas = drawn
-    away = [nm(PAL3V3.pc_track), nm(PAL3V3.vbias_track)]
-    for net, boxes in pins(canvas).items():
-        if net not in SIGNALS:
-            continue
-        sites = [site for box in boxes for site in via_sites(box)]
-        assert sites, f"{name}: pin {net} crosses no Metal2 track with room for a Via1"
-        assert any(all(abs(y - track) >= nm(PAL3V3.track_pitch) for track in away) for _, y in sites), \
-            f"{name}: pin {net} is reachable only beside the PC or VBIAS track"
-
-
-def gate_count(canvas):
-    active = db.Region(canvas.cell.shapes(canvas.layout.layer(*LAYERS["Activ"])))
-    poly = db.Region(canvas.cell.shapes(canvas.layout.layer(*LAYERS["GatPoly"])))
-    return (active & poly).merged().count()
-
-
-def test_function_nmos_folds_just_past_the_band():
-    print("pfal_buf with function NMOS of 2.34 and 2.345 um")
-    # sizes_a holds XF1 = 2.34 um (one finger) and XF2 = 2.345 um (two), sizes_b the reverse
-    for folder in ("sizes_a", "sizes_b"):
-        assert gate_count(draw("pfal_buf", str(CASES / folder))) == 4 + 1 + 2
-    assert gate_count(draw("pfal_buf")) == 6
-
-
-def test_too_wide_a_device_fails_clearly():
-    with pytest.raises(CellError, match="XF1: w = 4.7 um needs more than 2 fingers"):
-        draw("pfal_buf", str(CASES / "too_wide"))
-    with pytest.raises(CellError, match="rise above y = 6.1 um"):
-        draw("pfal_buf", str(CASES / "tall_pmos"))
-
-
-def test_unknown_cell_fails_clearly(tmp_path):
-    with pytest.raises(CellError, match="unknown cell nocell"):
+def test_unknown_cell_stops_the_command(tmp_path, capsys):
+    with pytest.raises(CellError, match="unknown cell nocell; the PDKMaster backend draws pfal_buf"):
         build("nocell", tmp_path)
-    assert main(["--out", str(tmp_path), "nocell"]) == 1
+    assert main(["--out", str(tmp_path), "tap", "nocell", "fill"]) == 1
+    assert "error: unknown cell nocell" in capsys.readouterr().err
+    assert not (tmp_path / "gds" / "fill.gds").exists() and not (tmp_path / "report").exists()
 
 
-def test_missing_schematic_fails_clearly(tmp_path):
+def test_missing_schematic_fails_clearly(tmp_path, capsys):
     with pytest.raises(CellError, match="pfal_buf: schematic .*pfal_buf.spice does not exist"):
         build("pfal_buf", tmp_path, spice=str(tmp_path))
+    assert main(["--out", str(tmp_path), "--spice", str(tmp_path), "pfal_buf"]) == 1
+    assert "pfal_buf.spice does not exist" in capsys.readouterr().err
 
 
-def test_missing_kit_fails_clearly(tmp_path, monkeypatch):
+def test_garbled_schematic_fails_clearly(tmp_path):
+    text = (CASES / "c4m_pfal_buf.spice").read_text()
+    (tmp_path / "pfal_buf.spice").write_text(text.replace("w=1.5u", "w=wide", 1))
+    with pytest.raises(CellError, match="pfal_buf: .*'wide' is not a number"):
+        build("pfal_buf", tmp_path, spice=str(tmp_path))
+    assert not (tmp_path / "gds" / "pfal_buf.gds").exists()
+
+
+def test_missing_kit_fails_clearly(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(CellError, match="kit ihp-sg13g2 not found under"):
         check_kit()
+    assert main(["--out", str(tmp_path), "tap"]) == 1
+    assert "kit ihp-sg13g2 not found" in capsys.readouterr().err
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(CellError, match="PDK_ROOT is not set"):
         check_kit()
-
-
-def test_command_writes_gds_and_report(tmp_path):
-    assert main(["--out", str(tmp_path)] + CELLS) == 0
-    for name in CELLS:
-        layout = db.Layout()
-        layout.read(str(tmp_path / "gds" / f"{name}.gds"))
-        assert layout.top_cell().name == name
-    report = (tmp_path / "report" / "cells.md").read_text()
-    assert report.startswith("<!-- written by build/venv/bin/python -m edtile.cells")
-    assert all(f"| `{name}` | klayout.db |" in report for name in CELLS)

@@ -5,29 +5,71 @@ import sys
 from pathlib import Path
 
 from edtile.cells import CellError, build, check_kit
+from edtile.template import PAL3V3
 
-COMMAND = "build/venv/bin/python -m edtile.cells --out build"
+PROGRAM = "build/venv/bin/python -m edtile.cells"
 
-WELL_NOTE = """Each PFAL cell holds an NWell tie inside its own outline, contacted to its PC pad on the PC track.
-LVS of a cell alone then finds every PMOS bulk on PC without `joined` in the sign-off configuration, and every PFAL
-cell also ties the row's PC well right beside its own PMOS. The `tap` cell ties the same well at the row ends and at
-the tap pitch, and it ties the substrate to VSS.
+# widths in sites that the klayout.db generator drew at commit 38a11ff, before it was removed
+KDB_SITES = {"pfal_buf": 9, "pfal_and2": 12, "tap": 4, "tie": 15, "fill": 1}
+KDB_COMMIT = "38a11ff"
 
-The `tie` cell carries its PMOS in a VDD well island of its own, at least 1.8 um (NW.b1) from every PC well and at
-least 0.9 um from its VSS edge, so that two ties mirrored across VSS keep NW.b1 too. Unlike the plan, the tie does
-carry PC NWell: a band 1.55 um high along its VDD edge and 0.31 um wide strips down its side edges. Without it, two
-ties in the two rows of a pair cut the row pair's well into pieces that the unrouted abutment array sees as different
-nets (NW.b, NW.b1), and a one-site `fill` between two ties is a well 0.48 um wide (NW.a). The band's height makes at
-least 3.1 um of NWell across every VDD edge, so the nBuLay that the kit derives from wide NWell runs unbroken along the
-row pair wherever ties sit (NBL.a, NBL.b)."""
+WELL_NOTE = """Each PFAL cell holds an NWell tie inside its own outline, left of its PMOS and under its PC pad on the PC
+track, and the pad joins the tie to every PC column of the cell. LVS of a cell alone then finds every PMOS bulk on PC
+without `joined` in the sign-off configuration, and every PFAL cell ties the row's PC well right beside its own PMOS.
+Each PFAL cell carries a substrate tie to VSS as well, a row of contacts on pSD Activ along its VSS edge that Metal1
+joins to the VSS rail, so its NMOS bulk is tied inside the cell too. The `tap` cell ties the same PC well under its
+PC pad and the substrate to VSS in the same way, at the row ends and at the tap pitch. The `fill` cell carries the
+rails, the row's PC NWell band and the thick-gate oxide only.
+
+The `tie` cell carries its PMOS in a VDD well island of its own, at least {spacing:g} um (NW.b1) from every PC well and at
+least {half:g} um from its VSS edge, so that two ties mirrored across VSS keep NW.b1 too. Its NMOS sits outside every well,
+and it has no substrate tie of its own. Unlike the plan, the tie also carries PC NWell, in a band {band:g} um high along
+its VDD edge and in strips {strip:g} um wide down its side edges (`tie_band` and `edge_well` of the row template). Without
+them, two ties in the two rows of a pair cut the row pair's well into pieces that the unrouted abutment array sees as
+different nets (NW.b, NW.b1), and a one-site `fill` between two ties is a well {site:g} um wide (NW.a). With the flipped
+row's well the band makes at least {across:g} um of NWell across every VDD edge, so the nBuLay that the kit derives from wide
+NWell runs unbroken along the row pair wherever ties sit (NBL.a, NBL.b)."""
 
 
-def report(built, folder, names):
+
+def well_note(template=PAL3V3):
+    return WELL_NOTE.format(spacing=template.well_spacing, half=template.well_spacing / 2, band=template.tie_band,
+                            strip=template.edge_well, site=template.site_width, across=round(2 * template.tie_band, 3))
+
+
+def density(built):
+    """The density finding against the klayout.db generator, as lines of the report."""
+    known = [one for one in built if one.name in KDB_SITES]
+    lines = [f"A klayout.db generator drew these cells before (`{PROGRAM}` at commit {KDB_COMMIT}). It is no longer in "
+             f"the tree and stays in the git history at commit {KDB_COMMIT}. The table gives both widths in sites.",
+             "", f"| Cell | klayout.db ({KDB_COMMIT}) | PDKMaster | Difference |", "|---|---|---|---|"]
+    lines += [f"| `{one.name}` | {KDB_SITES[one.name]} | {one.sites} | {one.sites - KDB_SITES[one.name]:+d} |"
+              for one in known]
+    wider = [f"`{one.name}` in {one.sites} sites against {KDB_SITES[one.name]}" for one in known
+             if one.sites > KDB_SITES[one.name]]
+    same = [f"`{one.name}`" for one in known if one.sites == KDB_SITES[one.name]]
+    narrower = [f"`{one.name}` in {one.sites} sites against {KDB_SITES[one.name]}" for one in known
+                if one.sites < KDB_SITES[one.name]]
+    sentences = []
+    if wider:
+        sentences.append(f"The PDKMaster backend draws {listed(wider)}, so those cells take more row length than before.")
+    if narrower:
+        sentences.append(f"It draws {listed(narrower)}, so those cells take less row length than before.")
+    if same:
+        sentences.append(f"{listed(same)} {'is' if len(same) == 1 else 'are'} as wide from both backends.")
+    return lines + ["", " ".join(sentences)]
+
+
+def listed(items):
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def report(built, folder, command):
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"<!-- written by {COMMAND} {' '.join(names)} -->", "", "# Cell layouts", "",
+    lines = [f"<!-- written by {command} -->", "", "# Cell layouts", "",
              "| Cell | Backend | Why | Width (sites) |", "|---|---|---|---|"]
     lines += [f"| `{one.name}` | {one.backend} | {one.why} | {one.sites} |" for one in built]
-    lines += ["", "## Well of a lone cell", "", WELL_NOTE, ""]
+    lines += ["", "## Well of a lone cell", "", well_note(), "", "## Density", ""] + density(built) + [""]
     path = folder / "cells.md"
     path.write_text("\n".join(lines))
     return path
@@ -39,17 +81,21 @@ def main(argv=None):
     parser.add_argument("--spice", default="cells/spice", help="folder of the hand-written schematics")
     parser.add_argument("cells", nargs="+")
     options = parser.parse_args(argv)
+    command = f"{PROGRAM} --out {options.out}"
+    if options.spice != "cells/spice":
+        command += f" --spice {options.spice}"
+    command += " " + " ".join(options.cells)
     try:
         check_kit()
         built = []
         for name in options.cells:
             one = build(name, options.out, options.spice)
-            print(f"{name}: {one.sites} sites, {one.backend}, {one.path}")
+            print(f"{name}: {one.sites} site{'' if one.sites == 1 else 's'}, {one.backend}, {one.path}")
             built.append(one)
     except CellError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"report: {report(built, Path(options.out) / 'report', options.cells)}")
+    print(f"report: {report(built, Path(options.out) / 'report', command)}")
     return 0
 
 

@@ -31,13 +31,14 @@ def kit_path():
     return kit
 
 
-def control(analysis, vectors, output="waves.txt"):
-    """A .control block that runs one analysis and writes the vectors with wrdata."""
+def control(analysis, vectors, output="waves.txt", commands=()):
+    """A .control block that runs one analysis, then any commands, and writes the vectors with wrdata."""
     return "\n".join([
         ".control",
         "set num_threads=1",
         "set rndseed=1",
         analysis,
+        *commands,
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {output} " + " ".join(vectors),

@@ -1,4 +1,4 @@
-"""PDKMaster backend for PFAL cells"""
+"""PDKMaster backend for edtile cells"""
 
 import argparse
 import math
@@ -16,11 +16,23 @@ from edtile import schematic as schematics
 from edtile.template import LAYERS, PAL3V3, RULES
 
 NAME = "PDKMaster"
-WHY = ("PDKMaster's circuit layouter with hand placement on edtile's own pal3v3 canvas, written to GDS by "
-       "pdkmaster-io-klayout; flexcell's active columns can't draw a PFAL gate, because they put every PMOS bulk and "
-       "an NWell tie on VDD, size a device only as the canvas minimum or the largest that fits, and route no gate "
-       "over the PMOS")
-CELLS = ("pfal_buf", "pfal_and2")
+PFAL_WHY = ("PDKMaster's circuit layouter with hand placement on edtile's own pal3v3 canvas, written to GDS by "
+            "pdkmaster-io-klayout. The active columns of c4m-flexcell can't draw a PFAL gate, because they put every "
+            "PMOS bulk and an NWell tie on VDD, size a device only as the canvas minimum or the largest that fits, and "
+            "route no gate over the PMOS.")
+WHY = {
+    "pfal_buf": PFAL_WHY,
+    "pfal_and2": PFAL_WHY,
+    "tap": ("PDKMaster's circuit layouter draws its NWell tie, PC pad and substrate tie as wires on edtile's own pal3v3 "
+            "canvas. There is no transistor for c4m-flexcell to compose."),
+    "tie": ("PDKMaster's circuit layouter with hand placement draws its two transistors, the VDD well island and the "
+            "PC NWell band and side strips. The active columns of c4m-flexcell can't, because they put the PMOS in the "
+            "canvas's NWell band, which is the row's PC well."),
+    "fill": ("PDKMaster's circuit layouter draws its rails, PC NWell band and oxide on edtile's own pal3v3 canvas. "
+             "There is no transistor for c4m-flexcell to compose."),
+}
+PFAL = ("pfal_buf", "pfal_and2")
+CELLS = PFAL + ("tap", "tie", "fill")
 SPICE = Path(__file__).resolve().parents[2] / "cells" / "spice"
 
 # widths in um that the generator places and wires, by device role
@@ -345,6 +357,8 @@ class Plan:
     metals: list = field(default_factory=list)  # (net, box)
     pins: dict = field(default_factory=dict)  # {net: box}
     psd: list = field(default_factory=list)
+    wells: list = field(default_factory=list)  # NWell (net, box)
+    body: str = "PC"  # the well net of PMOS columns and NWell ties
 
     @property
     def sites(self):
@@ -428,25 +442,7 @@ class Cell:
 
     def draw_devices(self, plan):
         for chain, kind in ((self.left.chain, "n"), (self.nmos, "n"), (self.right.chain, "n"), (self.pmos, "p")):
-            for at in range(1, len(chain), 2):
-                gate = chain[at]
-                plan.transistors.append((gate, kind, gate.centre, gate.bottom + gate.width / 2))
-
-                # bridge each gate's Activ to its columns
-                for side, column in ((-1, chain[at - 1]), (1, chain[at + 1])):
-                    edge = gate.left if side < 0 else gate.right
-                    height = gate.width
-                    if column.contacted:
-                        span = sorted((edge, column.x))
-                    else:
-                        other = chain[at + 2 * side]
-                        span = sorted((edge, other.right if side < 0 else other.left))
-                        height = min(gate.width, other.width)
-                    if span[1] > span[0]:
-                        plan.actives.append((column.net, kind, (span[0], gate.bottom, span[1], gate.bottom + height)))
-            for column in chain[0::2]:
-                if column.contacted:
-                    plan.actives.append((column.net, kind, (column.x - STRIP // 2, column.bottom, column.x + STRIP // 2, column.top)))
+            draw_chain(plan, chain, kind)
 
         # contact the columns, the PMOS drains below the PC pad
         for chain in (self.left.chain, self.nmos, self.right.chain):
@@ -458,16 +454,9 @@ class Cell:
             column.metal = plan.column_contacts(column, "p", math.inf if column.route == "up" else drain_top)
 
     def draw_rails(self, plan):
-        width = plan.width
-        plan.metal("VSS", (0, -RAIL_HALF, width, RAIL_HALF), pin=True)
-        plan.metal("VDD", (0, HEIGHT - RAIL_HALF, width, HEIGHT + RAIL_HALF), pin=True)
-
-        # tie the substrate to VSS under the rail
-        plan.actives.append(("VSS", "ptap", (MARGIN, TIE[0], width - MARGIN, TIE[1])))
-        count = (width - 2 * MARGIN - 2 * R["Cnt.c"] - CUT) // PITCH + 1
-        plan.contacts.append(("VSS", "ptap", width // 2, (TIE[0] + TIE[1]) // 2, 1, count))
-        plan.psd.append((PSD_EDGE, PSD_EDGE, width - PSD_EDGE, TIE_PSD))
-        plan.metal("VSS", (MARGIN, 0, width - MARGIN, TIE_METAL))
+        draw_rails(plan)
+        plan.wells.append(("PC", (0, WELL, plan.width, HEIGHT)))
+        substrate_tie(plan)
 
     def wire_columns(self, plan):
         # wire the latch: VSS to the rail, Y and Y_N from the channel to the PMOS drains, PC to the pad
@@ -564,15 +553,8 @@ class Cell:
         return None
 
     def check_pins(self, plan):
-        for net, box in plan.pins.items():
-            if net in SUPPLIES:
-                continue
-            y = (box[1] + box[3]) // 2
-            if min(abs(y - PC_Y), abs(y - nm(T.vbias_track))) < nm(T.track_pitch):
-                raise C4mError(f"{self.name}: the {net} pin lies within one track of the PC or VBIAS track")
-            if track_in(box[0], box[2]) is None:
-                return None, box[0]
-        return plan, None
+        short = check_pins(plan)
+        return (None, short) if short is not None else (plan, None)
 
 
 def pad_room(plan, y, members):
@@ -596,6 +578,209 @@ def pad_room(plan, y, members):
     return short
 
 
+def draw_chain(plan, chain, kind):
+    """The transistors of a placed chain, each gate's Activ bridged to its columns, and the columns' strips."""
+    for at in range(1, len(chain), 2):
+        gate = chain[at]
+        plan.transistors.append((gate, kind, gate.centre, gate.bottom + gate.width / 2))
+
+        # bridge the gate's Activ to its columns
+        for side, column in ((-1, chain[at - 1]), (1, chain[at + 1])):
+            edge = gate.left if side < 0 else gate.right
+            height = gate.width
+            if column.contacted:
+                span = sorted((edge, column.x))
+            else:
+                other = chain[at + 2 * side]
+                span = sorted((edge, other.right if side < 0 else other.left))
+                height = min(gate.width, other.width)
+            if span[1] > span[0]:
+                plan.actives.append((column.net, kind, (span[0], gate.bottom, span[1], gate.bottom + height)))
+    for column in chain[0::2]:
+        if column.contacted:
+            plan.actives.append((column.net, kind, (column.x - STRIP // 2, column.bottom, column.x + STRIP // 2, column.top)))
+
+
+def draw_rails(plan):
+    plan.metal("VSS", (0, -RAIL_HALF, plan.width, RAIL_HALF), pin=True)
+    plan.metal("VDD", (0, HEIGHT - RAIL_HALF, plan.width, HEIGHT + RAIL_HALF), pin=True)
+
+
+def substrate_tie(plan):
+    """Substrate tie to VSS under the rail."""
+    width = plan.width
+    plan.actives.append(("VSS", "ptap", (MARGIN, TIE[0], width - MARGIN, TIE[1])))
+    count = (width - 2 * MARGIN - 2 * R["Cnt.c"] - CUT) // PITCH + 1
+    plan.contacts.append(("VSS", "ptap", width // 2, (TIE[0] + TIE[1]) // 2, 1, count))
+    plan.psd.append((PSD_EDGE, PSD_EDGE, width - PSD_EDGE, TIE_PSD))
+    plan.metal("VSS", (MARGIN, 0, width - MARGIN, TIE_METAL))
+
+
+def check_pins(plan):
+    """None when every signal pin crosses a Metal2 track, else the left edge of the first that doesn't."""
+    for net, box in plan.pins.items():
+        if net in SUPPLIES:
+            continue
+        y = (box[1] + box[3]) // 2
+        if min(abs(y - PC_Y), abs(y - nm(T.vbias_track))) < nm(T.track_pitch):
+            raise C4mError(f"{plan.name}: the {net} pin lies within one track of the PC or VBIAS track")
+        if track_in(box[0], box[2]) is None:
+            return box[0]
+    return None
+
+
+def centred(box, side=2):
+    """box with one side edge (0 left, 2 right) and its top moved out by 5 nm where needed, so that its centre, where
+    the label goes, is on the grid."""
+    box = list(box)
+    box[side] += (box[0] + box[2]) % (2 * GRID) * (1 if side else -1)
+    box[3] += (box[1] + box[3]) % (2 * GRID)
+    return tuple(box)
+
+
+# physical and static cells
+
+TIE_BAND = nm(T.tie_band)
+EDGE_WELL = nm(T.edge_well)
+WELL_SPACE = nm(T.well_spacing)
+
+# A square NWell tie meets the Activ area rule (Act.d) with one contact.
+NTAP = ceil_to(math.ceil(math.sqrt(RULES["Act.d"]) * 1000), 10)
+
+# The tie's NMOS sits low, with its contacts clear of the VSS rail by the wide-metal space (M1.e).
+TIE_NMOS_BOTTOM = RAIL_HALF + R["M1.e"] + R["M1.c1"] - R["Cnt.c"]
+
+
+def physical_schematic(name, sch, ports, count):
+    if set(sch.ports) != set(ports):
+        raise C4mError(f"{sch.path}: {name} has ports {' '.join(sch.ports)}, not {' '.join(ports)}")
+    if len(sch.devices) != count:
+        raise C4mError(f"{sch.path}: {name} should hold {count} devices, not {len(sch.devices)}")
+
+
+def fill_plan(name, sch):
+    physical_schematic(name, sch, ("VDD", "VSS"), 0)
+    plan = Plan(name, sch.ports, {"VDD", "VSS", "pc_well"}, SITE)
+    draw_rails(plan)
+    plan.wells.append(("pc_well", (0, WELL, plan.width, HEIGHT)))
+    return plan
+
+
+def tap_plan(name, sch):
+    physical_schematic(name, sch, SUPPLIES, 0)
+    margin = R["NW.e1"]
+    width = ceil_to(2 * margin + STRIP + PITCH, SITE)
+    plan = Plan(name, sch.ports, set(SUPPLIES), width)
+    draw_rails(plan)
+    plan.wells.append(("PC", (0, WELL, width, HEIGHT)))
+    substrate_tie(plan)
+
+    # tie the NWell to the PC pad, which reaches past it to a Via1 on the Metal2 tracks at either end
+    left, right = margin, width - margin
+    count = (right - left - STRIP) // PITCH + 1
+    plan.actives.append(("PC", "ntap", (left, PC_Y - STRIP // 2, right, PC_Y + STRIP // 2)))
+    plan.contacts.append(("PC", "ntap", (left + right) // 2, PC_Y, 1, count))
+    first = track_in(left - VIA_HALF, right)
+    last = first + (right - first) // nm(T.m2_pitch) * nm(T.m2_pitch)
+    plan.metal("PC", centred((min(left, first - VIA_HALF), PC_PAD[0], max(right, last + VIA_HALF), PC_PAD[1])), pin=True)
+    return plan
+
+
+def tie_devices(name, sch):
+    physical_schematic(name, sch, ("HI", "LO", "VDD", "VSS"), 2)
+    pmos = next((device for device in sch.devices if device.kind == "pmos"), None)
+    nmos = next((device for device in sch.devices if device.kind == "nmos"), None)
+    if not (pmos and nmos and {pmos.drain, pmos.source} == {"HI", "VDD"} and pmos.gate == "LO" and pmos.bulk == "VDD"
+            and {nmos.drain, nmos.source} == {"LO", "VSS"} and nmos.gate == "HI" and nmos.bulk == "VSS"):
+        raise C4mError(f"{sch.path}: {name} needs a PMOS from HI to VDD with gate LO and bulk VDD, and an NMOS from LO "
+                       "to VSS with gate HI and bulk VSS")
+    for device in (pmos, nmos):
+        if nm(device.l) != GATE_L:
+            raise C4mError(f"{sch.path}: {device.name} has l = {device.l:g} um, and the row is drawn for l = {T.gate_length:g} um")
+        if nm(device.w) % GRID or nm(device.w) < STRIP:
+            raise C4mError(f"{sch.path}: {device.name} has w = {device.w:g} um, under {um(STRIP):g} um or off the "
+                           f"{T.grid:g} um grid")
+    return pmos, nmos
+
+
+def tie_plan(name, sch):
+    """PMOS and its VDD tie in an NWell island, NMOS left of it; PC NWell only in the band and side strips."""
+    pmos, nmos = tie_devices(name, sch)
+    enclosure = R["NW.c1"]
+    island_left = EDGE_WELL + WELL_SPACE
+    band = HEIGHT - TIE_BAND
+    island_top = band - WELL_SPACE
+
+    # place the NMOS at the left, clear of the island by NW.d1
+    n_gate = fingers(nmos, 1, TIE_NMOS_BOTTOM)[0]
+    n_chain = [Column("LO"), n_gate, Column("VSS")]
+    n_right = place_chain(n_chain, MARGIN)
+    if n_right > island_left - R["NW.d1"]:
+        raise C4mError(f"{name}: the NMOS does not fit left of the PMOS island")
+
+    # place the PMOS below the island top, and right of it its VDD tie
+    p_top = island_top - enclosure
+    p_gate = fingers(pmos, 1, p_top - nm(pmos.w))[0]
+    p_chain = [Column("HI"), p_gate, Column("VDD")]
+    p_left = island_left + enclosure
+    p_right = place_chain(p_chain, p_left)
+    tie_left = p_right + R["pSD.c"] + R["pSD.d1"]
+    tie_box = (tie_left, p_top - NTAP, tie_left + NTAP, p_top)
+    width = ceil_to(tie_box[2] + enclosure + WELL_SPACE + EDGE_WELL, SITE)
+    island = (island_left, min(p_gate.bottom, tie_box[1]) - enclosure, width - island_left, island_top)
+    if island[1] < WELL_SPACE // 2:
+        raise C4mError(f"{name}: a PMOS of w = {pmos.w:g} um brings its island within NW.b1 of the island of a tie "
+                       "mirrored across VSS")
+
+    # HI runs under the PMOS and over the NMOS, LO over the PMOS
+    clear = -R["Cnt.c"] + R["M1.c1"] + R["M1.b"] + PAD // 2
+    hi_y = ceil_to(max(n_gate.top + clear, n_gate.top + R["Cnt.e"] + CUT // 2, nm(T.vbias_track) + nm(T.track_pitch)), GRID)
+    lo_y = ceil_to(p_top + clear, GRID)
+    if hi_y + PAD + R["M1.b"] > lo_y:
+        raise C4mError(f"{name}: an NMOS of w = {nmos.w:g} um leaves no room for the HI wire below the LO wire")
+
+    plan = Plan(name, sch.ports, {"HI", "LO", "VDD", "VSS", "pc_well"}, width, body="VDD")
+    draw_rails(plan)
+    plan.wells += [("pc_well", (0, band, width, HEIGHT)), ("pc_well", (0, WELL, EDGE_WELL, band)),
+                   ("pc_well", (width - EDGE_WELL, WELL, width, band)), ("VDD", island)]
+    plan.psd.append((p_left - R["pSD.c"], p_gate.bottom - R["pSD.i1"], p_right + R["pSD.c"], p_top + R["pSD.i1"]))
+    draw_chain(plan, n_chain, "n")
+    draw_chain(plan, p_chain, "p")
+    low, ground = n_chain[0::2]
+    drain, source = p_chain[0::2]
+    for column in n_chain[0::2]:
+        column.metal = plan.column_contacts(column, "n")
+    for column in p_chain[0::2]:
+        column.metal = plan.column_contacts(column, "p")
+    plan.actives.append(("VDD", "ntap", tie_box))
+    tie_x, tie_y = (tie_box[0] + tie_box[2]) // 2, (tie_box[1] + tie_box[3]) // 2
+    plan.contacts.append(("VDD", "ntap", tie_x, tie_y, 1, 1))
+
+    # draw the gate lines up to their contacts
+    for gate, y in ((n_gate, hi_y), (p_gate, lo_y)):
+        plan.polys.append((gate.net, (gate.left, gate.top, gate.right, y + POLY_PAD // 2)))
+        plan.contacts.append((gate.net, "poly", gate.centre, y, 1, 1))
+
+    # wire VDD and VSS to the rails
+    rail = HEIGHT - RAIL_HALF
+    plan.metal("VDD", (source.x - CUT // 2, source.metal[0], source.x + CUT // 2, rail))
+    plan.metal("VDD", (tie_x - CUT // 2, tie_y - CUT // 2 - R["M1.c1"], tie_x + CUT // 2, rail))
+    plan.metal("VSS", (ground.x - CUT // 2, 0, ground.x + CUT // 2, ground.metal[1]))
+
+    # wire LO up and over to the PMOS gate, HI down and over to the NMOS gate
+    plan.metal("LO", (low.x - CUT // 2, low.metal[0], low.x + CUT // 2, lo_y))
+    plan.metal("HI", (drain.x - CUT // 2, min(hi_y, drain.metal[0]), drain.x + CUT // 2, drain.metal[1]))
+    end = CUT // 2 + R["M1.c1"]
+    plan.metal("LO", centred((low.x - CUT // 2, lo_y - PAD // 2, p_gate.centre + end, lo_y + PAD // 2)), pin=True)
+    plan.metal("HI", centred((n_gate.centre - end, hi_y - PAD // 2, drain.x + CUT // 2, hi_y + PAD // 2), side=0), pin=True)
+    if check_pins(plan) is not None:
+        raise C4mError(f"{name}: a pin crosses no Metal2 track")
+    return plan
+
+
+PLANNERS = {"tap": tap_plan, "tie": tie_plan, "fill": fill_plan}
+
+
 # draw the plan with PDKMaster
 
 def canvas():
@@ -615,13 +800,14 @@ def rect(box):
     return geo.Rect(left=um(box[0]), bottom=um(box[1]), right=um(box[2]), top=um(box[3]))
 
 
-class PfalCell(pdkfab.FactoryCell):
+class PlanCell(pdkfab.FactoryCell):
     def __init__(self, *, name, fab, plan):
         super().__init__(name=name, fab=fab)
         ckt = self.new_circuit()
         nets = {net: ckt.new_net(name=net, external=net in plan.ports) for net in sorted(plan.nets)}
         layouter = self.new_circuitlayouter()
-        in_well = {"well": NWELL, "well_net": nets["PC"]}
+        body = nets.get(plan.body)
+        in_well = {"well": NWELL, "well_net": body}
 
         # place the transistors
         for gate, kind, x, y in plan.transistors:
@@ -643,9 +829,9 @@ class PfalCell(pdkfab.FactoryCell):
             else:
                 extra = {"bottom": ACTIVE, "bottom_enclosure": prp.Enclosure(um(R["Cnt.c"]))}
                 if kind == "p":
-                    extra.update(bottom_implant=PSD, bottom_well=NWELL, well_net=nets["PC"])
+                    extra.update(bottom_implant=PSD, bottom_well=NWELL, well_net=body)
                 elif kind == "ntap":
-                    extra.update(bottom_well=NWELL, well_net=nets["PC"])
+                    extra.update(bottom_well=NWELL, well_net=body)
                 elif kind == "ptap":
                     extra.update(bottom_implant=PSD, bottom_implant_enclosure=prp.Enclosure(um(R["pSD.c1"])))
             layouter.add_wire(net=nets[net], wire=CONT, x=um(x), y=um(y), rows=rows, columns=columns, **extra)
@@ -657,7 +843,8 @@ class PfalCell(pdkfab.FactoryCell):
 
         # draw the well, implants, oxide and outline
         outline = rect((0, 0, plan.width, HEIGHT))
-        layouter.add_wire(net=nets["PC"], wire=NWELL, shape=rect((0, WELL, plan.width, HEIGHT)))
+        for net, box in plan.wells:
+            layouter.add_wire(net=nets[net], wire=NWELL, shape=rect(box))
         for box in plan.psd:
             layouter.add_portless(prim=PSD, shape=rect(box))
         layouter.add_portless(prim=OXIDE, shape=outline)
@@ -668,12 +855,14 @@ class PfalCell(pdkfab.FactoryCell):
 def plan_for(name, schematic=None):
     """The plan of cell name from its schematic (default cells/spice/NAME.spice)."""
     if name not in CELLS:
-        raise C4mError(f"the {NAME} backend draws {' and '.join(CELLS)}, not '{name}'")
+        raise C4mError(f"the {NAME} backend draws {', '.join(CELLS[:-1])} and {CELLS[-1]}, not '{name}'")
     path = Path(schematic) if schematic else SPICE / f"{name}.spice"
     try:
         sch = schematics.read(path, name)
     except schematics.SchematicError as error:
         raise C4mError(str(error)) from error
+    if name in PLANNERS:
+        return PLANNERS[name](name, sch)
     return Cell(name, sch).plan()
 
 
@@ -683,7 +872,7 @@ def draw(name, out_dir, schematic=None):
     grid = canvas()
     lib = pdklib.RoutingGaugeLibrary(name="edtile_c4m", tech=kit.tech, routinggauge=grid.routinggauge)
     fab = flexfab.StdCellFactory(lib=lib, cktfab=kit.cktfab, layoutfab=kit.layoutfab, canvas=grid)
-    fab.new_cell(name=name, cell_class=PfalCell, plan=plan)
+    fab.new_cell(name=name, cell_class=PlanCell, plan=plan)
 
     # The kit maps prBoundary to 189/0, and the row's outline is on 189/4.
     layers = {**kit.gds_layers, BOUNDARY.name: LAYERS["prBoundary"]}
@@ -696,7 +885,7 @@ def draw(name, out_dir, schematic=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m edtile.layout.c4m", description=f"Draw PFAL cells with {NAME} on the {T.name} row.")
+    parser = argparse.ArgumentParser(prog="python -m edtile.layout.c4m", description=f"Draw edtile cells with {NAME} on the {T.name} row.")
     parser.add_argument("--out", type=Path, default=Path("build/c4m"), help="folder for NAME.gds (default build/c4m)")
     parser.add_argument("--spice", type=Path, help="folder of the schematics NAME.spice (default cells/spice)")
     parser.add_argument("cells", nargs="+", metavar="cell", help=" or ".join(CELLS))

@@ -238,7 +238,7 @@ def prepare_cells(case, folder):
     return dut, write_variant(buffer, folder / buffer.path.name, widths=sized(buffer, case.ratio))
 
 
-def cell_deck(case, dut, load):
+def cell_deck(case, dut, load, commands=()):
     corner = case.corner
     clocks = FourPhase(case.period, corner.vdd)
     sequence = words(case)
@@ -285,7 +285,7 @@ def cell_deck(case, dut, load):
     vectors = ["v(pc1)", "i(vpc1)", "v(vdd)", "i(vdd)", "v(y)", "v(y_n)", "i(vmy)", "i(vmy_n)"]
     for node in inputs:
         vectors += [f"v({node})", f"i(v{node})", f"v({node}_n)", f"i(v{node}_n)"]
-    lines.append(ngspice.control(f"tran {case.period / 1000:.6g} {stop:.6g}", vectors))
+    lines.append(ngspice.control(f"tran {case.period / 1000:.6g} {stop:.6g}", vectors, commands=commands))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

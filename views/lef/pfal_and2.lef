@@ -7,7 +7,7 @@ MACRO pfal_and2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN pfal_and2 0 0 ;
-  SIZE 5.76 BY 6.72 ;
+  SIZE 7.2 BY 6.72 ;
   SYMMETRY X Y ;
   SITE pal3v3 ;
   PIN A
@@ -15,7 +15,7 @@ MACRO pfal_and2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.515 1.535 1.605 1.825 ;
+        RECT 0.68 1.665 2.25 1.955 ;
     END
   END A
   PIN A_N
@@ -23,7 +23,7 @@ MACRO pfal_and2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.845 1.535 4.185 1.825 ;
+        RECT 5.77 1.665 7.11 1.955 ;
     END
   END A_N
   PIN B
@@ -31,7 +31,7 @@ MACRO pfal_and2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.515 2.015 1.605 2.305 ;
+        RECT 0.68 2.145 2.25 2.435 ;
     END
   END B
   PIN B_N
@@ -39,7 +39,7 @@ MACRO pfal_and2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.705 1.535 5.67 1.825 ;
+        RECT 4.43 2.145 5.25 2.435 ;
     END
   END B_N
   PIN PC
@@ -47,10 +47,10 @@ MACRO pfal_and2
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.94 0.335 5.315 ;
-        RECT 4.365 0.94 4.525 5.605 ;
-        RECT 2.645 4.57 2.805 5.315 ;
-        RECT 0.175 5.315 4.365 5.605 ;
+        RECT 0.34 1.21 0.5 5.315 ;
+        RECT 5.43 1.21 5.59 5.605 ;
+        RECT 3.26 4.57 3.42 5.315 ;
+        RECT 0.34 5.315 5.43 5.605 ;
     END
   END PC
   PIN Y
@@ -58,9 +58,10 @@ MACRO pfal_and2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.785 0.46 1.945 2.665 ;
-        RECT 1.945 2.375 3.285 2.665 ;
-        RECT 1.815 2.665 1.975 4.83 ;
+        RECT 1.92 0.77 2.59 0.93 ;
+        RECT 1.92 0.93 2.08 1.47 ;
+        RECT 2.43 0.93 2.59 4.83 ;
+        RECT 2.59 1.665 3.88 1.955 ;
     END
   END Y
   PIN Y_N
@@ -68,12 +69,11 @@ MACRO pfal_and2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.505 0.46 5.195 0.66 ;
-        RECT 5.195 0.46 5.355 1.2 ;
-        RECT 3.505 0.66 3.665 3.505 ;
-        RECT 2.165 3.215 3.475 3.505 ;
-        RECT 3.475 3.215 3.505 4.83 ;
-        RECT 3.505 3.505 3.635 4.83 ;
+        RECT 4.09 0.77 6.26 0.93 ;
+        RECT 6.26 0.77 6.42 1.47 ;
+        RECT 4.09 0.93 4.25 4.83 ;
+        RECT 4.6 0.93 4.76 1.47 ;
+        RECT 2.8 2.145 4.09 2.435 ;
     END
   END Y_N
   PIN VDD
@@ -81,7 +81,7 @@ MACRO pfal_and2
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0 6.48 5.76 6.96 ;
+        RECT 0 6.48 7.2 6.96 ;
     END
   END VDD
   PIN VSS
@@ -89,8 +89,9 @@ MACRO pfal_and2
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.24 5.76 0.24 ;
-        RECT 2.645 0.24 2.805 0.82 ;
+        RECT 0 -0.24 7.2 0.24 ;
+        RECT 0.27 0.24 6.93 0.55 ;
+        RECT 3.26 0.55 3.42 1.47 ;
     END
   END VSS
 END pfal_and2

@@ -7,7 +7,7 @@ MACRO pfal_buf
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN pfal_buf 0 0 ;
-  SIZE 4.32 BY 6.72 ;
+  SIZE 5.28 BY 6.72 ;
   SYMMETRY X Y ;
   SITE pal3v3 ;
   PIN A
@@ -15,7 +15,7 @@ MACRO pfal_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.515 1.535 0.955 1.825 ;
+        RECT 0.68 1.665 1.5 1.955 ;
     END
   END A
   PIN A_N
@@ -23,7 +23,7 @@ MACRO pfal_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.295 1.535 3.705 1.825 ;
+        RECT 3.68 1.665 4.5 1.955 ;
     END
   END A_N
   PIN PC
@@ -31,10 +31,10 @@ MACRO pfal_buf
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.94 0.335 5.315 ;
-        RECT 3.885 0.94 4.045 5.605 ;
-        RECT 2.095 4.57 2.255 5.315 ;
-        RECT 0.175 5.315 3.885 5.605 ;
+        RECT 0.34 1.21 0.5 5.315 ;
+        RECT 4.68 1.21 4.84 5.605 ;
+        RECT 2.51 4.57 2.67 5.315 ;
+        RECT 0.34 5.315 4.68 5.605 ;
     END
   END PC
   PIN Y
@@ -42,9 +42,10 @@ MACRO pfal_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.135 0.46 1.295 2.665 ;
-        RECT 1.295 2.375 2.735 2.665 ;
-        RECT 1.265 2.665 1.425 4.83 ;
+        RECT 1.17 0.77 1.84 0.93 ;
+        RECT 1.17 0.93 1.33 1.47 ;
+        RECT 1.68 0.93 1.84 4.83 ;
+        RECT 1.84 1.665 3.13 1.955 ;
     END
   END Y
   PIN Y_N
@@ -52,9 +53,10 @@ MACRO pfal_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.955 0.46 3.115 3.215 ;
-        RECT 1.615 3.215 3.115 3.505 ;
-        RECT 2.925 3.505 3.085 4.83 ;
+        RECT 3.34 0.77 4.01 0.93 ;
+        RECT 3.34 0.93 3.5 4.83 ;
+        RECT 3.85 0.93 4.01 1.47 ;
+        RECT 2.05 2.145 3.34 2.435 ;
     END
   END Y_N
   PIN VDD
@@ -62,7 +64,7 @@ MACRO pfal_buf
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0 6.48 4.32 6.96 ;
+        RECT 0 6.48 5.28 6.96 ;
     END
   END VDD
   PIN VSS
@@ -70,8 +72,9 @@ MACRO pfal_buf
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.24 4.32 0.24 ;
-        RECT 2.095 0.24 2.255 0.82 ;
+        RECT 0 -0.24 5.28 0.24 ;
+        RECT 0.27 0.24 5.01 0.55 ;
+        RECT 2.51 0.55 2.67 1.47 ;
     END
   END VSS
 END pfal_buf

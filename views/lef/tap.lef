@@ -15,7 +15,7 @@ MACRO tap
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.54 5.315 1.38 5.605 ;
+        RECT 0.615 5.315 1.305 5.605 ;
     END
   END PC
   PIN VDD

@@ -15,7 +15,7 @@ MACRO tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.525 1.535 2.8 1.825 ;
+        RECT 0.7 1.535 2.8 1.825 ;
         RECT 2.8 1.535 2.96 2.58 ;
     END
   END HI
@@ -24,8 +24,8 @@ MACRO tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.56 0.335 3.2 ;
-        RECT 0.335 2.91 3.44 3.2 ;
+        RECT 0.34 0.56 0.5 3.2 ;
+        RECT 0.5 2.91 3.43 3.2 ;
     END
   END LO
   PIN VDD
@@ -34,7 +34,7 @@ MACRO tie
     PORT
       LAYER Metal1 ;
         RECT 3.63 2.32 3.79 6.48 ;
-        RECT 4.17 2.44 4.33 6.48 ;
+        RECT 4.165 2.445 4.325 6.48 ;
         RECT 0 6.48 7.2 6.96 ;
     END
   END VDD
@@ -44,7 +44,7 @@ MACRO tie
     PORT
       LAYER Metal1 ;
         RECT 0 -0.24 7.2 0.24 ;
-        RECT 1.005 0.24 1.165 0.82 ;
+        RECT 1.17 0.24 1.33 0.82 ;
     END
   END VSS
 END tie

@@ -1,0 +1,3 @@
+* fill for the PDKMaster backend tests
+.subckt fill VDD VSS
+.ends fill

@@ -1,0 +1,3 @@
+* tap for the PDKMaster backend tests
+.subckt tap PC VDD VSS
+.ends tap
