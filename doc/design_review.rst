@@ -19,7 +19,7 @@ Findings of the first review
      - With the PFAL PMOS bulk on VDD, the falling rail stops at about 1 V in recover, and the next evaluate shorts PC to VSS through the latch.
      - high
      - Every PFAL PMOS has its bulk on its row's power clock. Rows of a pair share the phase, wells on different clocks keep 1.8 um apart, and cells that need a PMOS on VDD draw their own well island.
-     - The schematic study (``make studies``, report in ``doc/schematic_study.rst``) at both corners, both data patterns and both bulk choices. The specification row that holds the residue below the NMOS threshold is not written yet (pending).
+     - The schematic study (``make studies``, report in ``doc/schematic_study.rst``) at both corners, both data patterns and both bulk choices. The specification row ``pfal_residue`` holds the highest rail of ``pfal_buf`` and ``pfal_and2`` at the end of recover at or below 0.5 V at both corners, on the extracted layout (bench ``benches/pfal_swing.sp``), which is below the HV NMOS threshold of about 0.6 V that the study measured.
    * - R2
      - The Equation (1) check and a fit of a/T + b fail on a correct cell, because E(T) has a minimum, and a comparison with R C^2 V^2 misses the second ramp.
      - medium
@@ -49,7 +49,7 @@ Findings of the first review
      - A Liberty function Y = IQ & PC needs a PC-fall arc that never reaches its slew threshold.
      - high
      - Liberty only for the static cells. A three-state model is tried on ``pfal_buf`` first.
-     - ``signoff run --only logic,liberty,arcs`` on ``pfal_buf`` without Liberty, recorded in ``doc/signoff_notes.rst``. The three-state trial belongs to characterisation (pending).
+     - ``signoff run --only logic,liberty,arcs`` without Liberty, recorded in ``doc/signoff_notes.rst``. Liberty and arcs stay on the pending list. The three-state trial belongs to characterisation (pending).
    * - R8
      - The macro as a ``row = false`` cell had no Verilog, vectors or levels, so its logic check could not pass.
      - high

@@ -96,7 +96,31 @@ Cells
      - VDD VSS
      - rails, wells and oxide only
 
-Every PFAL cell holds an NWell tie onto its own PC pad. LVS of a lone cell then finds the PMOS bulk on PC, and every PFAL cell also ties the row's well right beside its PMOS. One consequence is a rule for the idle spare ``spare_pfal_and2``, which is not drawn yet. Its PC pin sits on the LO net of a tie cell, so a well tie onto its PC pad inside the row's shared well would short that row's power clock to LO. The spare must therefore draw its own NWell island, tied to its own PC pin and 1.8 um from the row's wells, and its PC pad is left out of the strap's via list (second review, case S1).
+Every cell is drawn by PDKMaster's circuit layouter on edtile's own ``pal3v3`` canvas (``edtile/layout/c4m.py``) and written to GDS by pdkmaster-io-klayout, with device sizes read from the hand-written schematics in ``cells/spice/``. The active columns of c4m-flexcell are not used, because they put every PMOS bulk and an NWell tie on VDD. No cell uses the ``klayout.db`` fallback. ``make cells`` writes the list of backends and widths to ``build/report/cells.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (sites)
+     - Width (um)
+   * - ``pfal_buf``
+     - 11
+     - 5.28
+   * - ``pfal_and2``
+     - 15
+     - 7.20
+   * - ``tap``
+     - 4
+     - 1.92
+   * - ``tie``
+     - 15
+     - 7.20
+   * - ``fill``
+     - 1
+     - 0.48
+
+Every PFAL cell holds an NWell tie onto its own PC pad and a substrate tie onto VSS. LVS of a lone cell then finds the PMOS bulk on PC, and every PFAL cell also ties the row's well right beside its PMOS. One consequence is a rule for the idle spare ``spare_pfal_and2``, which is not drawn yet. Its PC pin sits on the LO net of a tie cell, so a well tie onto its PC pad inside the row's shared well would short that row's power clock to LO. The spare must therefore draw its own NWell island, tied to its own PC pin and 1.8 um from the row's wells, and its PC pad is left out of the strap's via list (second review, case S1).
 
 The Verilog model of a PFAL cell captures its function on the rising PC and drives Y = PC & q and Y_N = PC & !q, which matches the transistors inside the stated swing. The sign-off's logic check runs the cells on four-phase vectors (``signoff/logic.toml``). Only the hold step is judged, because the outputs are undriven in recover and wait.
 

@@ -1,0 +1,87 @@
+Sign-off notes
+==============
+
+The library is signed off by ``signoff run signoff/edtile.toml``, which reads the locked limits in ``signoff/edtile.limits.toml`` and the project's own rows in ``signoff/logic.toml``. Only a last line of ``SIGNOFF PASS`` is signed off. While parts of the specification are not built, the run ends ``SIGNOFF OPEN`` and every open item stands on ``signoff/pending``. This page records runs that the design review asks for.
+
+Logic of the power-clocked cells
+--------------------------------
+
+The logic check drives every input with a straight ramp whose 20 % to 80 % time is 1/200 of ``step_ns``. With ``step_ns = 3000`` the power clock's ramps are the nominal 25 ns, and each level is sampled 2.7 us into its step. The vectors follow the four-phase protocol (new inputs while PC is low, PC rises, inputs fall to 00 while PC is high, PC falls), and only the hold step is judged against ``levels`` (highest 0 at 0.5 V, lowest 1 at 90 % of the supply). Note that the recover and wait steps last 3 us, so the residue in this check is lower than at the nominal period. The residue at T = 100 ns is held by the ``pfal_residue`` row of the ``pfal_swing`` bench.
+
+``signoff run signoff/edtile.toml --only logic -v`` on the cells of this issue gave these lines (the notes are shortened):
+
+.. code-block:: text
+
+   PASS  logic        15 of 15 items passed, 5 s
+           pass pfal_buf/typ_3p3V_25C/verilog/Y: 5 steps agree
+           pass pfal_buf/typ_3p3V_25C/verilog/Y_N: 5 steps agree
+           pass pfal_buf/slow_3p0V_125C/verilog/Y: 5 steps agree
+           pass pfal_buf/slow_3p0V_125C/verilog/Y_N: 5 steps agree
+           pass pfal_and2/typ_3p3V_25C/verilog/Y: 7 steps agree
+           pass pfal_and2/typ_3p3V_25C/verilog/Y_N: 7 steps agree
+           pass pfal_and2/slow_3p0V_125C/verilog/Y: 7 steps agree
+           pass pfal_and2/slow_3p0V_125C/verilog/Y_N: 7 steps agree
+           pass tie/typ_3p3V_25C/verilog/HI: 1 steps agree
+           pass tie/typ_3p3V_25C/verilog/LO: 1 steps agree
+           pass tie/slow_3p0V_125C/verilog/HI: 1 steps agree
+           pass tie/slow_3p0V_125C/verilog/LO: 1 steps agree
+           pass tap/bench: bench tap_isolation: tap_isolation_pc met, tap_isolation_vdd met
+           pass fill/bench: bench fill_isolation: fill_isolation_vdd met
+           pass corners: 0 kinds of corner are missing
+           note: run on the configured vectors only: pfal_buf, pfal_and2
+           note: steps that Verilog gives as x, or that are marked ?, were not compared: pfal_buf, pfal_and2
+
+The planted fault ``and2_cross_cut`` (``tests/faults/and2_cross_cut.patch``) cuts the cross-coupling of ``pfal_and2`` in the schematic and the layout alike. LVS still passes, and ``signoff run signoff/edtile.toml --only faults -v`` reported that the logic check caught it, with Y at 1.19 V where the model gives 1 (at least 2.97 V) at ``typ_3p3V_25C``.
+
+The ``tap`` and ``fill`` cells have no logic. Each has a bench (``benches/tap_isolation.sp``, ``benches/fill_isolation.sp``) that drives one port at the supply with the others at 0 V and bounds the current at 1 nA. Note that extraction does not report the NWell-to-substrate diode, so these benches find a resistive path or a short in the extracted netlist and nothing else.
+
+Liberty and arcs without Liberty
+--------------------------------
+
+Design review finding R7 asks what the sign-off reports for ``pfal_buf`` when no Liberty exists. ``signoff run signoff/edtile.toml --only logic,liberty,arcs`` gave:
+
+.. code-block:: text
+
+   OPEN  liberty      0 of 1 items passed, 0 s
+           error run: no [[corner]] has a lib
+   OPEN  arcs         0 of 1 items passed, 0 s
+           error run: no [[corner]] has a lib
+   PASS  logic        15 of 15 items passed, 4 s
+
+A trial with Liberty for ``tie`` alone (a configuration under ``build/``, not a view of the project) reported ``pfal_buf is not in the lib of corner typ_3p3V_25C`` for liberty and arcs, and the same at the slow corner and for ``pfal_and2``. Once the static cells have Liberty, each power-clocked cell therefore needs a pending row until the three-state model has been tried.
+
+Time of the CI stages
+---------------------
+
+``.ci/run`` prints the time of every stage (design review finding R10). The run below was made on a fresh clone of the repository with an empty HOME, on an 8-core machine of the project. A 2-core machine will take longer in the stages that run in parallel (the study and the sign-off's DRC runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Time (s)
+     - Counted by
+   * - packages
+     - 0
+     - system packages, all present
+   * - venv
+     - 49
+     - 33 pinned packages from the registry
+   * - cells
+     - 4
+     - 5 cells and their LEF
+   * - extract
+     - 6
+     - 5 cells
+   * - studies
+     - 20
+     - 30 ngspice runs of the schematic study
+   * - signoff
+     - 28
+     - every check, 1 planted fault
+   * - test
+     - 9
+     - 125 tests and 1 expected failure
+   * - total
+     - 116
+     -
