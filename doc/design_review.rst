@@ -79,7 +79,7 @@ Cases of the second review
      - Fix
      - Covered by
    * - S1
-     - The idle spare in a stage 3 row has its PMOS bulk on its PC pin, which the macro ties to LO, while the row's well is on PC2. A well tie in the spare shorts PC2 to LO, and a label leaves macro LVS with the bulk on PC2 against LO in the schematic. Since every PFAL cell of edtile carries a well tie onto its PC pad, the first failure would appear.
+     - The idle spare in a stage 3 row has its PMOS bulk on its PC pin, which the macro ties to LO, while the row's well is on PC2. A well tie in the spare shorts PC2 to LO, and a label leaves macro LVS with the bulk on PC2 against LO in the schematic. Since every PFAL cell of edtile carries a well tie onto its PC pad, the first failure would appear. The case holds by construction and was not simulated.
      - high
      - ``spare_pfal_and2`` draws its own NWell island tied to its own PC pin, 1.8 um from the row's wells, and its PC pad is left out of the strap's via list.
      - The rule is in the section on cells of the user guide (``doc/guide.rst``). The cell and the macro LVS that would catch it are not built yet (pending).
@@ -89,7 +89,7 @@ Cases of the second review
      - Each reference input is driven through an HV inverter on a separate supply that is left out of the total, and the resulting edge time is stated with the ratio.
      - The rule is in the section on studies of the user guide (``doc/guide.rst``). The reference is not built yet (pending).
    * - S3
-     - The two PC straps of a phase are joined only through the N-well, so a router may connect one of them and the other row gets its clock through the well.
+     - The two PC straps of a phase are joined only through the N-well, so a router may connect one of them and the other row gets its clock through the well. Not simulated, because no block exists yet.
      - medium
      - The two straps of each phase are joined in metal inside the block, at its west edge, and each phase has one block pin.
      - The rule is in the section on blocks of the user guide (``doc/guide.rst``). ``pal_chain4`` and the macro are not built yet (pending).
