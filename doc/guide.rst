@@ -39,7 +39,7 @@ The residue at the end of recover is the non-adiabatic floor of PFAL. Every PFAL
 Row template
 ------------
 
-The template is defined once, in ``edtile/template.py``, and ``views/lef/pal3v3_site.lef`` is written from it.
+The template is defined once, in ``edtile/template.py``, and ``views/lef/pal3v3_site.lef`` is written from it. Its values were frozen after ``pfal_and2`` and a sketch of ``pfal_mux2`` had been drawn on it. The sketch (12 devices, 21 sites) passed the sign-off's DRC, LVS and abutment checks, and it was drawn by a one-off script that is not part of the repository. Its select inputs cross from one function network to the other in GatPoly above the PMOS, which limits the PMOS of ``pfal_mux2`` to about 0.94 um and must be checked again for ``pfal_xor2``, whose four inputs all cross.
 
 .. list-table::
    :header-rows: 1
