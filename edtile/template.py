@@ -20,12 +20,23 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
     "prBoundary": (189, 4),
 }
 
 DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+# widths in um that the PFAL generator places and wires, by device role
+DEVICE_WIDTHS = {"function": (0.5, 3.0), "latch": (0.3, 1.0), "pmos": (0.3, 1.2)}
 
 # kit rules that the generators draw to, in um
 RULES = {

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from edtile.layout import c4m
-from edtile.template import LAYERS, PAL3V3
+from edtile.template import DEVICE_WIDTHS, LAYERS, PAL3V3
 
 CASES = Path(__file__).parent / "cases"
 SUPPLIES = {"PC", "VDD", "VSS"}
@@ -142,7 +142,7 @@ LIMITS = [("XP1", "pmos"), ("XN2", "latch"), ("XF1", "function")]
 
 @pytest.mark.parametrize("device,role", LIMITS)
 def test_sizes_just_past_each_limit_fail(tmp_path, device, role):
-    low, high = c4m.SUPPORTED[role]
+    low, high = DEVICE_WIDTHS[role]
     for w in (round(low - 0.005, 3), round(high + 0.005, 3)):
         with pytest.raises(c4m.C4mError, match=rf"{device} has w = {w:g} um, outside the {role} range"):
             c4m.plan_for("pfal_buf", variant(tmp_path, "pfal_buf", **{device: w}))
@@ -150,7 +150,7 @@ def test_sizes_just_past_each_limit_fail(tmp_path, device, role):
 
 @pytest.mark.parametrize("device,role", LIMITS)
 def test_sizes_at_each_limit_are_placed(tmp_path, device, role):
-    for w in c4m.SUPPORTED[role]:
+    for w in DEVICE_WIDTHS[role]:
         plan = c4m.plan_for("pfal_buf", variant(tmp_path, "pfal_buf", **{device: w}))
         widths = sum(gate.width for gate, *_ in plan.transistors if gate.device.name == device)
         assert widths == nm(w)

@@ -190,6 +190,14 @@ def test_missing_schematic_fails(tmp_path):
         build(tmp_path)
 
 
+def test_garbled_schematic_fails(tmp_path):
+    make_case(tmp_path)
+    path = tmp_path / "spice" / "demo.spice"
+    path.write_text(path.read_text().replace(".ends", "XBAD A Y\n.ends", 1))
+    with pytest.raises(lef.LefError, match="XBAD needs four nets and a model"):
+        build(tmp_path)
+
+
 def test_failed_cell_leaves_no_lef_and_exits_non_zero(tmp_path):
     print("rebuilding a cell whose layout lost its prBoundary")
     make_case(tmp_path)

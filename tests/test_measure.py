@@ -236,8 +236,8 @@ def test_variant_moves_the_pmos_bulk(tmp_path):
     assert variant.ports == buffer.ports
     assert variant.width("function") == 2.0
     assert variant.width("latch") == buffer.width("latch")
-    assert {device.nodes[3] for device in variant.devices.values() if device.role == "pmos"} == {"VDD"}
-    assert {device.nodes[3] for device in buffer.devices.values() if device.role == "pmos"} == {"PC"}
+    assert {device.bulk for device in variant.devices.values() if schematic.role(device) == "pmos"} == {"VDD"}
+    assert {device.bulk for device in buffer.devices.values() if schematic.role(device) == "pmos"} == {"PC"}
 
 
 # missing and garbled waveform files

@@ -13,7 +13,7 @@ from pdkmaster.io.klayout import export2db
 from pdkmaster.technology import geometry as geo, property_ as prp
 
 from edtile import schematic as schematics
-from edtile.template import LAYERS, PAL3V3, RULES
+from edtile.template import DEVICE_WIDTHS, LAYERS, PAL3V3, RULES
 
 NAME = "PDKMaster"
 PFAL_WHY = ("PDKMaster's circuit layouter with hand placement on edtile's own pal3v3 canvas, written to GDS by "
@@ -34,9 +34,6 @@ WHY = {
 PFAL = ("pfal_buf", "pfal_and2")
 CELLS = PFAL + ("tap", "tie", "fill")
 SPICE = Path(__file__).resolve().parents[2] / "cells" / "spice"
-
-# widths in um that the generator places and wires, by device role
-SUPPORTED = {"function": (0.5, 3.0), "latch": (0.3, 1.0), "pmos": (0.3, 1.2)}
 
 PRIMS = kit.tech.primitives
 ACTIVE = PRIMS["Activ"]
@@ -177,7 +174,7 @@ def network(sch, function, out):
 
 def check_sizes(sch, devices):
     for role, device in devices:
-        low, high = SUPPORTED[role]
+        low, high = DEVICE_WIDTHS[role]
         if not low <= device.w <= high:
             raise C4mError(f"{sch.path}: {device.name} has w = {device.w:g} um, outside the {role} range of "
                            f"{low:g} to {high:g} um that the {NAME} backend places and wires")
@@ -786,8 +783,8 @@ PLANNERS = {"tap": tap_plan, "tie": tie_plan, "fill": fill_plan}
 def canvas():
     return flexfab.StdCellCanvas(
         tech=kit.tech,
-        nmos=NMOS, nmos_min_w=SUPPORTED["latch"][0],
-        pmos=PMOS, pmos_min_w=SUPPORTED["pmos"][0],
+        nmos=NMOS, nmos_min_w=DEVICE_WIDTHS["latch"][0],
+        pmos=PMOS, pmos_min_w=DEVICE_WIDTHS["pmos"][0],
         l=T.gate_length, cell_height=T.height, cell_horplacement_grid=T.site_width,
         m1_vssrail_width=T.rail_width, m1_vddrail_width=T.rail_width,
         well_edge_height=T.nwell_bottom,

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import re
 import shutil
 import sys
 import threading
@@ -12,8 +11,10 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from edtile import schematic as schematics
 from edtile.characterise import measure, ngspice
 from edtile.clocks import FourPhase, pwl
+from edtile.template import DEVICE_WIDTHS
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells" / "spice"
@@ -29,9 +30,6 @@ STEADY_CYCLES = 2
 BUFFER_WORDS = 6
 RATIOS = (1, 2, 3, 4, 5, 6)
 
-# widths the layout generator accepts, in um
-LIMITS_UM = {"function": (0.5, 3.0), "latch": (0.3, 1.0), "pmos": (0.3, 1.2)}
-
 # pfal_and2 words (A, B): a de Bruijn sequence, so that every vector follows every vector once
 AND2_SYMBOLS = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0)
 AND2_WORDS = tuple((symbol >> 1, symbol & 1) for symbol in AND2_SYMBOLS)
@@ -43,85 +41,47 @@ FAST_PERIODS = (10e-9, 2e-9)
 THRESHOLD_CURRENT_PER_SQUARE = 100e-9
 THRESHOLD_DRAIN_VOLTAGE = 0.1
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 # read the committed schematic
 
-@dataclass
-class Device:
-    name: str
-    nodes: list
-    model: str
-    params: dict
-
-    @property
-    def width_um(self):
-        return round(spice_number(self.params["w"]) * 1e6, 4)
-
-    @property
-    def role(self):
-        if self.model.endswith("pmos"):
-            return "pmos"
-        if self.name.upper().startswith("XF"):
-            return "function"
-        if self.name.upper() in ("XN1", "XN2"):
-            return "latch"
-        raise ValueError(f"device {self.name} is neither function, latch nor PMOS")
+def role(device):
+    if device.kind == "pmos":
+        return "pmos"
+    if device.name.upper().startswith("XF"):
+        return "function"
+    if device.name.upper() in ("XN1", "XN2"):
+        return "latch"
+    raise ValueError(f"device {device.name} is neither function, latch nor PMOS")
 
 
 @dataclass
 class Subckt:
     path: Path
     name: str
-    ports: list
+    ports: tuple
     lines: list
-    devices: dict = field(default_factory=dict)
+    devices: dict
 
-    def widths(self, role):
-        return sorted({device.width_um for device in self.devices.values() if device.role == role})
+    def widths(self, kind):
+        return sorted({device.w for device in self.devices.values() if role(device) == kind})
 
-    def width(self, role):
-        widths = self.widths(role)
+    def width(self, kind):
+        widths = self.widths(kind)
         if len(widths) != 1:
-            raise ValueError(f"{self.path}: {role} devices of {self.name} have widths {widths} um, "
+            raise ValueError(f"{self.path}: {kind} devices of {self.name} have widths {widths} um, "
                              f"the study expects one")
         return widths[0]
 
 
 def read_subckt(path):
     path = Path(path)
-    lines = path.read_text().splitlines()
-    name, ports, devices = None, None, {}
-    for number, line in enumerate(lines):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            name, ports = fields[1], fields[2:]
-        elif fields[0][0].upper() == "X" and name:
-            params = {}
-            positional = []
-            for token in fields[1:]:
-                if "=" in token:
-                    key, _, value = token.partition("=")
-                    params[key.lower()] = value
-                else:
-                    positional.append(token)
-            if len(positional) != 5 or "w" not in params:
-                raise ValueError(f"{path}:{number + 1}: expected four nodes, a model and w= in {line!r}")
-            devices[fields[0]] = Device(fields[0], positional[:4], positional[4], params)
-    if name is None or not devices:
+    try:
+        cell = schematics.read(path)
+    except schematics.SchematicError as error:
+        raise ValueError(str(error)) from None
+    if not cell.devices:
         raise ValueError(f"{path}: no subcircuit with devices")
-    return Subckt(path, name, ports, lines, devices)
+    return Subckt(path, cell.name, cell.ports, path.read_text().splitlines(),
+                  {device.name: device for device in cell.devices})
 
 
 def write_variant(subckt, path, widths=None, pmos_bulk=None):
@@ -132,14 +92,11 @@ def write_variant(subckt, path, widths=None, pmos_bulk=None):
         fields = line.split()
         if fields and fields[0] in subckt.devices:
             device = subckt.devices[fields[0]]
-            nodes = list(device.nodes)
-            params = dict(device.params)
-            if device.role in widths:
-                params["w"] = f"{widths[device.role]:.3f}u"
-            if pmos_bulk and device.role == "pmos":
-                nodes[3] = pmos_bulk
-            text = " ".join(f"{key}={value}" for key, value in params.items())
-            line = f"{device.name} {' '.join(nodes)} {device.model} {text}"
+            kind = role(device)
+            width = widths.get(kind, device.w)
+            bulk = pmos_bulk if pmos_bulk and kind == "pmos" else device.bulk
+            line = (f"{device.name} {device.drain} {device.gate} {device.source} {bulk} {device.model} "
+                    f"w={width:.3f}u l={device.l:g}u")
         out.append(line)
     Path(path).write_text("\n".join(out) + "\n")
     return read_subckt(path)
@@ -183,8 +140,8 @@ def sized(cell, ratio):
     """Widths by role for a function-to-latch ratio on the committed latch and PMOS widths."""
     latch = cell.width("latch")
     widths = {"function": round(ratio * latch, 3), "latch": latch, "pmos": cell.width("pmos")}
-    for role, value in widths.items():
-        low, high = LIMITS_UM[role]
+    for kind, value in widths.items():
+        low, high = DEVICE_WIDTHS[kind]
         if not low - 1e-9 <= value <= high + 1e-9:
             return None
     return widths
@@ -362,8 +319,7 @@ def worst(figures):
 
 def threshold_deck(corner, latch):
     width = latch.width("latch")
-    length = spice_number(next(device.params["l"] for device in latch.devices.values()
-                               if device.role == "latch")) * 1e6
+    length = next(device.l for device in latch.devices.values() if role(device) == "latch")
     return "\n".join([
         f"* schematic study NMOS threshold {corner.name}",
         f"* written by {COMMAND}",

@@ -1,7 +1,6 @@
 """LEF abstracts of the row cells"""
 
 import argparse
-import re
 import shutil
 import sys
 from dataclasses import dataclass, field
@@ -9,19 +8,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from edtile import schematic
 from edtile.template import LAYERS, PAL3V3
 
 # metal stack from the bottom up, with the cut from each metal to the next
-METALS = [
-    ("Metal1", LAYERS["Metal1"]),
-    ("Metal2", LAYERS["Metal2"]),
-    ("Metal3", LAYERS["Metal3"]),
-    ("Metal4", (50, 0)),
-    ("Metal5", (67, 0)),
-    ("TopMetal1", (126, 0)),
-    ("TopMetal2", (134, 0)),
-]
-CUTS = [LAYERS["Via1"], LAYERS["Via2"], (49, 0), (66, 0), (125, 0), (133, 0)]
+METALS = [(name, LAYERS[name]) for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")]
+CUTS = [LAYERS[name] for name in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")]
 LABEL_PURPOSES = (25, 2)
 BOUNDARY = LAYERS["prBoundary"]
 
@@ -61,30 +53,14 @@ def read_ports(spice_path, name):
     """(ports in order, {port: INPUT or OUTPUT}) from the hand-written schematic."""
     if not spice_path.is_file():
         raise LefError(f"{spice_path} does not exist, so the pin directions of {name} are unknown")
-    lines = []
-    for line in spice_path.read_text().splitlines():
-        line = line.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-
-    ports, drains = None, set()
-    for line in lines:
-        words = [word for word in line.split() if "=" not in word]
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            ports = words[2:]
-        elif ports is not None and words[0].lower().startswith(".ends"):
-            break
-        elif ports is not None and words[0][0] in "XxMm":
-            nets, model = (words[1:-1], words[-1]) if words[0][0] in "Xx" else (words[1:5], words[5])
-            if re.search(r"[np]mos", model, re.I) and len(nets) >= 3:
-                drains.update((nets[0], nets[2]))
-    if ports is None:
-        raise LefError(f"{spice_path} has no .subckt {name}")
+    try:
+        cell = schematic.read(spice_path, name)
+    except schematic.SchematicError as error:
+        raise LefError(str(error)) from None
 
     # a port on a drain or source drives, one on gates only is driven
-    return ports, {port: "OUTPUT" if port in drains else "INPUT" for port in ports}
+    drains = {net for device in cell.devices for net in device.terminals}
+    return list(cell.ports), {port: "OUTPUT" if port in drains else "INPUT" for port in cell.ports}
 
 
 def _region(cell, layout, layer):
