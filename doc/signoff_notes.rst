@@ -71,17 +71,17 @@ Time of the CI stages
      - 4
      - 5 cells and their LEF
    * - extract
-     - 6
+     - 8
      - 5 cells
    * - studies
-     - 20
+     - 21
      - 30 ngspice runs of the schematic study
    * - signoff
-     - 28
+     - 29
      - every check, 1 planted fault
    * - test
-     - 9
-     - 125 tests and 1 expected failure
+     - 10
+     - 126 tests and 1 expected failure
    * - total
-     - 116
+     - 121
      -
