@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from edtile.cells import CELLS, Built, CellError, build, check_kit
-from edtile.cells.__main__ import KDB_SITES, density, main
+from edtile.cells.__main__ import KLAYOUT_DB_SITES, density, main
 from edtile.template import LAYERS, PAL3V3
 
 CASES = Path(__file__).parent / "cases"
@@ -44,7 +44,7 @@ def test_report_names_its_command_backend_and_widths(built):
         sites = outline(built / "gds" / f"{name}.gds")[1]
         row = re.search(rf"^\| `{name}` \| PDKMaster \| (.+) \| (\d+) \|$", report, re.M)
         assert row and len(row[1]) > 40 and int(row[2]) == sites, f"{name}: no table row of {sites} sites"
-        assert f"| `{name}` | {KDB_SITES[name]} | {sites} | {sites - KDB_SITES[name]:+d} |" in report
+        assert f"| `{name}` | {KLAYOUT_DB_SITES[name]} | {sites} | {sites - KLAYOUT_DB_SITES[name]:+d} |" in report
 
 
 def test_report_explains_the_well_of_a_lone_cell(built):
@@ -61,7 +61,7 @@ def test_report_explains_the_well_of_a_lone_cell(built):
     (11, 11, "`pfal_buf` is as wide from both backends"),
 ])
 def test_density_finding_says_which_way(monkeypatch, before, now, words):
-    monkeypatch.setitem(KDB_SITES, "pfal_buf", before)
+    monkeypatch.setitem(KLAYOUT_DB_SITES, "pfal_buf", before)
     text = " ".join(density([Built("pfal_buf", Path("pfal_buf.gds"), "PDKMaster", "", now)]))
     assert words in text and f"| `pfal_buf` | {before} | {now} | {now - before:+d} |" in text
 

@@ -10,8 +10,8 @@ from edtile.template import PAL3V3
 PROGRAM = "build/venv/bin/python -m edtile.cells"
 
 # widths in sites that the klayout.db generator drew at commit 38a11ff, before it was removed
-KDB_SITES = {"pfal_buf": 9, "pfal_and2": 12, "tap": 4, "tie": 15, "fill": 1}
-KDB_COMMIT = "38a11ff"
+KLAYOUT_DB_SITES = {"pfal_buf": 9, "pfal_and2": 12, "tap": 4, "tie": 15, "fill": 1}
+KLAYOUT_DB_COMMIT = "38a11ff"
 
 WELL_NOTE = """Each PFAL cell holds an NWell tie inside its own outline, left of its PMOS and under its PC pad on the PC
 track, and the pad joins the tie to every PC column of the cell. LVS of a cell alone then finds every PMOS bulk on PC
@@ -21,14 +21,15 @@ joins to the VSS rail, so its NMOS bulk is tied inside the cell too. The `tap` c
 PC pad and the substrate to VSS in the same way, at the row ends and at the tap pitch. The `fill` cell carries the
 rails, the row's PC NWell band and the thick-gate oxide only.
 
-The `tie` cell carries its PMOS in a VDD well island of its own, at least {spacing:g} um (NW.b1) from every PC well and at
-least {half:g} um from its VSS edge, so that two ties mirrored across VSS keep NW.b1 too. Its NMOS sits outside every well,
-and it has no substrate tie of its own. Unlike the plan, the tie also carries PC NWell, in a band {band:g} um high along
-its VDD edge and in strips {strip:g} um wide down its side edges (`tie_band` and `edge_well` of the row template). Without
-them, two ties in the two rows of a pair cut the row pair's well into pieces that the unrouted abutment array sees as
-different nets (NW.b, NW.b1), and a one-site `fill` between two ties is a well {site:g} um wide (NW.a). With the flipped
-row's well the band makes at least {across:g} um of NWell across every VDD edge, so the nBuLay that the kit derives from wide
-NWell runs unbroken along the row pair wherever ties sit (NBL.a, NBL.b)."""
+The `tie` cell carries its PMOS in a VDD well island of its own, at least {spacing:g} um (NW.b1) from every PC well and
+at least {half:g} um from its VSS edge, so that two ties mirrored across VSS keep NW.b1 too. Its NMOS sits outside every
+well, and it has no substrate tie of its own. Unlike the tie cell of the edtile architecture (section Row template),
+this tie also carries PC NWell, in a band {band:g} um high along its VDD edge and in strips {strip:g} um wide down its
+side edges (`tie_band` and `edge_well` of the row template). Without them, two ties in the two rows of a pair cut the
+row pair's well into pieces that the unrouted abutment array sees as different nets (NW.b, NW.b1), and a one-site `fill`
+between two ties is a well {site:g} um wide (NW.a). With the flipped row's well the band makes
+at least {across:g} um of NWell across every VDD edge, so the nBuLay that the kit derives from wide NWell runs unbroken
+along the row pair wherever ties sit (NBL.a, NBL.b)."""
 
 
 
@@ -39,17 +40,18 @@ def well_note(template=PAL3V3):
 
 def density(built):
     """The density finding against the klayout.db generator, as lines of the report."""
-    known = [one for one in built if one.name in KDB_SITES]
-    lines = [f"A klayout.db generator drew these cells before (`{PROGRAM}` at commit {KDB_COMMIT}). It is no longer in "
-             f"the tree and stays in the git history at commit {KDB_COMMIT}. The table gives both widths in sites.",
-             "", f"| Cell | klayout.db ({KDB_COMMIT}) | PDKMaster | Difference |", "|---|---|---|---|"]
-    lines += [f"| `{one.name}` | {KDB_SITES[one.name]} | {one.sites} | {one.sites - KDB_SITES[one.name]:+d} |"
-              for one in known]
-    wider = [f"`{one.name}` in {one.sites} sites against {KDB_SITES[one.name]}" for one in known
-             if one.sites > KDB_SITES[one.name]]
-    same = [f"`{one.name}`" for one in known if one.sites == KDB_SITES[one.name]]
-    narrower = [f"`{one.name}` in {one.sites} sites against {KDB_SITES[one.name]}" for one in known
-                if one.sites < KDB_SITES[one.name]]
+    known = [one for one in built if one.name in KLAYOUT_DB_SITES]
+    lines = [f"A klayout.db generator drew these cells before (`{PROGRAM}` at commit {KLAYOUT_DB_COMMIT}). It is no "
+             f"longer in the tree and stays in the git history at commit {KLAYOUT_DB_COMMIT}. The table gives both "
+             "widths in sites.",
+             "", f"| Cell | klayout.db ({KLAYOUT_DB_COMMIT}) | PDKMaster | Difference |", "|---|---|---|---|"]
+    lines += [f"| `{one.name}` | {KLAYOUT_DB_SITES[one.name]} | {one.sites} | "
+              f"{one.sites - KLAYOUT_DB_SITES[one.name]:+d} |" for one in known]
+    wider = [f"`{one.name}` in {one.sites} sites against {KLAYOUT_DB_SITES[one.name]}" for one in known
+             if one.sites > KLAYOUT_DB_SITES[one.name]]
+    same = [f"`{one.name}`" for one in known if one.sites == KLAYOUT_DB_SITES[one.name]]
+    narrower = [f"`{one.name}` in {one.sites} sites against {KLAYOUT_DB_SITES[one.name]}" for one in known
+                if one.sites < KLAYOUT_DB_SITES[one.name]]
     sentences = []
     if wider:
         sentences.append(f"The PDKMaster backend draws {listed(wider)}, so those cells take more row length than before.")
