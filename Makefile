@@ -7,12 +7,12 @@ BASE_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(abspath $(VENV))/bin/python
 JOBS ?= $(shell nproc)
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT
 
 CELLS := pfal_buf pfal_and2 tap tie fill
 
-.PHONY: all check-env venv cells views extract char macro studies signoff test clean
+.PHONY: all check-env venv cells benches views extract char macro studies signoff test clean
 
 all: signoff
 
@@ -35,11 +35,15 @@ cells: venv check-env
 	$(PYTHON) -m edtile.cells --out build $(CELLS)
 	$(PYTHON) -m edtile.views.lef --gds build/gds --out build/lef $(CELLS)
 
+# generated sign-off benches, compared with the committed ones by signoff
+benches: venv
+	$(PYTHON) -m edtile.characterise.benches --out build/benches
+
 # copy the rebuilt LEF into the committed views
 views: cells
 	$(PYTHON) -m edtile.views.lef --out build/lef --copy-to views/lef
 
-extract: cells
+extract: cells benches
 	signoff extract signoff/edtile.toml
 
 # stages that are not built yet print so and stand on signoff/pending
@@ -59,4 +63,4 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/gds build/lef build/report build/studies build/signoff build/extracted
+	rm -rf build/gds build/lef build/report build/benches build/studies build/signoff build/extracted

@@ -5,8 +5,11 @@ from dataclasses import dataclass
 PHASES = 4
 
 
-def pwl(points):
-    """SPICE PWL text for a list of (time, voltage) points, times in seconds."""
+def pwl(points, unit=None):
+    """SPICE PWL text for a list of (time, voltage) points, times in seconds.
+
+    With a unit, such as the parameter `vdd`, each voltage is written as a multiple of it.
+    """
     if not points:
         raise ValueError("a PWL source needs at least one point")
     previous = None
@@ -17,14 +20,53 @@ def pwl(points):
             raise ValueError(f"PWL times must rise, got {time:g} s after {previous:g} s")
         previous = time
 
-    pairs = [f"{time:.9g} {voltage:.6g}" for time, voltage in points]
+    pairs = [f"{time:.9g} {level(voltage, unit)}" for time, voltage in points]
     lines = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
     return "PWL(" + "\n+ ".join(lines) + ")"
 
 
-def source(name, plus, minus, points):
+def level(voltage, unit=None):
+    if unit is None:
+        return f"{voltage:.6g}"
+    if voltage == 0:
+        return "0"
+    if voltage == 1:
+        return f"{{{unit}}}"
+    return f"{{{voltage:.6g}*{unit}}}"
+
+
+def source(name, plus, minus, points, unit=None):
     """A voltage source card with a PWL waveform."""
-    return f"{name} {plus} {minus} {pwl(points)}"
+    return f"{name} {plus} {minus} {pwl(points, unit)}"
+
+
+def covering_words(inputs):
+    """Words of `inputs` bits in which every input vector follows every vector once.
+
+    The sequence is the de Bruijn sequence of order 2 over the 2**inputs vectors, closed by its
+    first word, so a bench that runs it ends on the word it started with.
+    """
+    if inputs < 1:
+        raise ValueError(f"a word needs at least one input, got {inputs}")
+    size = 2 ** inputs
+    symbols = []
+    lyndon = [0] * 3
+
+    # Lyndon words of length 1 or 2, in order (FKM algorithm)
+    def extend(t, p):
+        if t > 2:
+            if 2 % p == 0:
+                symbols.extend(lyndon[1:p + 1])
+            return
+        lyndon[t] = lyndon[t - p]
+        extend(t + 1, p)
+        for symbol in range(lyndon[t - p] + 1, size):
+            lyndon[t] = symbol
+            extend(t + 1, t)
+
+    extend(1, 1)
+    symbols.append(symbols[0])
+    return tuple(tuple((symbol >> (inputs - 1 - bit)) & 1 for bit in range(inputs)) for symbol in symbols)
 
 
 def _append(points, time, voltage):
@@ -115,13 +157,13 @@ class FourPhase:
         false_cycles = [n for n, bit in enumerate(bits) if not bit]
         return self._trapezoids(driver, true_cycles), self._trapezoids(driver, false_cycles)
 
-    def clock_sources(self, cycles, nodes=("pc0", "pc1", "pc2", "pc3")):
+    def clock_sources(self, cycles, nodes=("pc0", "pc1", "pc2", "pc3"), unit=None):
         """Source cards for the four power clocks, named V<NODE>."""
-        return [source(f"V{node.upper()}", node, "0", self.clock(phase, cycles))
+        return [source(f"V{node.upper()}", node, "0", self.clock(phase, cycles), unit)
                 for phase, node in enumerate(nodes)]
 
-    def input_sources(self, name, bits, phase, true_node, false_node):
+    def input_sources(self, name, bits, phase, true_node, false_node, unit=None):
         """Source cards for one dual-rail input of a stage on PC<phase>."""
         true_points, false_points = self.rails(bits, phase)
-        return [source(f"V{name}", true_node, "0", true_points),
-                source(f"V{name}_N", false_node, "0", false_points)]
+        return [source(f"V{name}", true_node, "0", true_points, unit),
+                source(f"V{name}_N", false_node, "0", false_points, unit)]

@@ -1,18 +1,51 @@
 """Waveform measurements"""
 
 import math
+import tomllib
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
-# stated swing of a PFAL output: the highest 0 in volts, the lowest 1 as a fraction of PC
-LOW_LIMIT = 0.6
-HIGH_FRACTION = 0.9
+SIGNOFF = Path(__file__).resolve().parents[2] / "signoff" / "edtile.toml"
+
+# rows of the sign-off configuration that state the swing of a PFAL output
+SWING_ROWS = {"highest_low": ("pfal_highest_low", "max"), "high_fraction": ("pfal_lowest_high", "min"),
+              "residue": ("pfal_residue", "max")}
 
 
 class MeasurementError(RuntimeError):
     """A waveform file or a measurement that cannot give a trustworthy number."""
+
+
+@dataclass(frozen=True)
+class StatedSwing:
+    """Highest 0 and residue in volts, lowest 1 as a fraction of the PC amplitude."""
+
+    highest_low: float
+    high_fraction: float
+    residue: float
+
+
+@lru_cache(maxsize=None)
+def stated_swing(path=SIGNOFF):
+    """The stated swing as the sign-off configuration's specification rows give it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: sign-off configuration is missing")
+    try:
+        with path.open("rb") as handle:
+            rows = {row.get("name"): row for row in tomllib.load(handle).get("spec", [])}
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{path}: not readable as TOML: {error}") from None
+    values = {}
+    for field, (name, bound) in SWING_ROWS.items():
+        value = rows.get(name, {}).get(bound)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise MeasurementError(f"{path}: specification row {name} has no numeric {bound}")
+        values[field] = float(value)
+    return StatedSwing(**values)
 
 
 @dataclass
@@ -253,21 +286,21 @@ def swing(waves, true_rail, false_rail, instants, bits):
     return min(highs), max(lows)
 
 
-def swing_misses(amplitude, residue_level, lowest_high, highest_low, threshold=None,
-                 low_limit=LOW_LIMIT, high_fraction=HIGH_FRACTION):
+def swing_misses(amplitude, residue_level, lowest_high, highest_low, threshold=None, stated=None):
     """Reasons why the levels miss the stated swing; empty when they meet it."""
+    stated = stated or stated_swing()
     for label, value in (("amplitude", amplitude), ("residue", residue_level),
                          ("lowest high", lowest_high), ("highest low", highest_low)):
         if value is None or not math.isfinite(value):
             raise MeasurementError(f"{label} is not a number: {value!r}")
     misses = []
-    if lowest_high < high_fraction * amplitude:
-        misses.append(f"lowest high {lowest_high:.3f} V is below {high_fraction:.0%} of "
+    if lowest_high < stated.high_fraction * amplitude:
+        misses.append(f"lowest high {lowest_high:.3f} V is below {stated.high_fraction:.0%} of "
                       f"{amplitude:.2f} V")
-    if highest_low > low_limit:
-        misses.append(f"highest low {highest_low:.3f} V is above {low_limit:.2f} V")
-    if residue_level > low_limit:
-        misses.append(f"residue {residue_level:.3f} V is above {low_limit:.2f} V")
+    if highest_low > stated.highest_low:
+        misses.append(f"highest low {highest_low:.3f} V is above {stated.highest_low:.2f} V")
+    if residue_level > stated.residue:
+        misses.append(f"residue {residue_level:.3f} V is above {stated.residue:.2f} V")
     if threshold is not None and residue_level >= threshold:
         misses.append(f"residue {residue_level:.3f} V is not below the NMOS threshold "
                       f"{threshold:.3f} V")

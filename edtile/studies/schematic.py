@@ -13,7 +13,7 @@ from pathlib import Path
 
 from edtile import schematic as schematics
 from edtile.characterise import measure, ngspice
-from edtile.clocks import FourPhase, pwl
+from edtile.clocks import FourPhase, covering_words, pwl
 from edtile.template import DEVICE_WIDTHS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -30,9 +30,8 @@ STEADY_CYCLES = 2
 BUFFER_WORDS = 6
 RATIOS = (1, 2, 3, 4, 5, 6)
 
-# pfal_and2 words (A, B): a de Bruijn sequence, so that every vector follows every vector once
-AND2_SYMBOLS = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0)
-AND2_WORDS = tuple((symbol >> 1, symbol & 1) for symbol in AND2_SYMBOLS)
+# pfal_and2 words (A, B), every vector following every vector once
+AND2_WORDS = covering_words(2)
 
 # short ramps of the sweep, to show where the residue crosses the threshold
 FAST_PERIODS = (10e-9, 2e-9)
@@ -373,13 +372,12 @@ class Study:
                     for ratio in RATIOS:
                         cases.append(Case("sweep", "pfal_buf", corner, "pc", "alternating", ratio, period))
                         cases.append(Case("sweep", "pfal_and2", corner, "pc", "vectors", ratio, period))
-        runnable = []
-        for case in cases:
-            if case.ratio is not None and sized(read_subckt(CELLS / f"{case.cell}.spice"), case.ratio) is None:
-                print(f"skip {case.label}: widths outside the generator's range", flush=True)
-                continue
-            runnable.append(case)
-        return runnable
+        outside = [case.label for case in cases if case.ratio is not None
+                   and sized(read_subckt(CELLS / f"{case.cell}.spice"), case.ratio) is None]
+        if outside:
+            raise ValueError(f"{len(outside)} study cases have widths outside the generator's range: "
+                             f"{', '.join(outside)}")
+        return cases
 
     def run_threshold(self, corner):
         folder = self.out / corner.name / "nmos_threshold"

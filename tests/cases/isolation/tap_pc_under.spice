@@ -1,0 +1,4 @@
+* tap_pc_under: a tap that leaks 0.99 nA from PC to VSS at 3.3 V
+.subckt tap PC VDD VSS
+R1 PC VSS 3.3333g
+.ends tap

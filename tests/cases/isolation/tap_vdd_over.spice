@@ -1,0 +1,4 @@
+* tap_vdd_over: a tap that leaks 1.01 nA from VDD to VSS at 3.3 V
+.subckt tap PC VDD VSS
+R1 VDD VSS 3.2673g
+.ends tap

@@ -1,0 +1,226 @@
+"""Sign-off bench tests"""
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from edtile.characterise import benches, measure, ngspice
+from edtile.clocks import FourPhase, pwl, source
+from edtile.studies import schematic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+LOGIC = ROOT / "signoff" / "logic.toml"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+AMPLITUDE = 3.3
+FLAT = 2e-9
+
+
+def printed(path):
+    """Figures that a deck printed as `name = number`, the last value of each name."""
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise AssertionError(f"{path}: garbled figure {line.strip()!r}") from None
+    return figures
+
+
+def run_deck(folder, text):
+    """Run a deck on one thread and return what it printed."""
+    [log] = ngspice.run(folder, text, outputs=("deck.log",))
+    return printed(log)
+
+
+# generated bench
+
+def test_committed_swing_bench_is_the_generated_one():
+    committed = (ROOT / "benches" / "pfal_swing.sp").read_text()
+    assert committed == benches.swing_bench(), "benches/pfal_swing.sp differs from its generator"
+    assert committed.splitlines()[1] == f"* written by {benches.PROGRAM} --out benches"
+
+
+def test_swing_bench_drives_the_protocol():
+    words = benches.swing_words()
+    pairs = {(words[n], words[n + 1]) for n in range(len(words) - 1)}
+    assert len(pairs) == 16 and words[0] == words[-1]
+    assert words == schematic.AND2_WORDS
+
+    # every input is 00 through every recover of PC1 and valid through every evaluate
+    clocks = FourPhase(benches.PERIOD, AMPLITUDE)
+    for bit in (0, 1):
+        true_rail, false_rail = clocks.rails([word[bit] for word in words], benches.DUT_PHASE)
+        for n, word in enumerate(words):
+            recover = (clocks.recover_start(1, n) + clocks.wait_start(1, n)) / 2
+            evaluate = (clocks.evaluate_start(1, n) + clocks.hold_start(1, n)) / 2
+            assert level(true_rail, recover) == level(false_rail, recover) == 0
+            assert level(true_rail if word[bit] else false_rail, evaluate) == pytest.approx(AMPLITUDE)
+
+
+def level(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_swing_bench_needs_a_word_to_judge():
+    with pytest.raises(ValueError, match="no word to judge"):
+        benches.swing_instants(benches.swing_words()[:1])
+
+
+def test_logic_levels_are_the_stated_swing():
+    stated = measure.stated_swing()
+    with LOGIC.open("rb") as handle:
+        cells = {cell["name"]: cell for cell in tomllib.load(handle)["cell"]}
+    for name in ("pfal_buf", "pfal_and2"):
+        for port, (low, high) in cells[name]["levels"].items():
+            print(f"{name} {port}: highest 0 {low}, lowest 1 {high}")
+            assert low == stated.highest_low
+            assert high == f"{stated.high_fraction:g} * vdd"
+
+
+# the bench's own measure, run on PWL levels in place of the cells
+
+def rails(words, stage, raised=AMPLITUDE, kept=0.0, residue=0.3, changes=None):
+    """PWL points of a stage's two rails that hold given levels at each sampled instant.
+
+    changes maps (judged word, 'raised' | 'kept' | 'true_recover' | 'false_recover') to a level.
+    """
+    changes = changes or {}
+    hold, recover = benches.swing_instants(words)
+    judged = words[benches.FIRST_CYCLE:]
+    true_points, false_points = [(0.0, 0.0)], [(0.0, 0.0)]
+    for n, (t_hold, t_recover) in enumerate(zip(hold, recover)):
+        high = changes.get((n, "raised"), raised)
+        low = changes.get((n, "kept"), kept)
+        true_hold, false_hold = (high, low) if stage.bit(judged[n]) else (low, high)
+        for points, value, rest in ((true_points, true_hold, changes.get((n, "true_recover"), residue)),
+                                    (false_points, false_hold, changes.get((n, "false_recover"), residue))):
+            points += [(t_hold - FLAT, value), (t_hold + FLAT, value),
+                       (t_recover - FLAT, rest), (t_recover + FLAT, rest)]
+    return true_points, false_points
+
+
+def measure_deck(folder, swapped=(), **levels):
+    """The bench's control block on PWL rails; levels are per stage name, swapped names an inverted stage."""
+    words = benches.swing_words()
+    clocks = FourPhase(benches.PERIOD, 1.0)
+    lines = ["pfal swing measure on PWL levels", f".param vdd={AMPLITUDE:g}",
+             source("vpc1", "pc1", "0", clocks.clock(benches.DUT_PHASE, len(words)), "vdd")]
+    for stage in benches.SWING_STAGES:
+        true_points, false_points = rails(words, stage, **levels.get(stage.cell, {}))
+        if stage.cell in swapped:
+            true_points, false_points = false_points, true_points
+        for node, points in zip(stage.outputs, (true_points, false_points)):
+            lines.append(f"v{node} {node} 0 {pwl(points)}")
+            lines.append(f"r{node} {node} 0 1meg")
+    lines.append(f".tran {benches.TIME_STEP:g} {clocks.evaluate_start(benches.DUT_PHASE, len(words)):.9g}")
+    lines += benches.swing_control(words) + [".end"]
+    print(f"running the swing measure in {folder}", flush=True)
+    return run_deck(folder, "\n".join(lines))
+
+
+def test_measure_on_correct_rails(tmp_path):
+    figures = measure_deck(tmp_path)
+    print(figures)
+    assert figures["words"] == 16
+    assert figures["errors"] == 0
+    assert figures["high_fraction"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["low"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["residue"] == pytest.approx(0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("swapped", [("pfal_buf",), ("pfal_and2",), ("pfal_buf", "pfal_and2")])
+def test_measure_counts_inverted_words(tmp_path, swapped):
+    figures = measure_deck(tmp_path, swapped=swapped)
+    print(swapped, figures)
+    assert figures["errors"] == 16 * len(swapped)
+    assert figures["high_fraction"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["low"] == pytest.approx(AMPLITUDE, abs=1e-6)
+
+
+@pytest.mark.parametrize("cell", ["pfal_buf", "pfal_and2"])
+@pytest.mark.parametrize("word", [0, 15])
+def test_measure_counts_one_wrong_word(tmp_path, cell, word):
+    figures = measure_deck(tmp_path, **{cell: {"changes": {(word, "raised"): 1.6}}})
+    assert figures["errors"] == 1
+
+
+@pytest.mark.parametrize("cell", ["pfal_buf", "pfal_and2"])
+@pytest.mark.parametrize("word", [0, 15])
+def test_measure_limits_just_past(tmp_path, cell, word):
+    stated = measure.stated_swing()
+    past = {
+        "low": stated.highest_low + 1e-3,
+        "high_fraction": stated.high_fraction - 1e-3,
+        "residue": stated.residue + 1e-3,
+    }
+    changes = {(word, "kept"): past["low"], (word, "raised"): past["high_fraction"] * AMPLITUDE,
+               (word, "false_recover" if word % 2 else "true_recover"): past["residue"]}
+    figures = measure_deck(tmp_path, **{cell: {"changes": changes}})
+    print(cell, word, figures)
+    assert figures["errors"] == 0
+    assert figures["low"] == pytest.approx(past["low"], abs=1e-6) and figures["low"] > stated.highest_low
+    assert figures["high_fraction"] == pytest.approx(past["high_fraction"], abs=1e-6)
+    assert figures["high_fraction"] < stated.high_fraction
+    assert figures["residue"] == pytest.approx(past["residue"], abs=1e-6) and figures["residue"] > stated.residue
+
+
+def test_measure_limits_just_inside(tmp_path):
+    stated = measure.stated_swing()
+    changes = {(3, "kept"): stated.highest_low - 1e-3, (3, "raised"): (stated.high_fraction + 1e-3) * AMPLITUDE,
+               (3, "true_recover"): stated.residue - 1e-3}
+    figures = measure_deck(tmp_path, pfal_and2={"changes": changes})
+    assert figures["low"] <= stated.highest_low
+    assert figures["high_fraction"] >= stated.high_fraction
+    assert figures["residue"] <= stated.residue
+
+
+# the isolation benches on fixtures that leak just past and just inside 1 nA
+
+def isolation_limits():
+    with LOGIC.open("rb") as handle:
+        return {row["figure"]: row["max"] for row in tomllib.load(handle)["spec"]}
+
+
+def corner_supplies():
+    return sorted({corner.vdd for corner in schematic.read_corners().values()})
+
+
+def run_isolation(folder, bench, fixture, vdd):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    deck = [text[0], f".param vdd={vdd:g}", f".include {CASES / 'isolation' / fixture}", *text[1:]]
+    print(f"running {bench} on {fixture} at {vdd:g} V in {folder}", flush=True)
+    [log] = ngspice.run(folder, "\n".join(deck), outputs=("deck.log",))
+    text = log.read_text()
+    return {name: float(value) for name, value in re.findall(r"^(leak_\w+)\s*=\s*(\S+)", text, re.M)}
+
+
+@pytest.mark.parametrize("bench, fixture, figure, fails", [
+    ("tap_isolation", "tap_pc_over.spice", "leak_pc", True),
+    ("tap_isolation", "tap_pc_under.spice", "leak_pc", False),
+    ("tap_isolation", "tap_vdd_over.spice", "leak_vdd", True),
+    ("tap_isolation", "tap_vdd_under.spice", "leak_vdd", False),
+    ("fill_isolation", "fill_vdd_over.spice", "leak_vdd", True),
+    ("fill_isolation", "fill_vdd_under.spice", "leak_vdd", False),
+])
+def test_isolation_bench_flags_a_leak(tmp_path, bench, fixture, figure, fails):
+    limit = isolation_limits()[f"{bench}.{figure}"]
+    worst = 0.0
+    for vdd in corner_supplies():
+        figures = run_isolation(tmp_path / f"{vdd:g}", bench, fixture, vdd)
+        assert figure in figures, f"{bench} printed no {figure}"
+        print(f"{bench} {fixture} at {vdd:g} V: {figure} = {figures[figure]:.4g} A")
+        worst = max(worst, figures[figure])
+    assert (worst > limit) == fails
+
+
+def test_isolation_bench_on_an_empty_cell_reads_zero(tmp_path):
+    figures = run_isolation(tmp_path, "tap_isolation", ROOT / "cells" / "spice" / "tap.spice", 3.3)
+    assert figures == {"leak_pc": 0.0, "leak_vdd": 0.0}
