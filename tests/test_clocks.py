@@ -1,12 +1,13 @@
 """Four-phase clock tests"""
 
+import dataclasses
 import random
 import re
 
 import numpy as np
 import pytest
 
-from edtile.clocks import FourPhase, pwl, source
+from edtile.clocks import FourPhase, _append, pwl, source
 
 PERIOD = 100e-9
 RAMP = PERIOD / 4
@@ -120,3 +121,31 @@ def test_constant_word_leaves_the_other_rail_flat():
     assert false_rail == [(0.0, 0.0)]
     # the first trapezoid starts at t = 0
     assert len(true_rail) == 3 * 4
+
+
+def test_a_corner_on_the_last_point_replaces_it():
+    points = [(0.0, 0.0), (RAMP, 3.3), (2 * RAMP, 3.3)]
+    _append(points, 2 * RAMP + 0.9e-15, 0.0)
+    print("merged", points)
+    assert points == [(0.0, 0.0), (RAMP, 3.3), (2 * RAMP, 0.0)]
+
+    # just over a femtosecond past the last point is a corner of its own
+    _append(points, 2 * RAMP + 1.1e-15, 1.0)
+    assert points == [(0.0, 0.0), (RAMP, 3.3), (2 * RAMP, 0.0), (2 * RAMP + 1.1e-15, 1.0)]
+
+
+def test_a_cycle_starting_at_zero_keeps_one_point_there():
+    points = FourPhase(PERIOD, 3.3).clock(0, 2)
+    times = [time for time, _ in points]
+    assert times[0] == 0.0 and times.count(0.0) == 1
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert len(points) == 2 * 4
+
+
+def test_clocks_cannot_be_changed():
+    clocks = FourPhase(PERIOD, 3.3)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        clocks.period = 2 * PERIOD
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        clocks.amplitude = 1.0
+    assert (clocks.period, clocks.amplitude) == (PERIOD, 3.3)

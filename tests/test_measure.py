@@ -58,11 +58,10 @@ def test_rc_peak_energy_and_latency():
     print(f"peak {peak * 1e6:.4f} uA against C V / T_ramp {C * V / RAMP * 1e6:.4f} uA")
     assert peak == pytest.approx(C * V / RAMP, rel=1e-3)
 
-    clock_energy, supply_energy = measure.energy_per_cycle(rc, start, PERIOD, 1, clocks=[("v(in)", "i(vin)")])
+    clock_energy, _ = measure.energy_per_cycle(rc, start, PERIOD, 1, clocks=[("v(in)", "i(vin)")])
     print(f"energy {clock_energy * 1e15:.4f} fJ against 2 RC/T C V^2 {2 * TAU / RAMP * C * V ** 2 * 1e15:.4f} fJ")
-    assert supply_energy == 0.0
-    assert clock_energy == pytest.approx(2 * ramp_loss(), rel=5e-3)
-    assert clock_energy == pytest.approx(2 * TAU / RAMP * C * V ** 2, rel=0.05)
+    assert clock_energy * 1e15 == pytest.approx(2 * ramp_loss() * 1e15, rel=5e-3)
+    assert clock_energy * 1e15 == pytest.approx(2 * TAU / RAMP * C * V ** 2 * 1e15, rel=0.05)
 
     delay = measure.latency(rc, "v(in)", "v(out)", V, start, start + 2 * RAMP)
     print(f"latency {delay * 1e9:.4f} ns against RC {TAU * 1e9:.4f} ns")
@@ -97,7 +96,7 @@ def test_rc_in_ngspice(tmp_path):
     start = clocks.evaluate_start(0, 1)
     clock_energy, _ = measure.energy_per_cycle(simulated, start, PERIOD, 1, clocks=[("v(in)", "i(vin)")])
     assert measure.peak_current(simulated, "i(vin)", start, start + PERIOD) == pytest.approx(C * V / RAMP, rel=0.02)
-    assert clock_energy == pytest.approx(2 * ramp_loss(), rel=0.03)
+    assert clock_energy * 1e15 == pytest.approx(2 * ramp_loss() * 1e15, rel=0.03)
     assert measure.latency(simulated, "v(in)", "v(out)", V, start, start + 2 * RAMP) == pytest.approx(TAU, rel=0.03)
 
 
@@ -121,7 +120,7 @@ def test_runner_needs_the_kit(tmp_path, monkeypatch):
 def test_a_sinking_power_clock_counts_negative_and_a_sinking_supply_counts_nothing():
     time = [0, 10e-9]
     sink = waves(time, v_x=[3.3, 3.3], i_x=[1e-6, 1e-6])
-    assert measure.delivered_energy(sink, "v(x)", "i(x)", 0, 10e-9, signed=True) == pytest.approx(-3.3e-14)
+    assert measure.delivered_energy(sink, "v(x)", "i(x)", 0, 10e-9, signed=True) * 1e15 == pytest.approx(-33.0)
     assert measure.delivered_energy(sink, "v(x)", "i(x)", 0, 10e-9, signed=False) == 0.0
 
 
@@ -133,7 +132,7 @@ def test_supply_counts_only_where_it_delivers():
     clock_energy, supply_energy = measure.energy_per_cycle(
         mixed, 0, 10e-9, 1, clocks=[("v(pc)", "i(pc)")], supplies=[("v(vdd)", "i(vdd)"), ("v(vbias)", "i(vbias)")])
     assert clock_energy == pytest.approx(0.0, abs=1e-20)
-    assert supply_energy == pytest.approx(3.3 * 1e-6 * 5e-9, rel=1e-6)
+    assert supply_energy * 1e15 == pytest.approx(3.3 * 1e-6 * 5e-9 * 1e15, rel=1e-6)
 
 
 def test_energy_needs_a_source_and_a_cycle():
@@ -185,14 +184,36 @@ def test_wrong_logic_shows_as_a_low_high():
 # values just past each limit
 
 def test_swing_limits():
-    assert measure.swing_misses(3.3, 0.6, 0.9 * 3.3, 0.6) == []
-    assert "lowest high" in measure.swing_misses(3.3, 0.3, 0.9 * 3.3 - 1e-6, 0.0)[0]
-    assert "highest low" in measure.swing_misses(3.3, 0.3, 3.3, 0.6 + 1e-6)[0]
-    assert "residue" in measure.swing_misses(3.3, 0.6 + 1e-6, 3.3, 0.0)[0]
-    assert measure.swing_misses(3.3, 0.55 - 1e-6, 3.3, 0.0, threshold=0.55) == []
-    assert "threshold" in measure.swing_misses(3.3, 0.55, 3.3, 0.0, threshold=0.55)[0]
+    stated = measure.stated_swing()
+    low, fraction, residue = stated.highest_low, stated.high_fraction, stated.residue
+    print(f"stated swing: highest 0 {low} V, lowest 1 {fraction:.0%}, residue {residue} V")
+    assert measure.swing_misses(3.3, residue, fraction * 3.3, low) == []
+    assert "lowest high" in measure.swing_misses(3.3, 0.3, fraction * 3.3 - 1e-6, 0.0)[0]
+    assert "highest low" in measure.swing_misses(3.3, 0.3, 3.3, low + 1e-6)[0]
+    assert "residue" in measure.swing_misses(3.3, residue + 1e-6, 3.3, 0.0)[0]
+    assert measure.swing_misses(3.3, 0.45 - 1e-6, 3.3, 0.0, threshold=0.45) == []
+    assert "threshold" in measure.swing_misses(3.3, 0.45, 3.3, 0.0, threshold=0.45)[0]
     with pytest.raises(MeasurementError, match="not a number"):
         measure.swing_misses(3.3, float("nan"), 3.3, 0.0)
+
+
+def test_stated_swing_is_the_sign_off_rows():
+    stated = measure.stated_swing()
+    assert (stated.highest_low, stated.high_fraction, stated.residue) == (0.5, 0.9, 0.5)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("[[spec]\nname = 1\n", "not readable"),
+    ('[[spec]]\nname = "pfal_highest_low"\nmax = 0.5\n', "pfal_lowest_high has no numeric min"),
+    ('[[spec]]\nname = "pfal_highest_low"\nmax = "0.5"\n', "pfal_highest_low has no numeric max"),
+])
+def test_stated_swing_fails_on_a_missing_or_garbled_configuration(tmp_path, text, message):
+    path = tmp_path / "edtile.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        measure.stated_swing(path)
 
 
 def test_window_limits():
@@ -305,3 +326,74 @@ def test_raw_ascii_reads_and_truncation_fails(tmp_path):
     bad.write_text(RAW.replace("No. Points: 2", "No. Points: two"))
     with pytest.raises(MeasurementError, match="garbled"):
         measure.read_waveforms(bad)
+
+
+# edges, first crossings and window slack
+
+def test_falling_crossing_differs_from_the_rising_one():
+    trace = waves([0, 1e-9, 2e-9, 3e-9], v_x=[0, 2.0, 2.0, 0])
+    rise = measure.crossing(trace, "v(x)", 1.0, 0, 3e-9)
+    fall = measure.crossing(trace, "v(x)", 1.0, 0, 3e-9, rising=False)
+    print(f"rise {rise * 1e9:.3f} ns, fall {fall * 1e9:.3f} ns")
+    assert rise == pytest.approx(0.5e-9)
+    assert fall == pytest.approx(2.5e-9)
+    with pytest.raises(MeasurementError, match="does not fall"):
+        measure.crossing(trace, "v(x)", 1.0, 0, 2e-9, rising=False)
+
+
+@pytest.mark.parametrize("rising, first", [(True, 0.5e-9), (False, 1.5e-9)])
+def test_crossing_returns_the_first_of_two(rising, first):
+    trace = waves([0, 1e-9, 2e-9, 3e-9, 4e-9], v_x=[0, 2.0, 0, 2.0, 0])
+    found = measure.crossing(trace, "v(x)", 1.0, 0, 4e-9, rising=rising)
+    print(f"{'rise' if rising else 'fall'} at {found * 1e9:.3f} ns")
+    assert found == pytest.approx(first)
+
+
+def test_window_end_within_the_slack_is_accepted():
+    trace = waves([0, 1e-9, 2e-9], v_x=[0, 1, 2])
+    slack = 1e-6 * 2e-9
+    assert measure.peak_current(trace, "v(x)", 0, 2e-9 + 0.5 * slack) == 2
+    assert measure.peak_current(trace, "v(x)", -0.5 * slack, 2e-9) == 2
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.peak_current(trace, "v(x)", 0, 2e-9 + 1.5 * slack)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.peak_current(trace, "v(x)", -1.5 * slack, 2e-9)
+
+
+# threshold sweeps as ngspice gives them
+
+def test_threshold_of_a_negative_drain_current():
+    sweep = Waveforms(Path("made-up"), np.array([0.0, 0.5, 1.0]), {"i(vd)": -np.array([1e-12, 1e-7, 1e-5])})
+    assert measure.threshold_voltage(sweep, "i(vd)", 1e-7) == pytest.approx(0.5)
+    assert measure.threshold_voltage(sweep, "i(vd)", 1e-6) == pytest.approx(0.75)
+
+
+def test_threshold_from_zero_current_interpolates_linearly():
+    sweep = Waveforms(Path("made-up"), np.array([0.0, 0.5, 1.0]), {"i(vd)": np.array([0.0, 0.0, 2e-7])})
+    found = measure.threshold_voltage(sweep, "i(vd)", 1e-7)
+    print(f"threshold {found:.3f} V")
+    assert found == pytest.approx(0.75)
+
+
+def test_threshold_sweep_starting_above_the_current_fails():
+    sweep = Waveforms(Path("made-up"), np.array([0.0, 0.5, 1.0]), {"i(vd)": np.array([1e-7, 1e-6, 1e-5])})
+    for current in (5e-8, 1e-7):
+        with pytest.raises(MeasurementError, match="never crosses"):
+            measure.threshold_voltage(sweep, "i(vd)", current)
+    assert measure.threshold_voltage(sweep, "i(vd)", 1e-7 * (1 + 1e-6)) == pytest.approx(0.5 * math.log10(1 + 1e-6), abs=1e-9)
+
+
+# supply energy
+
+def test_supply_energy_is_what_it_delivers():
+    time = [0, 5e-9, 10e-9]
+    trace = waves(time, v_pc=[0, 3.3, 0], i_pc=[-2e-6] * 3, v_vdd=[3.3] * 3, i_vdd=[-1e-6] * 3,
+                  v_sink=[3.3] * 3, i_sink=[2e-6] * 3)
+    clock_energy, supply_energy = measure.energy_per_cycle(
+        trace, 0, 5e-9, 2, clocks=[("v(pc)", "i(pc)")], supplies=[("v(vdd)", "i(vdd)"), ("v(sink)", "i(sink)")])
+    print(f"clock {clock_energy * 1e15:.3f} fJ, supply {supply_energy * 1e15:.3f} fJ per cycle")
+    assert clock_energy * 1e15 == pytest.approx(0.5 * 3.3 * 10e-9 * 2e-6 / 2 * 1e15)
+    assert supply_energy * 1e15 == pytest.approx(3.3 * 1e-6 * 10e-9 / 2 * 1e15)
+
+    _, sunk = measure.energy_per_cycle(trace, 0, 5e-9, 2, supplies=[("v(sink)", "i(sink)")])
+    assert sunk == 0.0

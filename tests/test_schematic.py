@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from edtile.schematic import SchematicError, load, read
+from edtile.schematic import SchematicError, load, read, value
 
 CASES = Path(__file__).parent / "cases" / "schematic"
 
@@ -51,3 +51,33 @@ def test_missing_file_fails_clearly(tmp_path):
 def test_missing_subcircuit_fails_clearly():
     with pytest.raises(SchematicError, match="holds no .subckt absent"):
         read(CASES / "good.spice", "absent")
+
+
+@pytest.mark.parametrize("text, number", [
+    ("2", 2.0), ("2t", 2e12), ("2g", 2e9), ("2meg", 2e6), ("2k", 2e3), ("2K", 2e3), ("2m", 2e-3),
+    ("2u", 2e-6), ("2um", 2e-6), ("2n", 2e-9), ("2p", 2e-12), ("2f", 2e-15), (".5k", 500.0),
+    ("1.5e-6", 1.5e-6), ("1e1k", 1e4),
+])
+def test_suffixes_scale_the_number(text, number):
+    read_value = value(text, "made-up")
+    print(f"{text} reads as {read_value:g}")
+    assert read_value == pytest.approx(number, rel=1e-12, abs=0)
+
+
+def test_a_subcircuit_with_one_port_reads():
+    single = read(CASES / "one_port.spice")
+    assert single.ports == ("VSS",)
+    assert [device.name for device in single.devices] == ["XN1"]
+    assert single.devices[0].w == pytest.approx(1.0)
+
+
+def test_a_subcircuit_without_a_name_fails_clearly():
+    with pytest.raises(SchematicError, match="without a name") as failure:
+        read(CASES / "no_name.spice")
+    assert "no_name.spice:2" in str(failure.value)
+
+
+@pytest.mark.parametrize("text", ["k", "", "2.5.3", "2 k", "--2"])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(SchematicError, match="is not a number"):
+        value(text, "made-up")
