@@ -1,7 +1,4 @@
 * static reference input edges: peak VDD current of one HV inverter stage
-* Three copies of the same inverter, each on its own VDD source, see the same falling and rising
-* input: an ideal 0.1 ns edge, an ideal 1 ns edge, and an edge from a small HV inverter on a
-* separate supply that is not measured.
 .lib cornerMOShv.lib mos_tt
 
 Vdd1 vdd1 0 3.3
@@ -9,14 +6,15 @@ Vdd2 vdd2 0 3.3
 Vdd3 vdd3 0 3.3
 Vdrv vdrv 0 3.3
 
-* inputs
+* inputs: an ideal 0.1 ns edge, an ideal 1 ns edge, and an edge from a small HV inverter on a
+* separate supply that is not measured
 Va1 a1 0 PWL(0 0 10n 0 10.1n 3.3 30n 3.3 30.1n 0)
 Va2 a2 0 PWL(0 0 10n 0 11n 3.3 30n 3.3 31n 0)
 Va0 a0 0 PWL(0 3.3 10n 3.3 10.1n 0 30n 0 30.1n 3.3)
 XPd a3 a0 vdrv vdrv sg13_hv_pmos w=0.6u l=0.45u
 XNd a3 a0 0 0 sg13_hv_nmos w=0.5u l=0.45u
 
-* measured inverters
+* measured inverters, the same one three times, each on its own VDD source
 XP1 y1 a1 vdd1 vdd1 sg13_hv_pmos w=2.4u l=0.45u
 XN1 y1 a1 0 0 sg13_hv_nmos w=2.0u l=0.45u
 C1 y1 0 20f

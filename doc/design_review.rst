@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of edtile was reviewed once before any design work, and the findings R1 to R10 below come from that review. A second review of the plan added the cases S1 to S3. The table gives each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the table says so, and the part has a row on the pending list (``signoff/pending``).
+The plan of edtile was reviewed once before any design work, and the findings R1 to R10 below come from that review. A second review of the plan added the cases S1 to S3. The findings F1 to F5 come from the review of the changes after the first cells (Design review of the edtile plan, section Review of the changes after the first cells). The table gives each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the table says so, and the part has a row on the pending list (``signoff/pending``).
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - With the PFAL PMOS bulk on VDD, the falling rail stops at about 1 V in recover, and the next evaluate shorts PC to VSS through the latch.
      - high
      - Every PFAL PMOS has its bulk on its row's power clock. Rows of a pair share the phase, wells on different clocks keep 1.8 um apart, and cells that need a PMOS on VDD draw their own well island.
-     - The schematic study (``make studies``, report in ``doc/schematic_study.rst``) at both corners, both data patterns and both bulk choices. The specification row ``pfal_residue`` holds the highest rail of ``pfal_buf`` and ``pfal_and2`` at the end of recover at or below 0.5 V at both corners, on the extracted layout (bench ``benches/pfal_swing.sp``), which is below the HV NMOS threshold of about 0.6 V that the study measured.
+     - The schematic study (``make studies``, reported in Schematic study of the PFAL cells) at both corners, both data patterns and both bulk choices. The specification row ``pfal_residue`` holds the highest rail of ``pfal_buf`` and ``pfal_and2`` at the end of recover at or below 0.5 V at both corners, on the extracted layout (bench ``benches/pfal_swing.sp``, inputs 00 in every recover), which is below the HV NMOS threshold of about 0.6 V that the study measured.
    * - R2
      - The Equation (1) check and a fit of a/T + b fail on a correct cell, because E(T) has a minimum, and a comparison with R C^2 V^2 misses the second ramp.
      - medium
@@ -43,18 +43,18 @@ Findings of the first review
    * - R6
      - The signed energy sum credited charge sunk into VBIAS as recovered.
      - low
-     - PC sources are integrated signed, VDD and VBIAS only where they deliver.
-     - ``tests/test_measure.py``, with a source that sinks current.
+     - PC sources are integrated signed, VDD and VBIAS only where they deliver. Amended after the first cells by F4: VDD and VBIAS are integrated over the whole steady-state window and counted once where that sum is positive.
+     - ``tests/test_measure.py``, with a source that sinks current, for the rule of the schematic study, which still takes the positive part instant by instant. The amended rule belongs to characterisation, not built yet (pending).
    * - R7
      - A Liberty function Y = IQ & PC needs a PC-fall arc that never reaches its slew threshold.
      - high
-     - Liberty only for the static cells. A three-state model is tried on ``pfal_buf`` first.
-     - ``signoff run --only logic,liberty,arcs`` without Liberty, recorded in ``doc/signoff_notes.rst``. Liberty and arcs stay on the pending list. The three-state trial belongs to characterisation (pending).
+     - Liberty only for the static cells. Amended after the first cells: the three-state trial is dropped, because the specification gives Liberty to the static cells only and a trial Liberty of the tie cell showed the power-clocked cells failing ``present``.
+     - ``signoff run --only logic,liberty,arcs`` without Liberty, recorded in Sign-off notes, section Liberty and arcs without Liberty. Liberty and arcs stay on the pending list.
    * - R8
      - The macro as a ``row = false`` cell had no Verilog, vectors or levels, so its logic check could not pass.
      - high
      - The macro's Verilog is its structural netlist over the cell models, with four-phase vectors, ``bias`` and ``levels``.
-     - ``signoff run --only logic`` on ``pfal_buf`` (recorded in ``doc/signoff_notes.rst``), then on ``pal_chain4`` and the macro, which are not built yet (pending).
+     - ``signoff run --only logic`` on ``pfal_buf`` (recorded in Sign-off notes, section Logic of the power-clocked cells), then on ``pal_chain4`` and the macro, which are not built yet (pending).
    * - R9
      - The wrong-phase fault was caught only at some corners and words.
      - medium
@@ -64,7 +64,7 @@ Findings of the first review
      - CI had no time budget for most stages.
      - medium
      - A stage budget for two cores, counted in runs and points, and ``.ci/run`` prints each stage's time.
-     - ``.ci/run`` prints the time of every stage. The measured times are given in ``doc/signoff_notes.rst``.
+     - ``.ci/run`` prints the time of every stage. The measured times, on eight cores and on two, are given in Sign-off notes, section Time of the CI stages.
 
 Cases of the second review
 --------------------------
@@ -82,14 +82,52 @@ Cases of the second review
      - The idle spare in a stage 3 row has its PMOS bulk on its PC pin, which the macro ties to LO, while the row's well is on PC2. A well tie in the spare shorts PC2 to LO, and a label leaves macro LVS with the bulk on PC2 against LO in the schematic. Since every PFAL cell of edtile carries a well tie onto its PC pad, the first failure would appear. The case holds by construction and was not simulated.
      - high
      - ``spare_pfal_and2`` draws its own NWell island tied to its own PC pin, 1.8 um from the row's wells, and its PC pad is left out of the strap's via list.
-     - The rule is in the section on cells of the user guide (``doc/guide.rst``). The cell and the macro LVS that would catch it are not built yet (pending).
+     - The rule is in the edtile user guide, section Cells. The cell and the macro LVS that would catch it are not built yet (pending).
    * - S2
      - The static reference's peak current is set by the bench's ideal input edges, so the peak ratio can pass falsely. A run of ``benches/review_static_edges.sp`` at tt showed it: one HV inverter (2.4/2.0 um, 20 fF) drew a VDD peak of 0.58 mA with 0.1 ns ideal input edges, 0.29 mA with 1 ns edges, and 0.44 mA when driven by a 0.6/0.5 um HV inverter on its own supply (0.12 ns edge, 90 % to 10 %).
      - high
      - Each reference input is driven through an HV inverter on a separate supply that is left out of the total, and the resulting edge time is stated with the ratio.
-     - The rule is in the section on studies of the user guide (``doc/guide.rst``). The reference is not built yet (pending).
+     - The rule is in the edtile user guide, section Studies. The reference is not built yet (pending).
    * - S3
      - The two PC straps of a phase are joined only through the N-well, so a router may connect one of them and the other row gets its clock through the well. Not simulated, because no block exists yet.
      - medium
      - The two straps of each phase are joined in metal inside the block, at its west edge, and each phase has one block pin.
-     - The rule is in the section on blocks of the user guide (``doc/guide.rst``). ``pal_chain4`` and the macro are not built yet (pending).
+     - The rule is in the edtile user guide, section Blocks. ``pal_chain4`` and the macro are not built yet (pending).
+
+Findings of the review after the first cells
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the PMOS of ``dcdb_pfal_buf`` on the row's PC well, the raised low rail lies above PC in recover and wait and forward-biases the PMOS drain junctions by up to 0.68 V. The junctions take the charge meant for VBIAS, and the low level stops following it.
+     - high
+     - The PMOS of ``dcdb_pfal_buf`` sit in a VDD well island of their own, as in the tie cell.
+     - The schematic run of ``dcdb_pfal_buf`` at both corners before layout, which reports the largest junction bias beside energy and swing. It belongs to the issue of the DC-biased and physical cells and is not built yet (pending, ``roadmap:cell:dcdb_pfal_buf``).
+   * - F2
+     - On the VDD island the PMOS that discharges the high rail has its gate on the raised low rail, so the residue of ``dcdb_pfal_buf`` is 1.5 to 2.0 V, and a larger function-to-latch ratio makes it worse.
+     - medium
+     - Ratio 1, a stated swing taken from measurement with a highest 0 that may lie above mid-supply, and the cell drives only the macro's MON pins.
+     - The same schematic run, the DCDB bias study and the cell's ``levels`` in the sign-off, none built yet (pending, ``roadmap:cell:dcdb_pfal_buf`` and ``roadmap:study:dcdb_bias``).
+   * - F3
+     - The energy rule charged the macro for energy that its primary-input sources take back (13.07 fJ charged against 6.25 fJ dissipated in a four-stage chain), while the static reference left its input drivers out.
+     - high
+     - Each side counts what driving its inputs costs by the same rule: the macro's primary-input sources signed, the supply of the reference's input inverters. A lone cell's table gives its heat beside its energy.
+     - The schematic study already reports the signed input energy and the heat of each cell. The measured tables and the static reference study will apply the rule, and neither is built yet (pending, ``roadmap:char:tables`` and ``roadmap:study:static_reference``).
+   * - F4
+     - Counting each instant's positive part of the VDD energy charged energy that the well returns a cycle later (0.33 fJ per cycle where the signed sum over the window was 0.001 fJ per cycle).
+     - low
+     - VDD and VBIAS are integrated over the whole steady-state window and counted once where that sum is positive, with the instant-by-instant figure reported beside it.
+     - The energy tests of characterisation, with a VDD whose net per cycle follows the data and sums to zero over the window. Not built yet (pending, ``roadmap:char:tables``). The schematic study keeps the instant-by-instant rule, which its report states.
+   * - F5
+     - The idle spare's PC pin sits on the tie's LO net, while the tiler makes every PC pin of a row part of that row's power net, so the spare would join its row's clock and fail macro LVS. Worked from the plan and the LEFs, not run.
+     - high
+     - The spare's LEF gives PC as USE SIGNAL, and the tiler leaves it out of the by-row connection of the PC power nets.
+     - Macro LVS and the routed block that first holds the spare, both not built yet (pending, ``roadmap:cell:spare_pfal_and2`` and ``roadmap:block:pal_chain4``).

@@ -3,7 +3,7 @@ edtile user guide
 
 edtile is a library of Positive Feedback Adiabatic Logic (PFAL) cells for IHP SG13G2. Every transistor is a 3.3 V thick-oxide device (``sg13_hv_nmos`` or ``sg13_hv_pmos``, L = 0.45 um), every cell sits on the row template ``pal3v3``, and the power-clocked cells are driven by four-phase trapezoidal power clocks instead of a DC supply. The cells are meant for control logic beside a sensitive analog front end, where the switching spikes of static CMOS couple into the analog part.
 
-A PFAL gate is a cross-coupled pair (two PMOS from PC to Y and Y_N, two NMOS from Y and Y_N to VSS) with an NMOS function network from PC to Y and its dual from PC to Y_N, each in parallel with one PMOS. Every PFAL PMOS has its bulk on the row's power clock. With the bulk on VDD the falling rail stops near 1.2 V, above the NMOS threshold, and the next evaluate shorts PC to VSS through the latch (Design review, finding R1, and ``doc/schematic_study.rst``).
+A PFAL gate is a cross-coupled pair (two PMOS from PC to Y and Y_N, two NMOS from Y and Y_N to VSS) with an NMOS function network from PC to Y and its dual from PC to Y_N, each in parallel with one PMOS. Every PFAL PMOS has its bulk on the row's power clock. With the bulk on VDD the falling rail stops near 1.2 V, above the NMOS threshold, and the next evaluate shorts PC to VSS through the latch (Design review of the edtile plan, finding R1, and Schematic study of the PFAL cells, section Residue and the NMOS threshold).
 
 Power clocks
 ------------
@@ -34,12 +34,12 @@ A power clock is a trapezoid in four equal quarters of its period T: evaluate (r
      - valid again (the next word)
      - residue on the old high rail, both rails undriven
 
-The residue at the end of recover is the non-adiabatic floor of PFAL. Every PFAL output therefore has a stated swing. Its highest 0 is 0.5 V, and its lowest 1 is 90 % of the PC amplitude. The highest 0 lies above the largest residue at either locked corner, which was 0.37 V in the schematic study and 0.40 V on the extracted layout (``pfal_residue`` row of the sign-off, bench ``benches/pfal_swing.sp``, at ``typ_3p3V_25C``), and below the HV NMOS threshold of about 0.6 V. The benches and the sign-off configuration drive the inputs as the protocol does, valid in evaluate and 00 in recover.
+The residue at the end of recover is the non-adiabatic floor of PFAL. Every PFAL output therefore has a stated swing. Its highest 0 is 0.5 V, and its lowest 1 is 90 % of the PC amplitude. These two values are the ``pfal_highest_low`` and ``pfal_lowest_high`` rows of the sign-off configuration, and the study and the measurement code read them from there. The highest 0 lies above the largest residue at either locked corner, which was 0.37 V in the schematic study and 0.33 V on the extracted layout (``pfal_residue`` row of the sign-off at ``typ_3p3V_25C``, in the run recorded in Sign-off notes, section Stated swing on the extracted cells), and below the HV NMOS threshold of about 0.6 V. The benches and the sign-off configuration drive the inputs as the protocol does, valid in evaluate and 00 in recover.
 
 Row template
 ------------
 
-The template is defined once, in ``edtile/template.py``, and ``views/lef/pal3v3_site.lef`` is written from it. Its values were frozen after ``pfal_and2`` and a sketch of ``pfal_mux2`` had been drawn on it. The sketch (12 devices, 21 sites) passed the sign-off's DRC, LVS and abutment checks, and it was drawn by a one-off script that is not part of the repository. Its select inputs cross from one function network to the other in GatPoly above the PMOS, which limits the PMOS of ``pfal_mux2`` to about 0.94 um and must be checked again for ``pfal_xor2``, whose four inputs all cross.
+The template is defined once, in ``edtile/template.py``, and ``views/lef/pal3v3_site.lef`` is written from it. Its values were frozen after ``pfal_and2`` had been drawn on it. A one-off sketch of ``pfal_mux2`` was reported to fit the template in 21 sites, with its select inputs crossing between the function networks in GatPoly above the PMOS and the PMOS limited to about 0.94 um. Neither the sketch's script nor its run is in the repository, so these figures are not backed here. The crossings of ``pfal_mux2`` and ``pfal_xor2``, whose four inputs all cross, must be checked against the template when those cells are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ Every cell is drawn by PDKMaster's circuit layouter on edtile's own ``pal3v3`` c
 
 Every PFAL cell holds an NWell tie onto its own PC pad and a substrate tie onto VSS. LVS of a lone cell then finds the PMOS bulk on PC, and every PFAL cell also ties the row's well right beside its PMOS. One consequence is a rule for the idle spare ``spare_pfal_and2``, which is not drawn yet. Its PC pin sits on the LO net of a tie cell, so a well tie onto its PC pad inside the row's shared well would short that row's power clock to LO. The spare must therefore draw its own NWell island, tied to its own PC pin and 1.8 um from the row's wells, and its PC pad is left out of the strap's via list (second review, case S1).
 
-The Verilog model of a PFAL cell captures its function on the rising PC and drives Y = PC & q and Y_N = PC & !q, which matches the transistors inside the stated swing. The sign-off's logic check runs the cells on four-phase vectors (``signoff/logic.toml``). Only the hold step is judged, because the outputs are undriven in recover and wait.
+The Verilog model of a PFAL cell captures its function on the rising PC and drives Y = PC & q and Y_N = PC & !q, which matches the transistors inside the stated swing. The sign-off's logic check runs the cells on four-phase vectors (``signoff/logic.toml``). Only the hold step is judged, because the outputs are undriven in recover and wait. At the nominal period the function is judged by the ``pfal_wrong_words`` row of the bench ``benches/pfal_swing.sp``, which counts every word whose raised rail is below half the PC amplitude, or whose other rail is above it, at the end of hold.
 
 Blocks
 ------
@@ -132,4 +132,4 @@ The tiler that places the cells of a block is not written yet. It will give each
 Studies
 -------
 
-The schematic study is described in ``doc/schematic_study.rst``. The static CMOS reference of the peak-current comparison is not built yet. Its inputs must come through HV inverters on a separate supply that is left out of the measured total, and the ratio is reported together with the resulting edge time. Ideal input edges couple straight into the measured VDD source through the input PMOS gates, so the reference's peak would depend on a bench setting (second review, case S2, and ``benches/review_static_edges.sp``).
+The schematic study is described in Schematic study of the PFAL cells. The static CMOS reference of the peak-current comparison is not built yet. Its inputs must come through HV inverters on a separate supply that is left out of the measured total, and the ratio is reported together with the resulting edge time. Ideal input edges couple straight into the measured VDD source through the input PMOS gates, so the reference's peak would depend on a bench setting (second review, case S2, and ``benches/review_static_edges.sp``).

@@ -1,7 +1,7 @@
 Schematic study of the PFAL cells
 =================================
 
-The schematic study runs the hand-written schematics of ``pfal_buf`` and ``pfal_and2`` in ngspice at both locked corners, before any layout exists. It shows what the PMOS bulk on the power clock is worth against a bulk on VDD (Design review, finding R1), and it is where the width ratio of the function NMOS to the latch NMOS was chosen. The study reads the device sizes from the X lines of ``cells/spice/pfal_buf.spice`` and ``cells/spice/pfal_and2.spice`` on every run, so it always runs the committed schematics.
+The schematic study runs the hand-written schematics of ``pfal_buf`` and ``pfal_and2`` in ngspice at both locked corners, before any layout exists. It shows what the PMOS bulk on the power clock is worth against a bulk on VDD (Design review of the edtile plan, finding R1), and it is where the width ratio of the function NMOS to the latch NMOS was chosen. The study reads the device sizes from the X lines of ``cells/spice/pfal_buf.spice`` and ``cells/spice/pfal_and2.spice`` on every run, so it always runs the committed schematics.
 
 The committed sizes are the outcome of the study. Every device has L = 0.45 um and one finger.
 
@@ -43,7 +43,7 @@ Running the study
      - 90 ngspice runs, about 3 minutes with ``--jobs 3``
      - in addition the ratio sweep at ``slow_3p0V_125C`` and at T = 10 ns and 2 ns at both corners
 
-The study writes ``results.csv`` (one row per case, and for ``pfal_and2`` one per input vector) and ``report.rst`` into its ``--out`` folder, and each deck with its waveforms into a folder of its own below it. It prints a line per finished run. It exits with status 1 when a committed cell with its bulk on PC misses the stated swing at either corner, that is when its residue is above 0.6 V or not below the measured NMOS threshold, its highest low is above 0.6 V, or its lowest high is below 90 % of the PC amplitude. The rows with the bulk on VDD are reported and not judged. A failed ngspice run or an output that cannot be read stops the study with the path of the deck.
+The study writes ``results.csv`` (one row per case, and for ``pfal_and2`` one per input vector) and ``report.rst`` into its ``--out`` folder, and each deck with its waveforms into a folder of its own below it. It prints a line per finished run. It exits with status 1 when a committed cell with its bulk on PC misses the stated swing at either corner, that is when its residue is above 0.5 V or not below the measured NMOS threshold, its highest low is above 0.5 V, or its lowest high is below 90 % of the PC amplitude. The study reads these limits from the rows ``pfal_residue``, ``pfal_highest_low`` and ``pfal_lowest_high`` of the sign-off configuration. A case whose sizes lie outside the layout generator's range stops the study before any run. The rows with the bulk on VDD are reported and not judged. A failed ngspice run or an output that cannot be read stops the study with the path of the deck.
 
 Testbench
 ---------
@@ -66,7 +66,7 @@ The NMOS threshold is the gate voltage at which ``sg13_hv_nmos`` with the latch 
    * - lowest high, highest low
      - levels of the rail that should be high and of the one that should be low at the end of hold
    * - energy
-     - per cycle, signed integral of v i for PC1 plus the positive part only for VDD, from the sampled waveforms with numpy (columns PC and VDD give the two parts)
+     - per cycle, signed integral of v i for PC1 plus the positive part of the VDD power taken instant by instant, from the sampled waveforms with numpy (columns PC and VDD give the two parts)
    * - inputs
      - signed energy per cycle of the input sources, negative where the cell hands energy back to the rails that drive it
    * - heat
@@ -76,7 +76,9 @@ The NMOS threshold is the gate voltage at which ``sg13_hv_nmos`` with the latch 
    * - latency
      - from PC1 at 50 % of its swing to the rising output at 50 %
 
-The energy column is the figure that characterisation reports, and for ``pfal_buf`` it is close to the per-stage energy of a chain of equal stages. A single stage's PC also trades energy with its neighbours through the gates of the function NMOS. While PC rises under a function NMOS whose gate is held high, the channel follows PC and the gate charge goes back to the input rail. A stage's PC therefore pays energy that the stage before it gets back (the negative inputs column) and receives the same from the stage after it. The two cancel in a chain of equal stages, which is why ``pfal_buf``, loaded by a ``pfal_buf`` of its own size, shows about 1 fJ. ``pfal_and2`` turns on two function NMOS for some vectors and drives a single ``pfal_buf``, so most of its PC energy is this transfer. The heat column is free of it.
+The energy column is what the PC1 and VDD sources of one stage deliver, with ideal input sources and one ``pfal_buf`` as load. It is not the energy per stage of a chain of equal stages, and the study does not measure that. A stage's PC also trades energy with its neighbours through the gates of the function NMOS. While PC rises under a function NMOS whose gate is held high, the channel follows PC and the gate charge goes back to the input rail. A stage's PC therefore pays energy that the ideal input sources get back (the negative inputs column), and it receives energy from the gates of its load. ``pfal_and2`` turns on two function NMOS for some vectors and drives a single ``pfal_buf``, so most of its PC energy is this transfer. The heat column is free of it and gives what the cell itself dissipates.
+
+Note that VDD is counted here by its positive part instant by instant. Characterisation counts VDD by its integral over the whole steady-state window, taken once where it is positive (Design review of the edtile plan, finding F4), so the two figures differ where VDD carries displacement current.
 
 Results at the committed sizes
 ------------------------------
@@ -174,7 +176,7 @@ pfal_buf   vdd   5      2.50      1.248    19.1    3.1   3.05
 pfal_buf   vdd   6      3.00      1.253    19.9    3.2   3.45
 =========  ====  =====  ========  =======  ======  ====  =====
 
-This table comes from the command with ``--sweep`` and gives ratios 1 and 4 with the bulk on PC. Every ratio from 1 to 6 at these points has a lowest high of at least 99 % of the PC amplitude and a highest low below 0.03 V. Note that the residue at T = 2 ns is above 0.6 V at every ratio, so that rate is outside the stated swing whatever the sizes.
+This table comes from the command with ``--sweep`` and gives ratios 1 and 4 with the bulk on PC. Every ratio from 1 to 6 at these points has a lowest high of at least 99 % of the PC amplitude and a highest low below 0.03 V. Note that at ratio 1 the residue at T = 10 ns reaches 0.500 V to 0.536 V, at or above the stated highest 0 of 0.5 V, and at T = 2 ns it is above 0.75 V at every ratio. Both periods are therefore outside the stated swing whatever the sizes.
 
 =========  ==================  ====  =======  =======  ====  ====  =====  ======
 cell       corner              T     residue  residue  heat  heat  peak   peak
@@ -203,7 +205,7 @@ Ratio 1 was chosen for both cells for these reasons:
 Second measurements
 -------------------
 
-The study's figures come from numpy on the sampled waveforms, and ``signoff`` does not simulate them again. Each kind of figure was therefore compared once with a second measurement on ``pfal_buf`` at ``typ_3p3V_25C`` with the bulk on PC and alternating words. The test ``tests/test_study_crosscheck.py`` runs the study's own deck for that case once, with ngspice ``meas`` commands added after the transient, and compares the study's figures for the two steady cycles with them. The second measurements are the ngspice integral of -v(pc1) i(vpc1), the ngspice maximum of the PC1 current, ngspice ``trig``/``targ`` from PC1 at 50 % to the rising output at 50 %, ngspice ``find ... at=`` at the ends of hold and recover, and the hand figure C V / T_ramp for the peak, with C the charge that PC1 delivers during evaluate divided by V (Design review, finding R3). The table comes from ``build/venv/bin/python -m pytest -q -s tests/test_study_crosscheck.py``, which takes about 3 s.
+The study's figures come from numpy on the sampled waveforms, and ``signoff`` does not simulate them again. Each kind of measured figure in the tables above was compared once with a second figure, on ``pfal_buf`` at ``typ_3p3V_25C`` with alternating words. The test ``tests/test_study_crosscheck.py`` runs the study's own deck for that case with the bulk on PC, and a second time with the bulk on VDD for the VDD energy, with ngspice ``meas`` commands added after the transient, and compares the study's figures for the two steady cycles with them. The second figures are the ngspice integrals of -v i of each source, the ngspice maximum of the PC1 current, ngspice ``trig``/``targ`` from PC1 at 50 % to the rising output at 50 %, ngspice ``find ... at=`` at the ends of hold and recover, and the hand figure C V / T_ramp for the peak, with C the charge that PC1 delivers during evaluate divided by V (Design review of the edtile plan, finding R3). The NMOS threshold is compared at both corners with an ngspice ``when`` on the same sweep and with a separate operating-point run of the same device at the found gate voltage, where the drain current must equal the threshold current, and 50 mV below and above it, where it must lie below and above. The table comes from ``build/venv/bin/python -m pytest -q -s tests/test_study_crosscheck.py``, which took about 6 s. The figures in fJ are compared in fJ, because ``pytest.approx`` adds an absolute margin of 1e-12 that would swallow any difference of energies given in joules.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +250,38 @@ The study's figures come from numpy on the sampled waveforms, and ``signoff`` do
      - 3.3002 V (ngspice ``find``)
      - 1 mV
      - ``test_residue_and_lowest_high_against_ngspice_find``
+   * - Highest low
+     - 58.02 uV
+     - 58.02 uV (ngspice ``find``)
+     - 2 %
+     - ``test_highest_low_against_ngspice_find``
+   * - VDD energy per cycle, bulk on PC
+     - 0 fJ
+     - 0 fJ (ngspice integral, VDD power 0 at every sample)
+     - 1e-6 fJ
+     - ``test_vdd_energy_with_the_bulk_on_pc_against_ngspice``
+   * - VDD energy per cycle, bulk on VDD
+     - 11.046 fJ (0.831 fJ in evaluate, 9.804 fJ in recover)
+     - 11.047 fJ (0.832 fJ and 9.802 fJ, ngspice integral of the positive part)
+     - 2 %, per ramp and per cycle
+     - ``test_vdd_energy_with_the_bulk_on_vdd_against_ngspice``
+   * - Input energy per cycle
+     - -6.369 fJ
+     - -6.369 fJ (ngspice integral over A and A_N)
+     - 2 %
+     - ``test_input_energy_against_the_ngspice_integral``
+   * - Heat per cycle
+     - 0.902 fJ
+     - 0.902 fJ (ngspice integral over every port of the cell)
+     - 2 % and positive
+     - ``test_heat_against_the_ngspice_integral``
+   * - NMOS threshold
+     - 0.6108 V (tt), 0.5976 V (ss)
+     - 0.6108 V and 0.5976 V (ngspice ``when``), and 111.22 nA (tt) and 111.17 nA (ss) at that gate voltage in an operating point, against 111.11 nA
+     - 1 mV from ``when``, 2 % of the threshold current, and below and above it at 50 mV either side
+     - ``test_nmos_threshold_against_an_ngspice_operating_point``
 
-The latency is tens of picoseconds, so the bound is 5 % and not 0.1 ns, which would not catch a factor of 2. Note that the ngspice measures read the same samples as numpy. They check the window, the edge, the sign convention of the source current and the arithmetic, not the time step of the study's runs.
+The latency is tens of picoseconds, so the bound is 5 % and not 0.1 ns, which would not catch a factor of 2. Note that the ngspice measures of the transient read the same samples as numpy. They check the window, the edge, the sign convention of the source current and the arithmetic, not the time step of the study's runs. The operating point of the threshold is a separate simulation. With the bulk on PC the VDD source of ``pfal_buf`` feeds no device, so its zero can only show a wrong vector, and the bulk-on-VDD deck is the one that checks the size and the sign of the VDD energy.
 
 The peak is 1.503 times C V / T_ramp, just outside the factor of 1.5, so ``test_peak_pc_current_against_charge_over_ramp`` fails. It stays in the suite as an expected failure and is listed on the pending list. The peak itself agrees with the ngspice maximum. C V / T_ramp is the mean current of the evaluate ramp, and the current is not flat. It is lower while both rails still rise together and peaks where the latch decides, as the latch NMOS of the rail that started evaluate at its residue turns on and pulls that rail to VSS.
 

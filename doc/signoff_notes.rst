@@ -31,9 +31,45 @@ The logic check drives every input with a straight ramp whose 20 % to 80 % time 
            note: run on the configured vectors only: pfal_buf, pfal_and2
            note: steps that Verilog gives as x, or that are marked ?, were not compared: pfal_buf, pfal_and2
 
-The planted fault ``and2_cross_cut`` (``tests/faults/and2_cross_cut.patch``) cuts the cross-coupling of ``pfal_and2`` in the schematic and the layout alike. LVS still passes, and ``signoff run signoff/edtile.toml --only faults -v`` reported that the logic check caught it, with Y at 1.19 V where the model gives 1 (at least 2.97 V) at ``typ_3p3V_25C``.
+The planted fault ``and2_cross_cut`` (``tests/faults/and2_cross_cut.patch``) cuts the cross-coupling of ``pfal_and2`` in the schematic and the layout alike. LVS still passes. It has two entries. ``signoff run signoff/edtile.toml --only faults -v`` reported that the logic check caught the first, with Y at 1.19 V where the model gives 1 (at least 2.97 V) at ``typ_3p3V_25C``, and that the row ``pfal_wrong_words`` caught the second, with 16 wrong words at both corners.
 
-The ``tap`` and ``fill`` cells have no logic. Each has a bench (``benches/tap_isolation.sp``, ``benches/fill_isolation.sp``) that drives one port at the supply with the others at 0 V and bounds the current at 1 nA. Note that extraction does not report the NWell-to-substrate diode, so these benches find a resistive path or a short in the extracted netlist and nothing else.
+The ``tap`` and ``fill`` cells have no logic. Each has a bench (``benches/tap_isolation.sp``, ``benches/fill_isolation.sp``) that drives one port at the supply with the others at 0 V and bounds the current at 1 nA. The extraction is C only and does not report the NWell-to-substrate diode, so on the drawn cells these benches print 0 A. They find a resistor, diode or transistor that joins the ports in the extracted netlist, and nothing else. A short or an open is found by LVS first. ``tests/test_benches.py`` runs the same decks on fixture cells in ``tests/cases/isolation/`` whose resistor draws 1.01 nA at 3.3 V, which the bench flags, and 0.99 nA, which it passes, at the supplies of both corners.
+
+Stated swing on the extracted cells
+----------------------------------
+
+The bench ``benches/pfal_swing.sp`` runs ``pfal_buf`` and ``pfal_and2`` on PC1 of the nominal four-phase clocks (T = 100 ns, 25 ns ramps), each loaded by a ``pfal_buf`` on PC2, on the netlists that ``signoff`` extracts. It is written by ``build/venv/bin/python -m edtile.characterise.benches --out benches``, and the ``rebuilt`` check compares the committed deck with the one that ``make benches`` writes. Its inputs are shaped by ``edtile/clocks.py`` as outputs of a stage on PC0, one pulse per word, valid through evaluate and 00 through every recover. The 17 words AB = 00, 00, 01, 00, 10, 00, 11, 01, 01, 10, 01, 11, 10, 10, 11, 11, 00 put every vector of ``pfal_and2`` after every other, and ``pfal_buf`` takes A. The first word starts from the operating point and is not judged. For each of the other 16 words the bench samples both rails of each cell at the end of hold (PC1 at its peak, inputs 00) and at the end of recover (PC1 at 0 V). It judges the rail that the word should raise, so an inverted output shows as a wrong word, a low high and a high low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Before the repair (tt, ss)
+     - After the repair (tt, ss)
+     - Limit
+   * - ``pfal_wrong_words``
+     - words whose raised rail is below half the PC amplitude, or whose other rail is above it
+     - not measured
+     - 0, 0
+     - at most 0
+   * - ``pfal_residue``
+     - highest rail at the end of recover (V)
+     - 0.4034, 0.3544
+     - 0.3331, 0.2867
+     - at most 0.5
+   * - ``pfal_highest_low``
+     - highest low rail at the end of hold (V)
+     - 6.66e-05, 9.42e-05
+     - 6.27e-05, 8.88e-05
+     - at most 0.5
+   * - ``pfal_lowest_high``
+     - lowest high rail at the end of hold, as a share of the PC amplitude
+     - 1.00002, 1.00000
+     - 1.00002, 1.00000
+     - at least 0.9
+
+The figures before the repair come from ``signoff run signoff/edtile.toml -v`` on commit 6fc8392, whose bench held B_N at the supply for three words, so that it was high through two of the four measured recovers, and sampled the residue 1 ns before the end of recover. The figures after it come from ``signoff run signoff/edtile.toml -v`` on the repaired bench, with the cells unchanged. The residue fell by 0.07 V at both corners once every input was 00 in recover, and every row is met. No row of the bench is on the pending list.
 
 Liberty and arcs without Liberty
 --------------------------------

@@ -11,13 +11,13 @@ make         # builds the Python environment, the cells and their views, the stu
 make test    # the project's own tests (pytest)
 ```
 
-`make` stops with the name of a missing kit, tool or file. The stages can also be run one by one: `make venv`, `make cells`, `make extract`, `make studies`, `make signoff`.
+`make` stops with the name of a missing kit, tool or file. The stages can also be run one by one: `make venv`, `make cells`, `make benches`, `make extract`, `make studies`, `make signoff`.
 
 ## Tools the project needs
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction, abutment, LEF, originality and logic of every cell, and the specification's rows |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, abutment and LEF of every cell, originality of the cells that hold devices, the logic of `pfal_buf`, `pfal_and2` and `tie` (benches stand in for `tap` and `fill`, which have no logic), and the specification's rows |
 | ngspice 45 with the kit's OSDI models | the studies and benches |
 | KLayout 0.30, Magic, Netgen | called by `signoff` |
 | Python 3.11 | the `build/venv` environment, pinned in `requirements.txt` |
@@ -32,7 +32,7 @@ make test    # the project's own tests (pytest)
 | `edtile/` | the Python package: row template, schematic reader, layout backends, cell generators, view writers, measurements and studies |
 | `cells/spice/` | the hand-written schematics, which are the LVS reference |
 | `views/` | committed LEF and Verilog views |
-| `benches/` | SPICE benches for the sign-off |
+| `benches/` | SPICE benches for the sign-off; `pfal_swing.sp` is written by `edtile/characterise/benches.py` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the user guide, the design review table and study reports |
