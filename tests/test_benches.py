@@ -107,10 +107,11 @@ def rails(words, stage, raised=AMPLITUDE, kept=0.0, residue=0.3, changes=None):
     return true_points, false_points
 
 
-def measure_deck(folder, swapped=(), **levels):
+def measure_deck(folder, swapped=(), stop=None, **levels):
     """The bench's control block on PWL rails; levels are per stage name, swapped names an inverted stage."""
     words = benches.swing_words()
     clocks = FourPhase(benches.PERIOD, 1.0)
+    stop = stop or clocks.evaluate_start(benches.DUT_PHASE, len(words))
     lines = ["pfal swing measure on PWL levels", f".param vdd={AMPLITUDE:g}",
              source("vpc1", "pc1", "0", clocks.clock(benches.DUT_PHASE, len(words)), "vdd")]
     for stage in benches.SWING_STAGES:
@@ -120,7 +121,7 @@ def measure_deck(folder, swapped=(), **levels):
         for node, points in zip(stage.outputs, (true_points, false_points)):
             lines.append(f"v{node} {node} 0 {pwl(points)}")
             lines.append(f"r{node} {node} 0 1meg")
-    lines.append(f".tran {benches.TIME_STEP:g} {clocks.evaluate_start(benches.DUT_PHASE, len(words)):.9g}")
+    lines.append(f".tran {benches.TIME_STEP:g} {stop:.9g}")
     lines += benches.swing_control(words) + [".end"]
     print(f"running the swing measure in {folder}", flush=True)
     return run_deck(folder, "\n".join(lines))
@@ -134,6 +135,12 @@ def test_measure_on_correct_rails(tmp_path):
     assert figures["high_fraction"] == pytest.approx(1.0, abs=1e-6)
     assert figures["low"] == pytest.approx(0.0, abs=1e-6)
     assert figures["residue"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_measure_fails_when_the_run_ends_before_the_last_word(tmp_path):
+    hold, recover = benches.swing_instants(benches.swing_words())
+    with pytest.raises(ngspice.SimulationError, match="deck.cir"):
+        measure_deck(tmp_path, stop=recover[-1] - 10e-9)
 
 
 @pytest.mark.parametrize("swapped", [("pfal_buf",), ("pfal_and2",), ("pfal_buf", "pfal_and2")])
