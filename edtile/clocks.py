@@ -26,6 +26,7 @@ def pwl(points, unit=None):
 
 
 def level(voltage, unit=None):
+    """A PWL voltage as a number, or as a multiple of a parameter in braces."""
     if unit is None:
         return f"{voltage:.6g}"
     if voltage == 0:
@@ -49,22 +50,14 @@ def covering_words(inputs):
     if inputs < 1:
         raise ValueError(f"a word needs at least one input, got {inputs}")
     size = 2 ** inputs
+
+    # the Lyndon words of length 1 and 2 in lexicographic order, joined
     symbols = []
-    lyndon = [0] * 3
+    for first in range(size):
+        symbols.append(first)
+        for second in range(first + 1, size):
+            symbols += [first, second]
 
-    # Lyndon words of length 1 or 2, in order (FKM algorithm)
-    def extend(t, p):
-        if t > 2:
-            if 2 % p == 0:
-                symbols.extend(lyndon[1:p + 1])
-            return
-        lyndon[t] = lyndon[t - p]
-        extend(t + 1, p)
-        for symbol in range(lyndon[t - p] + 1, size):
-            lyndon[t] = symbol
-            extend(t + 1, t)
-
-    extend(1, 1)
     symbols.append(symbols[0])
     return tuple(tuple((symbol >> (inputs - 1 - bit)) & 1 for bit in range(inputs)) for symbol in symbols)
 
@@ -157,9 +150,9 @@ class FourPhase:
         false_cycles = [n for n, bit in enumerate(bits) if not bit]
         return self._trapezoids(driver, true_cycles), self._trapezoids(driver, false_cycles)
 
-    def clock_sources(self, cycles, nodes=("pc0", "pc1", "pc2", "pc3"), unit=None):
+    def clock_sources(self, cycles, nodes=("pc0", "pc1", "pc2", "pc3")):
         """Source cards for the four power clocks, named V<NODE>."""
-        return [source(f"V{node.upper()}", node, "0", self.clock(phase, cycles), unit)
+        return [source(f"V{node.upper()}", node, "0", self.clock(phase, cycles))
                 for phase, node in enumerate(nodes)]
 
     def input_sources(self, name, bits, phase, true_node, false_node, unit=None):

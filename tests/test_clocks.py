@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from edtile.clocks import FourPhase, _append, pwl, source
+from edtile.clocks import FourPhase, _append, covering_words, pwl, source
 
 PERIOD = 100e-9
 RAMP = PERIOD / 4
@@ -149,3 +149,25 @@ def test_clocks_cannot_be_changed():
     with pytest.raises(dataclasses.FrozenInstanceError):
         clocks.amplitude = 1.0
     assert (clocks.period, clocks.amplitude) == (PERIOD, 3.3)
+
+
+def test_pwl_in_units_of_a_parameter():
+    text = pwl([(0.0, 0.0), (1e-9, 1.0), (2e-9, 0.5)], "vdd")
+    print(text)
+    assert text == "PWL(0 0 1e-09 {vdd} 2e-09 {0.5*vdd})"
+    assert pwl([(0.0, 0.0), (1e-9, 1.0)]) == "PWL(0 0 1e-09 1)"
+
+
+@pytest.mark.parametrize("inputs", [1, 2, 3])
+def test_covering_words_put_every_vector_after_every_other(inputs):
+    words = covering_words(inputs)
+    pairs = [(words[n], words[n + 1]) for n in range(len(words) - 1)]
+    print(f"{inputs} inputs: {len(words)} words")
+    assert len(words) == 4 ** inputs + 1 and words[0] == words[-1]
+    assert len(set(pairs)) == len(pairs) == 4 ** inputs
+    assert all(len(word) == inputs for word in words)
+
+
+def test_covering_words_need_an_input():
+    with pytest.raises(ValueError, match="at least one input"):
+        covering_words(0)
