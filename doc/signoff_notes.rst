@@ -36,7 +36,7 @@ The planted fault ``and2_cross_cut`` (``tests/faults/and2_cross_cut.patch``) cut
 The ``tap`` and ``fill`` cells have no logic. Each has a bench (``benches/tap_isolation.sp``, ``benches/fill_isolation.sp``) that drives one port at the supply with the others at 0 V and bounds the current at 1 nA. The extraction is C only and does not report the NWell-to-substrate diode, so on the drawn cells these benches print 0 A. They find a resistor, diode or transistor that joins the ports in the extracted netlist, and nothing else. A short or an open is found by LVS first. ``tests/test_benches.py`` runs the same decks on fixture cells in ``tests/cases/isolation/`` whose resistor draws 1.01 nA at 3.3 V, which the bench flags, and 0.99 nA, which it passes, at the supplies of both corners.
 
 Stated swing on the extracted cells
-----------------------------------
+-----------------------------------
 
 The bench ``benches/pfal_swing.sp`` runs ``pfal_buf`` and ``pfal_and2`` on PC1 of the nominal four-phase clocks (T = 100 ns, 25 ns ramps), each loaded by a ``pfal_buf`` on PC2, on the netlists that ``signoff`` extracts. It is written by ``build/venv/bin/python -m edtile.characterise.benches --out benches``, and the ``rebuilt`` check compares the committed deck with the one that ``make benches`` writes. Its inputs are shaped by ``edtile/clocks.py`` as outputs of a stage on PC0, one pulse per word, valid through evaluate and 00 through every recover. The 17 words AB = 00, 00, 01, 00, 10, 00, 11, 01, 01, 10, 01, 11, 10, 10, 11, 11, 00 put every vector of ``pfal_and2`` after every other, and ``pfal_buf`` takes A. The first word starts from the operating point and is not judged. For each of the other 16 words the bench samples both rails of each cell at the end of hold (PC1 at its peak, inputs 00) and at the end of recover (PC1 at 0 V). It judges the rail that the word should raise, so an inverted output shows as a wrong word, a low high and a high low.
 
@@ -89,35 +89,46 @@ A trial with Liberty for ``tie`` alone (a configuration under ``build/``, not a 
 Time of the CI stages
 ---------------------
 
-``.ci/run`` prints the time of every stage (design review finding R10). The run below was made on a fresh clone of the repository with an empty HOME, on an 8-core machine of the project. A 2-core machine will take longer in the stages that run in parallel (the study and the sign-off's DRC runs).
+``.ci/run`` prints the time of every stage (Design review of the edtile plan, finding R10). The CI budget of the specification is for a two-core machine. Both runs below were made on a fresh clone of the repository (``git clone``, then ``HOME=/nonexistent CI=true bash .ci/run``) on an 8-core machine of the project. The two-core run was pinned to cores 0 and 1 with ``taskset -c 0,1``, so ``nproc`` gave 2 to the study and to ``signoff``. During the pinned run the other cores ran only two short test runs of a few seconds each (pinned to cores 4 to 7).
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Time (s)
+     - Two cores, commit 781d209 (s)
+     - Eight cores, commit 3784e44 (s)
      - Counted by
    * - packages
      - 0
+     - 0
      - system packages, all present
    * - venv
-     - 49
+     - 40
+     - 43
      - 33 pinned packages from the registry
    * - cells
-     - 4
-     - 5 cells and their LEF
+     - 3
+     - 3
+     - 5 cells, their LEF and the generated bench
    * - extract
-     - 8
+     - 6
+     - 6
      - 5 cells
    * - studies
-     - 21
+     - 46
+     - 16
      - 30 ngspice runs of the schematic study
    * - signoff
-     - 29
-     - every check, 1 planted fault
+     - 73
+     - 37
+     - every check, 2 planted-fault entries
    * - test
-     - 10
-     - 126 tests and 1 expected failure
+     - 12
+     - 14
+     - 213 and 212 tests, and 1 expected failure
    * - total
-     - 121
+     - 180
+     - 119
      -
+
+On two cores the whole run took 3 minutes of the 60 that the specification allows.
