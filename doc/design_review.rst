@@ -127,7 +127,7 @@ Findings of the review after the first cells
      - VDD and VBIAS are integrated over the whole steady-state window and counted once where that sum is positive, with the instant-by-instant figure reported beside it.
      - The energy tests of characterisation, with a VDD whose net per cycle follows the data and sums to zero over the window. Not built yet (pending, ``roadmap:char:tables``). The schematic study keeps the instant-by-instant rule, which its report states.
    * - F5
-     - The idle spare's PC pin sits on the tie's LO net, while the tiler makes every PC pin of a row part of that row's power net, so the spare would join its row's clock and fail macro LVS. Worked from the plan and the LEFs, not run.
+     - The idle spare's PC pin sits on the tie's LO net, while the tiler makes every PC pin of a row part of that row's power net, so the spare would join its row's clock and fail macro LVS. Worked from the edtile architecture and the LEFs, not run.
      - high
      - The spare's LEF gives PC as USE SIGNAL, and the tiler leaves it out of the by-row connection of the PC power nets.
      - Macro LVS and the routed block that first holds the spare, both not built yet (pending, ``roadmap:cell:spare_pfal_and2`` and ``roadmap:block:pal_chain4``).

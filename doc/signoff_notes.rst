@@ -69,7 +69,7 @@ The bench ``benches/pfal_swing.sp`` runs ``pfal_buf`` and ``pfal_and2`` on PC1 o
      - 1.00002, 1.00000
      - at least 0.9
 
-The figures before the repair come from ``signoff run signoff/edtile.toml -v`` on commit 6fc8392, whose bench held B_N at the supply for three words, so that it was high through two of the four measured recovers, and sampled the residue 1 ns before the end of recover. The figures after it come from ``signoff run signoff/edtile.toml -v`` on the repaired bench, with the cells unchanged. The residue fell by 0.07 V at both corners once every input was 00 in recover, and every row is met. No row of the bench is on the pending list.
+The figures before the repair come from ``signoff run signoff/edtile.toml -v`` on commit 6fc8392, whose bench held B_N at the supply for three words, so that it was high through two of the four measured recovers, and sampled the residue 1 ns before the end of recover. The figures after it come from ``signoff run signoff/edtile.toml -v`` on commit 174b4ff, with the repaired bench and the cells unchanged. The residue fell by 0.07 V at both corners once every input was 00 in recover, and every row is met. No row of the bench is on the pending list.
 
 Liberty and arcs without Liberty
 --------------------------------
