@@ -1,9 +1,9 @@
 """Sign-off bench tests"""
 
-import re
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from edtile.characterise import benches, measure, ngspice
@@ -13,28 +13,14 @@ from edtile.studies import schematic
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 LOGIC = ROOT / "signoff" / "logic.toml"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 AMPLITUDE = 3.3
 FLAT = 2e-9
-
-
-def printed(path):
-    """Figures that a deck printed as `name = number`, the last value of each name."""
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise AssertionError(f"{path}: garbled figure {line.strip()!r}") from None
-    return figures
 
 
 def run_deck(folder, text):
     """Run a deck on one thread and return what it printed."""
     [log] = ngspice.run(folder, text, outputs=("deck.log",))
-    return printed(log)
+    return ngspice.read_figures(log)
 
 
 # generated bench
@@ -63,10 +49,7 @@ def test_swing_bench_drives_the_protocol():
 
 
 def level(points, time):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return points[-1][1]
+    return float(np.interp(time, *zip(*points)))
 
 
 def test_swing_bench_needs_a_word_to_judge():
@@ -204,9 +187,7 @@ def run_isolation(folder, bench, fixture, vdd):
     text = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     deck = [text[0], f".param vdd={vdd:g}", f".include {CASES / 'isolation' / fixture}", *text[1:]]
     print(f"running {bench} on {fixture} at {vdd:g} V in {folder}", flush=True)
-    [log] = ngspice.run(folder, "\n".join(deck), outputs=("deck.log",))
-    text = log.read_text()
-    return {name: float(value) for name, value in re.findall(r"^(leak_\w+)\s*=\s*(\S+)", text, re.M)}
+    return run_deck(folder, "\n".join(deck))
 
 
 @pytest.mark.parametrize("bench, fixture, figure, fails", [

@@ -115,3 +115,27 @@ def test_threshold_of_the_committed_latch(tmp_path, corner_name):
     amps = sweep["i(vd)"]
     assert np.all(amps[1:] < 0) and np.all(np.diff(-amps[1:]) > 0)
     assert found == pytest.approx(np.interp(np.log(current), np.log(-amps[1:]), sweep.time[1:]), abs=2e-3)
+
+
+# figures printed as name = number
+
+def test_figures_are_read_by_name(tmp_path):
+    path = tmp_path / "deck.log"
+    path.write_text("Circuit: figures\nLow = 1.5e-03\nerrors = 0\nlow = 2.5e-03\nNote: done\n")
+    figures = ngspice.read_figures(path, ["low", "errors"])
+    print(figures)
+    assert figures == {"low": 2.5e-3, "errors": 0.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "wrote no figures"),
+    ("low = 1.5e-03\nresidue = nan-ish\n", "garbled figure 'residue = nan-ish'"),
+    ("low = 1.5e-03\n", "no value for errors"),
+])
+def test_missing_or_garbled_figures_fail(tmp_path, text, message):
+    path = tmp_path / "deck.log"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ngspice.SimulationError, match=message) as failure:
+        ngspice.read_figures(path, ["low", "errors"])
+    assert str(path) in str(failure.value)

@@ -1,6 +1,5 @@
 """Schematic study second measurements"""
 
-import re
 import time
 
 import pytest
@@ -12,22 +11,13 @@ from edtile.studies import schematic
 MEASURES = "measures.txt"
 
 
-def read_measures(path, names):
-    """Values that the deck's `print` wrote as `name = value`, one a line."""
-    if not path.is_file():
-        raise AssertionError(f"{path}: ngspice wrote no measures")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise AssertionError(f"{path}: garbled measure {line.strip()!r}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise AssertionError(f"{path}: no value for {', '.join(missing)}")
-    return values
+def steady(bulk):
+    """The alternating pfal_buf case at the typical corner, its clocks, words and steady cycles."""
+    corner = schematic.read_corners()[schematic.TYPICAL]
+    case = schematic.Case("crosscheck", "pfal_buf", corner, bulk, "alternating")
+    sequence = schematic.words(case)
+    cycles = list(range(len(sequence) - schematic.STEADY_CYCLES, len(sequence)))
+    return case, FourPhase(case.period, corner.vdd), sequence, cycles
 
 
 def simulate(tmp_path_factory, case, commands):
@@ -43,18 +33,14 @@ def simulate(tmp_path_factory, case, commands):
                                             outputs=("waves.txt", MEASURES))
     waves = measure.read_waveforms(waves_path)
     print(f"ngspice done in {time.monotonic() - started:.1f} s", flush=True)
-    return waves, read_measures(measures_path, names)
+    return waves, ngspice.read_figures(measures_path, names)
 
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     """One study deck of pfal_buf with ngspice's own measures of the steady cycles beside the waveforms."""
-    corner = schematic.read_corners()[schematic.TYPICAL]
-    case = schematic.Case("crosscheck", "pfal_buf", corner, "pc", "alternating")
-    clocks = FourPhase(case.period, corner.vdd)
-    sequence = schematic.words(case)
-    cycles = list(range(len(sequence) - schematic.STEADY_CYCLES, len(sequence)))
-    half = 0.5 * corner.vdd
+    case, clocks, sequence, cycles = steady("pc")
+    half = 0.5 * case.corner.vdd
 
     # measure each steady cycle with ngspice
     commands = [
@@ -104,11 +90,7 @@ def run(tmp_path_factory):
 @pytest.fixture(scope="module")
 def run_vdd_bulk(tmp_path_factory):
     """The same case with the PMOS bulk on VDD, where VDD delivers, with ngspice's VDD energy."""
-    corner = schematic.read_corners()[schematic.TYPICAL]
-    case = schematic.Case("crosscheck", "pfal_buf", corner, "vdd", "alternating")
-    clocks = FourPhase(case.period, corner.vdd)
-    sequence = schematic.words(case)
-    cycles = list(range(len(sequence) - schematic.STEADY_CYCLES, len(sequence)))
+    case, clocks, _, cycles = steady("vdd")
 
     # measure the positive part of the VDD power per ramp and over the steady cycles
     commands = ["let supply = -v(vdd) * i(vdd)", "let delivered = (supply + abs(supply)) / 2"]
@@ -280,7 +262,7 @@ def test_nmos_threshold_against_an_ngspice_operating_point(name, tmp_path):
     waves_path, measures_path = ngspice.run(tmp_path / "sweep", deck, outputs=("waves.txt", MEASURES))
     found = measure.threshold_voltage(measure.read_waveforms(waves_path), "i(vd)",
                                       schematic.THRESHOLD_CURRENT_PER_SQUARE * squares)
-    crossing = read_measures(measures_path, ["crossing"])["crossing"]
+    crossing = ngspice.read_figures(measures_path, ["crossing"])["crossing"]
 
     # bias the same device at the found threshold and 50 mV either side in a second deck
     gates = {"under": found - 0.05, "target": found, "over": found + 0.05}
@@ -294,7 +276,7 @@ def test_nmos_threshold_against_an_ngspice_operating_point(name, tmp_path):
     lines += [f"let {label} = -i(vd{label})" for label in gates]
     lines += [f"print {' '.join(gates)} > {MEASURES}", ".endc", ".end"]
     [operating_path] = ngspice.run(tmp_path / "op", "\n".join(lines), outputs=(MEASURES,))
-    amps = read_measures(operating_path, list(gates))
+    amps = ngspice.read_figures(operating_path, list(gates))
     print(f"{corner.name}: threshold {found:.5f} V (ngspice when {crossing:.5f}), drain current at "
           f"{found - 0.05:.4f} / {found:.4f} / {found + 0.05:.4f} V: {amps['under'] * 1e9:.2f} / "
           f"{amps['target'] * 1e9:.2f} / {amps['over'] * 1e9:.2f} nA, target {target * 1e9:.2f} nA")

@@ -16,6 +16,10 @@ FAILURES = re.compile(
     re.IGNORECASE)
 
 
+# a figure as ngspice's print, echo and meas write it
+FIGURE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed or left output that cannot be used."""
 
@@ -76,3 +80,22 @@ def run(folder, deck_text, outputs=("waves.txt",), name="deck.cir", ngspice="ngs
         if not path.is_file() or path.stat().st_size == 0:
             raise SimulationError(f"{deck}: ngspice wrote no {path.name} (see {log})")
     return paths
+
+
+def read_figures(path, names=()):
+    """Figures written as `name = number`, one a line, the last value of each name; names must all be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: ngspice wrote no figures")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.fullmatch(line)
+        if match:
+            try:
+                figures[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise SimulationError(f"{path}: garbled figure {line.strip()!r}") from None
+    missing = [name for name in names if name.lower() not in figures]
+    if missing:
+        raise SimulationError(f"{path}: no value for {', '.join(missing)}")
+    return figures
