@@ -160,3 +160,38 @@ class FourPhase:
         true_points, false_points = self.rails(bits, phase)
         return [source(f"V{name}", true_node, "0", true_points, unit),
                 source(f"V{name}_N", false_node, "0", false_points, unit)]
+
+
+def protocol_vectors(words, inputs, judged_phase, first_judged=0, clocks=("PC0", "PC1", "PC2", "PC3")):
+    """Four-phase vectors for signoff's logic check of a pipeline whose first stage is on PC0.
+
+    There is one line a quarter period, and each sets every clock and input rail to its level at the
+    end of that quarter. The inputs behave as outputs of a stage on PC3, as in `FourPhase.rails`. The
+    lines run from the quarter before PC0's first evaluate to the hold of PC<judged_phase> for the last
+    word, and only that hold is judged, for words from first_judged on.
+    """
+    if not words:
+        raise ValueError("vectors need at least one word")
+    if judged_phase not in range(len(clocks)):
+        raise ValueError(f"judged phase must be 0 to {len(clocks) - 1}, got {judged_phase}")
+    if any(len(word) != len(inputs) for word in words):
+        raise ValueError(f"every word needs {len(inputs)} bits, one for each of {' '.join(inputs)}")
+    cycles = len(words)
+
+    def high(quarter, phase):
+        # cycle n of a phase rises in quarter 4 n + phase and stays high through the next
+        cycle, state = divmod(quarter - phase, PHASES)
+        return state in (0, 1) and 0 <= cycle < cycles, cycle
+
+    lines = []
+    last = PHASES * (cycles - 1) + judged_phase + 1
+    for quarter in range(-1, last + 1):
+        levels = [f"{name}={int(high(quarter, phase)[0])}" for phase, name in enumerate(clocks)]
+        valid, cycle = high(quarter, -1)
+        for bit, name in enumerate(inputs):
+            value = int(words[cycle][bit]) if valid else None
+            levels += [f"{name}={int(value == 1)}", f"{name}_N={int(value == 0)}"]
+        held, cycle = high(quarter, judged_phase)
+        judged = held and (quarter - judged_phase) % PHASES == 1 and cycle >= first_judged
+        lines.append(("" if judged else "? ") + " ".join(levels))
+    return lines

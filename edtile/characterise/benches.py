@@ -5,9 +5,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from edtile.clocks import FourPhase, covering_words, source
+from edtile.clocks import FourPhase, covering_words, protocol_vectors, source
+from edtile.tile import verilog
 
 PROGRAM = "build/venv/bin/python -m edtile.characterise.benches"
+ROOT = Path(__file__).resolve().parents[2]
 
 PERIOD = 100e-9
 DUT_PHASE = 1
@@ -176,14 +178,184 @@ def swing_bench(words=None):
     return "\n".join(lines) + "\n"
 
 
-BENCHES = {"pfal_swing.sp": swing_bench}
+# pal_chain4 function
+
+CHAIN_SOURCE = ROOT / "macro" / "pal_chain4.v"
+CHAIN_INPUTS = ("A", "B", "C", "D")
+CHAIN_OUTPUTS = ("Y", "Z")
+CLOCKS = ("PC0", "PC1", "PC2", "PC3")
+OUTPUT_PHASE = 3
+CLOCK_RESISTANCE = 10
+
+# the first word starts from the operating point, with no residue on any rail, so it is not judged
+CHAIN_FIRST_WORD = 1
+
+# The judged words give every free pfal_and2 each of its vectors, and Y and Z each transition, with
+# repeated and changed words. Keep words with ABC = 111 among them, because those are the words that
+# stage 3 or 4 on a wrong power clock gets wrong in the schematic.
+CHAIN_WORDS = (
+    (0, 0, 0, 0), (1, 1, 1, 1), (1, 1, 1, 1), (1, 1, 1, 0), (0, 1, 1, 0), (1, 0, 1, 1), (1, 1, 0, 1),
+    (1, 1, 1, 1), (0, 0, 0, 0), (1, 1, 1, 0), (1, 1, 1, 0), (1, 1, 1, 1), (0, 1, 0, 1), (0, 0, 1, 0),
+    (1, 1, 1, 1), (0, 0, 0, 0),
+)
+
+
+def chain_words():
+    """Words (A, B, C, D) of the pal_chain4 function bench."""
+    return CHAIN_WORDS
+
+
+def chain_bits(word):
+    """Y = A & B & C & D and Z = A & B & C."""
+    a, b, c, d = word
+    return a & b & c & d, a & b & c
+
+
+def chain_clocks(amplitude=1.0):
+    """The block's clocks, started a quarter period late so that the first word can rise before PC0 does."""
+    return FourPhase(PERIOD, amplitude, start=PERIOD / 4)
+
+
+def chain_instants(words, clocks=None):
+    """Ends of PC3's hold for every judged word, one period after the word entered on PC0."""
+    clocks = clocks or chain_clocks()
+    cycles = range(CHAIN_FIRST_WORD, len(words))
+    if not cycles:
+        raise ValueError(f"{len(words)} words leave no word to judge after word {CHAIN_FIRST_WORD - 1}")
+    return [clocks.recover_start(OUTPUT_PHASE, n) for n in cycles]
+
+
+def chain_stop(words, clocks=None):
+    """End of the last recover of PC3."""
+    clocks = clocks or chain_clocks()
+    return clocks.wait_start(OUTPUT_PHASE, len(words) - 1)
+
+
+def chain_control(words):
+    """The .control block that judges Y and Z of each word and prints the wrong words."""
+    judged = words[CHAIN_FIRST_WORD:]
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "run",
+        "",
+        "* ends of hold of PC3, and the bits that Y and Z should hold",
+        f"compose hold values {numbers(chain_instants(words))}",
+    ]
+    for index, output in enumerate(CHAIN_OUTPUTS):
+        bits = " ".join(str(chain_bits(word)[index]) for word in judged)
+        lines.append(f"compose {output.lower()}_bits values {bits}")
+    lines += [
+        "",
+        "* errors is set by the first judged word, so that a run that judges none fails",
+        "let k = 0",
+        "while k < length(hold)",
+        "  let t_hold = hold[k]",
+        "  meas tran amplitude find v(clock3) at=$&t_hold",
+        "  let half = amplitude / 2",
+        "  let wrong = 0",
+    ]
+    for output in CHAIN_OUTPUTS:
+        true_rail, false_rail = output.lower(), f"{output.lower()}_n"
+        lines += [
+            "",
+            f"  * {output}: the rail that the word should raise, and the other",
+            f"  meas tran true_hold find v({true_rail}) at=$&t_hold",
+            f"  meas tran false_hold find v({false_rail}) at=$&t_hold",
+            f"  if {true_rail}_bits[k] = 1",
+            "    let raised = true_hold",
+            "    let kept = false_hold",
+            "  else",
+            "    let raised = false_hold",
+            "    let kept = true_hold",
+            "  end",
+            "  if raised < half | kept > half",
+            "    let wrong = 1",
+            "  end",
+        ]
+    lines += [
+        "",
+        "  if k = 0",
+        "    let errors = 0",
+        "  end",
+        "  let errors = errors + wrong",
+        "  let k = k + 1",
+        "end",
+        "",
+        "echo \"words = $&k\"",
+        "echo \"errors = $&errors\"",
+        ".endc",
+    ]
+    return lines
+
+
+def chain_ports(source=CHAIN_SOURCE):
+    return verilog.read_module(source).ports
+
+
+def chain_bench(words=None):
+    """The pal_chain4_function deck: the block on four-phase clocks, inputs as outputs of a stage on PC3."""
+    words = words or chain_words()
+    clocks = chain_clocks()
+    cycles = len(words)
+    lines = [
+        "pal chain4 function: Y = A & B & C & D and Z = A & B & C of pal_chain4 on four-phase clocks at T = 100 ns",
+        f"* written by {PROGRAM} --out benches",
+        "",
+        "* power clocks, 25 ns ramps, each through the clock generator's output resistance",
+    ]
+    for phase, clock in enumerate(CLOCKS):
+        lines += [source(f"v{clock.lower()}", f"clock{phase}", "0", clocks.clock(phase, cycles), "vdd"),
+                  f"r{clock.lower()} clock{phase} {clock.lower()} {CLOCK_RESISTANCE}"]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "",
+        "* inputs shaped as outputs of a stage on PC3, one word per period, 00 in every recover of PC0",
+        "* words ABCD: " + " ".join("".join(map(str, word)) for word in words),
+    ]
+    for bit, name in enumerate(CHAIN_INPUTS):
+        node = name.lower()
+        lines += clocks.input_sources(name, [word[bit] for word in words], 0, node, f"{node}_n", "vdd")
+
+    # block under test, every port on the node of its own name
+    nets = {"VSS": "0"}
+    lines += [
+        "",
+        "* block under test, its outputs unloaded",
+        "xchain " + " ".join(nets.get(port, port.lower()) for port in chain_ports()) + " pal_chain4",
+        "",
+        f".tran {TIME_STEP:.3g} {chain_stop(words, clocks):.9g}",
+        "",
+    ]
+    lines += chain_control(words)
+    lines += ["", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def chain_vectors(words=None):
+    """Vectors of pal_chain4 for signoff's logic check: one line a quarter period, the hold of PC3 judged."""
+    words = words or chain_words()
+    return protocol_vectors(words, CHAIN_INPUTS, OUTPUT_PHASE, CHAIN_FIRST_WORD, CLOCKS)
+
+
+def toml_lines(name, lines):
+    """A TOML array of strings, one a line."""
+    return "\n".join([f"{name} = [", *(f'    "{line}",' for line in lines), "]"])
+
+
+BENCHES = {"pfal_swing.sp": swing_bench, "pal_chain4_function.sp": chain_bench}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m edtile.characterise.benches",
                                      description="Write the generated sign-off benches.")
     parser.add_argument("--out", default="build/benches", help="folder of the decks")
+    parser.add_argument("--vectors", action="store_true",
+                        help="print the vectors of pal_chain4 as TOML for its sign-off configuration, and write nothing")
     options = parser.parse_args(argv)
+    if options.vectors:
+        print(toml_lines("vectors", chain_vectors()))
+        return 0
     folder = Path(options.out)
     folder.mkdir(parents=True, exist_ok=True)
     for name, writer in BENCHES.items():
