@@ -11,8 +11,14 @@ export PDK := ihp-sg13g2
 export PDK_ROOT
 
 CELLS := pfal_buf pfal_and2 tap tie fill
+CELL_LEFS := build/lef/pal3v3_site.lef $(CELLS:%=build/lef/%.lef)
+TECH_LEF = $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
-.PHONY: all check-env venv cells benches views extract char macro studies signoff test clean
+# the routed block that stands for the macro until the macro exists
+BLOCK := pal_chain4
+BLOCK_DIR := build/$(BLOCK)
+
+.PHONY: all check-env venv cells benches views extract char macro block place taps studies signoff test clean
 
 all: signoff
 
@@ -20,7 +26,7 @@ all: signoff
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "error: kit $(PDK) not found under $(PDK_ROOT)"; exit 1; }
-	@for tool in ngspice magic netgen klayout signoff; do \
+	@for tool in ngspice magic netgen klayout openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
 venv: $(VENV)/.done
@@ -43,15 +49,33 @@ benches: venv
 views: cells
 	$(PYTHON) -m edtile.views.lef --out build/lef --copy-to views/lef
 
+# the row cells only: the block is extracted by signoff run
 extract: cells benches
-	signoff extract signoff/edtile.toml
+	signoff extract signoff/edtile.toml $(CELLS)
 
 # stages that are not built yet print so and stand on signoff/pending
 char: extract
 	@echo "char: no characterisation yet; see signoff/pending"
 
-macro: char
-	@echo "macro: no routed block yet; see signoff/pending"
+macro: char block
+
+# tile, route and stream out the block; these steps need only built files, so a fault's copy can run them alone
+block: place taps
+	DESIGN=$(BLOCK) PLACED_DEF=$(BLOCK_DIR)/placed.def OUT_DIR=$(BLOCK_DIR) TECH_LEF=$(TECH_LEF) \
+	  CELL_LEFS="$(CELL_LEFS)" THREADS=$(JOBS) openroad -no_init -exit edtile/tile/route.tcl > $(BLOCK_DIR)/route.log \
+	  || { tail -20 $(BLOCK_DIR)/route.log; exit 1; }
+	grep -E "detailed_route:|route.tcl:" $(BLOCK_DIR)/route.log
+	$(PYTHON) -m edtile.tile.merge $(BLOCK_DIR)/$(BLOCK).def --lef $(CELL_LEFS) \
+	  --gds $(CELLS:%=build/gds/%.gds) --out $(BLOCK_DIR)/$(BLOCK).gds
+	$(PYTHON) -m edtile.tile.netlist macro/$(BLOCK).v --out $(BLOCK_DIR)/$(BLOCK).spice
+	{ echo "# written by make block with OpenROAD's write_abstract_lef"; cat $(BLOCK_DIR)/$(BLOCK).lef; } > build/lef/$(BLOCK).lef
+
+place:
+	mkdir -p $(BLOCK_DIR)
+	$(PYTHON) -m edtile.tile macro/$(BLOCK).v --lef $(CELL_LEFS) --out $(BLOCK_DIR)/placed.def
+
+taps: place
+	$(PYTHON) -m edtile.tile.taps $(BLOCK_DIR)/placed.def $(CELL_LEFS)
 
 studies: venv check-env
 	$(PYTHON) -m edtile.studies.schematic --out build/studies/schematic --jobs $(JOBS)
@@ -63,4 +87,4 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/gds build/lef build/report build/benches build/studies build/signoff build/extracted
+	rm -rf build/gds build/lef build/report build/benches build/studies build/signoff build/extracted $(BLOCK_DIR)
