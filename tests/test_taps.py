@@ -112,8 +112,8 @@ def test_unreadable_def_fails(name, message):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("missing.lef", "missing.lef: cannot read the LEF"),
-    ("bad_size.lef", "bad_size.lef line 5: cannot read 'SIZE 5.28 6.72 ;'"),
+    ("missing.lef", "missing.lef: cannot read"),
+    ("bad_size.lef", "bad_size.lef: MACRO pfal_buf has a garbled SIZE"),
 ])
 def test_unreadable_lef_fails(name, message):
     with pytest.raises(taps.TapError) as error:

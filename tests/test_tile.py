@@ -232,3 +232,13 @@ def test_garbled_verilog_and_lef_fail(tmp_path):
     lef.write_text("MACRO demo\n  CLASS CORE ;\nEND demo\n")
     with pytest.raises(LefError, match="no SIZE"):
         read_macros([lef])
+    lef.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    with pytest.raises(LefError, match="not a cell LEF"):
+        read_macros([lef])
+
+    # one macro, two sizes, in either order
+    wide = tmp_path / "wide.lef"
+    wide.write_text(LEFS[0].read_text().replace("SIZE 5.28 BY 6.72", "SIZE 5.76 BY 6.72"))
+    for paths in ([LEFS[0], wide], [wide, LEFS[0]]):
+        with pytest.raises(LefError, match=r"macro pfal_buf is 5\.(28|76) x 6\.72 um here and 5\.(28|76) x 6\.72 um in"):
+            read_macros(paths)

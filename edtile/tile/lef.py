@@ -33,15 +33,27 @@ _TOKEN = re.compile(r"[^\s;]+|;")
 
 
 def read_macros(paths):
-    """Every MACRO of the given LEF files by name, with its size and pin rectangles in um."""
+    """Every MACRO of the given LEF files by name, with its size and pin rectangles in um.
+
+    A file with neither MACRO nor SITE fails, and so does a macro that two files give different sizes.
+    """
     macros = {}
+    origins = {}
     for path in paths:
         try:
             text = Path(path).read_text()
-        except OSError as error:
-            raise LefError(f"{path}: cannot read: {error.strerror}") from None
+        except (OSError, UnicodeDecodeError) as error:
+            raise LefError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
+        words = set(_TOKEN.findall(re.sub(r"#[^\n]*", "", text)))
+        if not words & {"MACRO", "SITE"}:
+            raise LefError(f"{path}: no MACRO or SITE, not a cell LEF")
         for macro in _macros(path, text):
+            known = macros.get(macro.name)
+            if known and (known.width, known.height) != (macro.width, macro.height):
+                raise LefError(f"{path}: macro {macro.name} is {macro.width} x {macro.height} um here and "
+                               f"{known.width} x {known.height} um in {origins[macro.name]}")
             macros[macro.name] = macro
+            origins[macro.name] = path
     return macros
 
 

@@ -7,6 +7,7 @@ import traceback
 from dataclasses import dataclass
 
 from edtile.template import PAL3V3
+from edtile.tile.lef import LefError, read_macros
 
 TAP = "tap"
 
@@ -293,68 +294,14 @@ def read_def(path):
 
 
 def read_sizes(lef_paths):
-    """The SIZE of every macro of the LEFs, as (width, height) in um.
-
-    A macro without SIZE is left out, so that its cells are found by the check. A LEF with neither MACRO nor SITE
-    fails, as does a macro that two LEFs give different sizes.
-    """
+    """The SIZE of every macro of the LEFs, as (width, height) in um."""
     if not lef_paths:
         raise TapError("no LEF given")
-    sizes = {}
-    origins = {}
-    for path in lef_paths:
-        tokens = _tokens(_read_text(path, "LEF"))
-        words = [token for token, _ in tokens]
-        if "MACRO" not in words and "SITE" not in words:
-            raise TapError(f"{path}: no MACRO or SITE, not a cell LEF")
-
-        index = 0
-        while index < len(tokens):
-            if tokens[index][0] != "MACRO":
-                index += 1
-                continue
-            line = tokens[index][1]
-            if index + 1 >= len(tokens):
-                raise TapError(f"{path} line {line}: MACRO without a name")
-            name = tokens[index + 1][0]
-
-            # find the macro's SIZE before its END
-            size = None
-            index += 2
-            while index < len(tokens) and not (tokens[index][0] == "END" and index + 1 < len(tokens)
-                                               and tokens[index + 1][0] == name):
-                token, token_line = tokens[index]
-                if token == "SIZE":
-                    statement = [word for word, _ in tokens[index:index + 5]]
-                    if ";" in statement:
-                        statement = statement[:statement.index(";") + 1]
-                    try:
-                        if len(statement) != 5 or statement[2] != "BY" or statement[4] != ";":
-                            raise ValueError
-                        width, height = float(statement[1]), float(statement[3])
-                    except ValueError:
-                        raise TapError(f"{path} line {token_line}: cannot read {' '.join(statement)!r} "
-                                       f"of macro {name}") from None
-                    if size is not None:
-                        raise TapError(f"{path} line {token_line}: a second SIZE in macro {name}")
-                    if width <= 0 or height <= 0:
-                        raise TapError(f"{path} line {token_line}: macro {name} has SIZE {width} BY {height}")
-                    size = (width, height)
-                    index += 5
-                else:
-                    index += 1
-            if index >= len(tokens):
-                raise TapError(f"{path} line {line}: MACRO {name} has no END {name}")
-            index += 2
-
-            if size is None:
-                continue
-            if name in sizes and sizes[name] != size:
-                raise TapError(f"{path} line {line}: macro {name} is {size[0]} x {size[1]} um here and "
-                               f"{sizes[name][0]} x {sizes[name][1]} um in {origins[name]}")
-            sizes[name] = size
-            origins[name] = path
-    return sizes
+    try:
+        macros = read_macros(lef_paths)
+    except LefError as error:
+        raise TapError(str(error)) from None
+    return {name: (macro.width, macro.height) for name, macro in macros.items()}
 
 
 def _um(value, units):
