@@ -54,12 +54,12 @@ Findings of the first review
      - The macro as a ``row = false`` cell had no Verilog, vectors or levels, so its logic check could not pass.
      - high
      - The macro's Verilog is its structural netlist over the cell models, with four-phase vectors, ``bias`` and ``levels``.
-     - ``signoff run --only logic`` on ``pfal_buf`` (recorded in Sign-off notes, section Logic of the power-clocked cells), then on ``pal_chain4`` and the macro, which are not built yet (pending).
+     - ``signoff run --only logic`` on ``pfal_buf`` (recorded in Sign-off notes, section Logic of the power-clocked cells) and on ``pal_chain4``, whose four outputs agree with its structural model on 15 judged steps at both corners (Sign-off notes, section Routed block pal_chain4). The macro is not built yet (pending).
    * - R9
      - The wrong-phase fault was caught only at some corners and words.
      - medium
      - Word sequences with repeated and changing words, and two fault entries (macro LVS and the macro function row).
-     - The two ``[[fault]]`` entries, not built yet (pending).
+     - The entries ``wrong_phase_strap`` and ``wrong_phase_strap_function`` on ``pal_chain4``. LVS catches the first. The second is a listed miss, because a row on the wrong phase shorts two clocks through the NWell that it shares with its pair, and the shorted block cannot be extracted for the function bench. The entry ``swapped_stage_straps_function`` shows the function bench catching a stage on the wrong phase at both corners. The macro's entries are not built yet (pending).
    * - R10
      - CI had no time budget for most stages.
      - medium
@@ -89,10 +89,10 @@ Cases of the second review
      - Each reference input is driven through an HV inverter on a separate supply that is left out of the total, and the resulting edge time is stated with the ratio.
      - The rule is in the edtile user guide, section Studies. The reference is not built yet (pending).
    * - S3
-     - The two PC straps of a phase are joined only through the N-well, so a router may connect one of them and the other row gets its clock through the well. Not simulated, because no block exists yet.
+     - The two PC straps of a phase are joined only through the N-well, so a router may connect one of them and the other row gets its clock through the well. Not simulated.
      - medium
      - The two straps of each phase are joined in metal inside the block, at its west edge, and each phase has one block pin.
-     - The rule is in the edtile user guide, section Blocks. ``pal_chain4`` and the macro are not built yet (pending).
+     - The tiler joins the straps of each phase with a Metal2 join in the west margin and gives each phase one pin (edtile user guide, section Blocks), and ``tests/test_tile.py`` checks the joins and pins. LVS of ``pal_chain4`` passes with its four PC pins.
 
 Findings of the review after the first cells
 --------------------------------------------
@@ -130,4 +130,4 @@ Findings of the review after the first cells
      - The idle spare's PC pin sits on the tie's LO net, while the tiler makes every PC pin of a row part of that row's power net, so the spare would join its row's clock and fail macro LVS. Worked from the edtile architecture and the LEFs, not run.
      - high
      - The spare's LEF gives PC as USE SIGNAL, and the tiler leaves it out of the by-row connection of the PC power nets.
-     - Macro LVS and the routed block that first holds the spare, both not built yet (pending, ``roadmap:cell:spare_pfal_and2`` and ``roadmap:block:pal_chain4``).
+     - Macro LVS and the routed block that first holds the spare. ``pal_chain4`` is routed, but the spare is not drawn yet (pending, ``roadmap:cell:spare_pfal_and2``).

@@ -127,7 +127,37 @@ The Verilog model of a PFAL cell captures its function on the rising PC and driv
 Blocks
 ------
 
-The tiler that places the cells of a block is not written yet. It will give each row its own Metal3 power-clock strap on the PC track, with a Via1 and Via2 stack onto every PC pad. The two straps of a phase must be joined in metal inside the block, at its west edge, and each phase has one block pin. Straps joined only through the shared NWell would leave one row fed through the well when a chip router connects only one of the pin's shapes (second review, case S3).
+A block is written by hand as structural Verilog over the library cells and built by ``make block``. The tiler (``python -m edtile.tile``) places it on ``pal3v3`` rows and draws its power-clock wiring, OpenROAD draws the DC grid and routes the signals (``edtile/tile/route.tcl``), and KLayout writes the GDS with the cells as drawn (``edtile/tile/merge.py``). The first block is ``pal_chain4`` (``macro/pal_chain4.v``), a chain of ``pfal_and2`` and ``pfal_buf`` over the four phases. It gives Y = A & B & C & D and Z = A & B & C in dual rail, one period after the word enters on PC0, and a ``tie`` holds the unused input of its last AND gate. It is the rehearsal of ``edtile_macro``, which will use the same tiler, scripts and sign-off settings.
+
+Each power clock PCk has a pair of rows, row 2k in orientation N and row 2k+1 in FS. The two rows of a pair share their VDD rail and one NWell, so they take the same phase, and pairs of different phases face each other across VSS, where their wells are 7.56 um apart (NW.b1 asks for 1.8 um). A cell is placed in the pair of the clock on its PC pin, and a cell without one, such as the tie, joins the pair of the first clocked cell that it feeds. Within a pair the cells are shared between the two rows, widest first into the lighter row, and each row keeps them in source order. Every row starts and ends with a ``tap``, and the tiler adds a tap wherever the next cell would leave two taps more than 30 um apart, centre to centre. Fill cells bring every row to the length of the longest.
+
+The tiler writes the placement as DEF (``build/BLOCK/placed.def``) with the power-clock wiring as special nets, so that the router treats it as fixed power wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Drawn as
+   * - PC strap
+     - Metal3, 0.30 um wide, one for each row on the row's PC track, from the join to the east end of the row
+   * - Via stack
+     - ``Via1_YX`` and ``Via2_YX`` of the kit's technology LEF on each PC pad (PFAL cells and taps), on the Metal2 track nearest the middle of the pad, with a Metal2 patch of 0.21 x 0.72 um
+   * - Join
+     - Metal2, 0.30 um wide, in the west margin at x = 0.96 (k + 1) um for PCk, with a ``Via2_YX`` onto each of the phase's straps
+   * - PC pin
+     - Metal3 at the west edge, on the strap of the lower row of the pair
+   * - VDD and VSS
+     - Metal1 rails over the cells' own rails and Metal4 straps (0.84 um wide, 9.6 um pitch), drawn by ``pdngen``, with block pins on the Metal4 straps
+   * - Signal pins
+     - Metal2 on the south and north edges, placed by ``place_pins``
+
+A bare Via1 and Via2 stack leaves about 0.06 um2 of Metal2, below the 0.144 um2 of M2.d, and the router does not check wiring that was drawn before it, so every stack carries the patch. The straps of a phase are joined in metal inside the block. Joined only through the shared NWell, a router outside the block could connect one of them and feed the other row through the well (second review, case S3). A strap never meets a DC rail, because the only vias on it are the stacks onto the PC pads.
+
+OpenROAD reads the tiler's DEF, takes the routing tracks from the technology LEF (``make_tracks`` for each layer, which gives Metal2 tracks on the cell edges), and routes the signals on Metal2 to Metal4 with ``global_route`` and ``detailed_route``. It writes the ODB, the routed DEF and the block's abstract (CLASS BLOCK, with every used layer covered by an obstruction, from ``write_abstract_lef``), which ``make block`` copies to ``build/lef`` with a note of its generator. The ``rebuilt`` check compares the committed ``views/lef/BLOCK.lef`` with that copy. The merge reads the routed DEF with the cells' GDS in place of their abstracts. It then checks that every instance's boundary lies where the DEF puts it, because in an earlier probe a stream-out placed every flipped instance one row too low (edtile architecture, section The macro).
+
+``pal_chain4`` measures 23.04 x 57.12 um, with 8 rows of 34 sites. It holds 104 instances (9 PFAL cells, the tie, 16 taps and 78 fill cells) and 25 PC via stacks, and the router left no violation (Sign-off notes, section Routed block pal_chain4, which also gives its sign-off results).
+
+The tap check (``make taps``, or ``python -m edtile.tile.taps DEF LEF...``) reads the placed DEF and the cell LEFs. It flags every row that does not start and end with a tap or has two taps more than 30 um apart, and every cell with a point farther than the kit's latch-up distance (20 um, LU.a and LU.b) from the nearest tap centre of its own row. It ends with ``tap check failed`` and exits 1 when it finds anything.
 
 Studies
 -------

@@ -86,6 +86,76 @@ Design review finding R7 asks what the sign-off reports for ``pfal_buf`` when no
 
 A trial with Liberty for ``tie`` alone (a configuration under ``build/``, not a view of the project) reported ``pfal_buf is not in the lib of corner typ_3p3V_25C`` for liberty and arcs, and the same at the slow corner and for ``pfal_and2``. Once the static cells have Liberty, each power-clocked cell therefore needs a pending row until the three-state model has been tried.
 
+Routed block pal_chain4
+-----------------------
+
+``pal_chain4`` is built by ``make block`` (edtile user guide, section Blocks) and signed off twice. The ``[routed]`` item of ``signoff/edtile.toml`` points at its ODB and merged GDS, and ``signoff/pal_chain4.toml`` lists it as a cell with ``row = false``. Its layout is the routed GDS, and its schematic is ``build/pal_chain4/pal_chain4.spice``, which ``python -m edtile.tile.netlist`` writes from ``macro/pal_chain4.v`` with one subcircuit call for each instance, so its LVS is against the structural source and not against the routed database. Its Verilog is the structural source over the cell models.
+
+The whole ``signoff run signoff/edtile.toml`` at commit 68a1503 on 8 cores gave these items for the block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Time (s)
+   * - routed
+     - uses every row cell as now drawn, LVS of the routed GDS with 64 devices matching, no KLayout DRC violation
+     - 14
+   * - drc
+     - no violation in ``pal_chain4`` (the check runs every cell)
+     - 14
+   * - lvs
+     - 64 devices and 18 ports match, in the port order of the configuration
+     - 2
+   * - pex
+     - 100.4 fF of wiring in the extracted netlist
+     - 2
+   * - lef
+     - 18 pins, 23.04 by 57.12 um, no metal outside a PIN or OBS
+     - 0.5
+   * - logic
+     - Y, Y_N, Z and Z_N agree with the structural model on 15 judged steps at both corners
+     - 34 (all cells)
+   * - spec
+     - ``chain4_wrong_words`` reads 0 at both corners
+     - 43 (all benches)
+
+The block measures 23.04 x 57.12 um (1316 um2). OpenROAD placed its pins, drew its DC grid and routed it with no violation in 1.9 s on 8 threads (``route.tcl`` in ``build/pal_chain4/route.log``, same commit), and ``make block`` took 3 s from the tiler to the abstract.
+
+The logic check of the block follows design review finding R8. Its vectors come from ``python -m edtile.characterise.benches --vectors``, one line for each quarter period, with every clock and input rail at its level at the end of that quarter. The inputs rise in PC0's wait and fall to 00 in its hold, and only the hold of PC3 is judged, one period after its word entered. The first of the 16 words is not judged, because it starts from power-up. With ``step_ns = 3000`` the check simulates 198 us of the block, and ``signoff run signoff/edtile.toml --only logic`` took 28 s on 8 cores for all cells and ended ``SIGNOFF PARTIAL`` with 23 of 23 items passed.
+
+The function bench ``benches/pal_chain4_function.sp`` runs the extracted block on PWL four-phase clocks at T = 100 ns, each clock through a 10 ohm resistor for the output resistance of its generator, with the inputs shaped as outputs of a stage on PC3. It judges Y and Z of 15 words at the end of PC3's hold. The words repeat and change, give each free ``pfal_and2`` all four of its vectors, and take Y and Z through every transition (design review finding R9). ``s4_and`` sees only 01 and 11, because the tie holds its B input at 1.
+
+Planted faults of the block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same run reported these entries of the ``faults`` check:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Patch
+     - Result
+   * - ``dropped_tap``
+     - the tiler puts fill where the first tap of row 5 belongs
+     - caught, ``make taps`` exits with ``tap check failed``
+   * - ``wrong_phase_strap``
+     - the strap of row 5, the second row of stage 3, goes to PC3
+     - caught by ``lvs:pal_chain4``, the ports PC2 and PC3 are shorted
+   * - ``wrong_phase_strap_function``
+     - the same
+     - not caught, listed on the pending list
+   * - ``swapped_stage_straps``
+     - stage 3's straps go to PC3 and stage 4's to PC2
+     - caught by ``lvs:pal_chain4``, devices wired differently
+   * - ``swapped_stage_straps_function``
+     - the same
+     - caught by ``chain4_wrong_words``, 15 wrong words at both corners
+
+The two rows of a pair share one NWell, and the well is on the power clock through the NWell tie of every PFAL cell and tap. A single row on another phase therefore shorts two clocks through the well, and LVS reports the short. ``signoff`` then cannot extract the block, so the function row has no netlist and ends in an error, which the ``faults`` check does not count as a catch. The entry stays in as a listed miss (``edtile:faults:wrong_phase_strap_function``). The entry ``swapped_stage_straps_function`` shows the bench failing on an extracted block whose stage runs on the wrong phase. A one-off schematic run of the same bench with stage 3 on PC0 (plain ngspice at both corners, outside the sign-off, and its script is not in the repository) gave 7 wrong words at ``typ_3p3V_25C`` and none at ``slow_3p0V_125C``, so a stage two quarters early is not caught at the slow corner by these words. This is the case that design review finding R9 saw pass, and it stays open on the pending row of the macro's fault.
+
 Time of the CI stages
 ---------------------
 

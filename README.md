@@ -1,23 +1,24 @@
 # edtile
 
-edtile is a library of Positive Feedback Adiabatic Logic (PFAL) cells for IHP SG13G2. The cells use the kit's 3.3 V thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`, L = 0.45 um) on one row template, `pal3v3`, and are driven by four-phase trapezoidal power clocks. The project draws the cells, writes their views, and signs them off, and it will tile them into a four-phase pipeline macro whose peak supply current is compared with that of static CMOS on extracted layout.
+edtile is a library of Positive Feedback Adiabatic Logic (PFAL) cells for IHP SG13G2. The cells use the kit's 3.3 V thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`, L = 0.45 um) on one row template, `pal3v3`, and are driven by four-phase trapezoidal power clocks. The project draws the cells, writes their views, tiles and routes them into blocks, and signs them off. The first routed block is `pal_chain4`, a four-stage chain over the four phases. The four-phase pipeline macro, whose peak supply current will be compared with that of static CMOS on extracted layout, is not built yet.
 
 ## Set-up
 
 On a machine with the kit under `$PDK_ROOT/ihp-sg13g2` and the tools below on `PATH`, two commands do all the set-up and checking:
 
 ```
-make         # builds the Python environment, the cells and their views, the studies, and runs the sign-off
+make         # builds the Python environment, the cells and their views, the routed block, the studies, and runs the sign-off
 make test    # the project's own tests (pytest)
 ```
 
-`make` stops with the name of a missing kit, tool or file. The stages can also be run one by one: `make venv`, `make cells`, `make benches`, `make extract`, `make studies`, `make signoff`.
+`make` stops with the name of a missing kit, tool or file. The stages can also be run one by one: `make venv`, `make cells`, `make benches`, `make extract`, `make block`, `make studies`, `make signoff`. `make block` tiles, routes and streams out `pal_chain4`, and `make taps` runs the tap check on its placement.
 
 ## Tools the project needs
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction, abutment and LEF of every cell, originality of the cells that hold devices, the logic of `pfal_buf`, `pfal_and2` and `tie` (benches stand in for `tap` and `fill`, which have no logic), and the specification's rows |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, abutment and LEF of every cell, originality of the cells that hold devices, the logic of `pfal_buf`, `pfal_and2`, `tie` and `pal_chain4` (benches stand in for `tap` and `fill`, which have no logic), the routed block, and the specification's rows |
+| OpenROAD | the DC grid, pin placement and routing of the blocks |
 | ngspice 45 with the kit's OSDI models | the studies and benches |
 | KLayout 0.30, Magic, Netgen | called by `signoff` |
 | Python 3.11 | the `build/venv` environment, pinned in `requirements.txt` |
@@ -29,10 +30,11 @@ make test    # the project's own tests (pytest)
 
 | Path | Holds |
 |---|---|
-| `edtile/` | the Python package: row template, schematic reader, layout backends, cell generators, view writers, measurements and studies |
+| `edtile/` | the Python package: row template, schematic reader, layout backends, cell generators, view writers, measurements, studies, and the tiler with its OpenROAD script, GDS merge and tap check |
+| `macro/` | the hand-written structural Verilog of the blocks |
 | `cells/spice/` | the hand-written schematics, which are the LVS reference |
 | `views/` | committed LEF and Verilog views |
-| `benches/` | SPICE benches for the sign-off; `pfal_swing.sp` is written by `edtile/characterise/benches.py` |
+| `benches/` | SPICE benches for the sign-off; `pfal_swing.sp` and `pal_chain4_function.sp` are written by `edtile/characterise/benches.py` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the user guide, the design review table and study reports |
