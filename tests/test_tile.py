@@ -100,6 +100,21 @@ def test_long_row_gets_taps_within_the_pitch(tmp_path, macros):
         assert max(gaps) > pitch - tiler.nm(macros["pfal_buf"].width) - 2 * tap_half
 
 
+@pytest.mark.parametrize("total_um", [31.68, 32.16, 32.64, 33.12, 33.6, 61.44])
+def test_fill_row_keeps_the_tap_pitch_up_to_its_end(macros, total_um):
+    print(f"laying an empty row of {total_um} um")
+    row = tiler.Row(0, 0)
+    end = tiler.lay_row(row, macros, tiler.nm(total_um))
+    assert end == tiler.nm(total_um)
+    tap_half = tiler.nm(macros["tap"].width) // 2
+    centres = [p.x + tap_half for p in row.placed if p.cell == "tap"]
+    assert max(b - a for a, b in zip(centres, centres[1:])) <= tiler.nm(PAL3V3.tap_pitch_max)
+    x = 0
+    for placed in row.placed:
+        assert placed.x == x
+        x += placed.width
+
+
 def test_pairs_take_the_widest_cell_first(tmp_path, macros):
     lines, wires = buffers(2)
     lines.append("  pfal_and2 g (.A(w0), .A_N(w0_n), .B(w1), .B_N(w1_n), .PC(PC0), .Y(z), .Y_N(z_n), "

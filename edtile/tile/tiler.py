@@ -172,6 +172,10 @@ def lay_row(row, macros, total=None, template=PAL3V3):
         fills = 0
         while x < total - tap_width:
             if not room(x, fill_width):
+                # a tap that would reach into the end tap moves back over the fill before it
+                while x + tap_width > total - tap_width and row.placed[-1].cell == FILL:
+                    x = row.placed.pop().x
+                    fills -= 1
                 x = put_tap(x)
                 continue
             x = put(f"{FILL}_r{row.index}_{fills}", FILL, x)
