@@ -159,46 +159,50 @@ The two rows of a pair share one NWell, and the well is on the power clock throu
 Time of the CI stages
 ---------------------
 
-``.ci/run`` prints the time of every stage (Design review of the edtile plan, finding R10). The CI budget of the specification is for a two-core machine. Both runs below were made on a fresh clone of the repository (``git clone``, then ``HOME=/nonexistent CI=true bash .ci/run``) on an 8-core machine of the project. The two-core run was pinned to cores 0 and 1 with ``taskset -c 0,1``, so ``nproc`` gave 2 to the study and to ``signoff``. During the pinned run the other cores ran only two short test runs of a few seconds each (pinned to cores 4 to 7).
+``.ci/run`` prints the time of every stage (Design review of the edtile plan, finding R10). The CI budget of the specification is for a two-core machine. Both runs below were made on a fresh clone of the repository (``git clone``, then ``HOME=/nonexistent CI=true bash .ci/run``) on an 8-core machine of the project. The two-core run was pinned to cores 0 and 1 with ``taskset -c 0,1``, so ``nproc`` gave 2 to the study, to OpenROAD and to ``signoff``. During the pinned run the other cores ran only short pytest runs of the tiler of a few seconds each (pinned to cores 2 to 7).
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Two cores, commit 781d209 (s)
-     - Eight cores, commit 3784e44 (s)
+     - Two cores, commit 397e2bc (s)
+     - Eight cores, commit 68a1503 (s)
      - Counted by
    * - packages
      - 0
      - 0
      - system packages, all present
    * - venv
-     - 40
      - 43
+     - 46
      - 33 pinned packages from the registry
    * - cells
-     - 3
-     - 3
-     - 5 cells, their LEF and the generated bench
+     - 6
+     - 5
+     - 5 cells, their LEF and the 2 generated benches
    * - extract
      - 6
      - 6
      - 5 cells
+   * - macro
+     - 4
+     - 3
+     - one OpenROAD run of ``pal_chain4``, with the tiler, the tap check and the merge
    * - studies
-     - 46
-     - 16
+     - 51
+     - 19
      - 30 ngspice runs of the schematic study
    * - signoff
-     - 73
-     - 37
-     - every check, 2 planted-fault entries
+     - 261
+     - 143
+     - every check, 7 planted-fault entries, 4 of which route the block again
    * - test
-     - 12
-     - 14
-     - 213 and 212 tests, and 1 expected failure
+     - 17
+     - 22
+     - 296 tests, and 1 expected failure
    * - total
-     - 180
-     - 119
+     - 388
+     - 244
      -
 
-On two cores the whole run took 3 minutes of the 60 that the specification allows.
+On two cores the whole run took 6.5 minutes of the 60 that the specification allows. The block added about 4 s in the macro stage and about 3 minutes in the sign-off on two cores, where the logic check took 126 s, the spec rows 139 s and the faults 119 s for all cells. ``signoff`` runs checks side by side, so these times overlap.
