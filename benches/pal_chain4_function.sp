@@ -124,7 +124,7 @@ while k < length(hold)
   let half = amplitude / 2
   let wrong = 0
 
-  * Y: the rail that the word should raise, and the other
+  * Y: judge the rail that the word should raise
   meas tran true_hold find v(y) at=$&t_hold
   meas tran false_hold find v(y_n) at=$&t_hold
   if y_bits[k] = 1
@@ -138,7 +138,7 @@ while k < length(hold)
     let wrong = 1
   end
 
-  * Z: the rail that the word should raise, and the other
+  * Z: judge the rail that the word should raise
   meas tran true_hold find v(z) at=$&t_hold
   meas tran false_hold find v(z_n) at=$&t_hold
   if z_bits[k] = 1

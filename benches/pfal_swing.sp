@@ -83,8 +83,6 @@ while k < length(hold)
   * pfal_buf: judge the rail that the word should raise
   meas tran true_hold find v(y) at=$&t_hold
   meas tran false_hold find v(y_n) at=$&t_hold
-  meas tran true_recover find v(y) at=$&t_recover
-  meas tran false_recover find v(y_n) at=$&t_recover
   if pfal_buf_bits[k] = 1
     let raised = true_hold
     let kept = false_hold
@@ -95,6 +93,8 @@ while k < length(hold)
   if raised < half | kept > half
     let errors = errors + 1
   end
+  meas tran true_recover find v(y) at=$&t_recover
+  meas tran false_recover find v(y_n) at=$&t_recover
   let fraction = raised / amplitude
   if k = 0
     let high_fraction = fraction
@@ -117,8 +117,6 @@ while k < length(hold)
   * pfal_and2: judge the rail that the word should raise
   meas tran true_hold find v(z) at=$&t_hold
   meas tran false_hold find v(z_n) at=$&t_hold
-  meas tran true_recover find v(z) at=$&t_recover
-  meas tran false_recover find v(z_n) at=$&t_recover
   if pfal_and2_bits[k] = 1
     let raised = true_hold
     let kept = false_hold
@@ -129,6 +127,8 @@ while k < length(hold)
   if raised < half | kept > half
     let errors = errors + 1
   end
+  meas tran true_recover find v(z) at=$&t_recover
+  meas tran false_recover find v(z_n) at=$&t_recover
   let fraction = raised / amplitude
   if fraction < high_fraction
     let high_fraction = fraction

@@ -58,6 +58,29 @@ def swing_instants(words, clocks=None):
             [clocks.wait_start(DUT_PHASE, n) for n in cycles])
 
 
+def judge_rails(label, true_rail, false_rail, bits, wrong):
+    """Control lines that take the rail a word should raise and the one it should keep low at t_hold.
+
+    `wrong` is the statement run when the raised rail is below half the amplitude or the kept one above it.
+    """
+    return [
+        "",
+        f"  * {label}: judge the rail that the word should raise",
+        f"  meas tran true_hold find v({true_rail}) at=$&t_hold",
+        f"  meas tran false_hold find v({false_rail}) at=$&t_hold",
+        f"  if {bits}[k] = 1",
+        "    let raised = true_hold",
+        "    let kept = false_hold",
+        "  else",
+        "    let raised = false_hold",
+        "    let kept = true_hold",
+        "  end",
+        "  if raised < half | kept > half",
+        f"    {wrong}",
+        "  end",
+    ]
+
+
 def numbers(values):
     return " ".join(f"{value:.9g}" for value in values)
 
@@ -88,23 +111,10 @@ def swing_control(words, stages=SWING_STAGES):
     ]
     for index, stage in enumerate(stages):
         true_rail, false_rail = stage.outputs
+        lines += judge_rails(stage.cell, true_rail, false_rail, f"{stage.cell}_bits", "let errors = errors + 1")
         lines += [
-            "",
-            f"  * {stage.cell}: judge the rail that the word should raise",
-            f"  meas tran true_hold find v({true_rail}) at=$&t_hold",
-            f"  meas tran false_hold find v({false_rail}) at=$&t_hold",
             f"  meas tran true_recover find v({true_rail}) at=$&t_recover",
             f"  meas tran false_recover find v({false_rail}) at=$&t_recover",
-            f"  if {stage.cell}_bits[k] = 1",
-            "    let raised = true_hold",
-            "    let kept = false_hold",
-            "  else",
-            "    let raised = false_hold",
-            "    let kept = true_hold",
-            "  end",
-            "  if raised < half | kept > half",
-            "    let errors = errors + 1",
-            "  end",
             "  let fraction = raised / amplitude",
         ]
         if index == 0:
@@ -257,22 +267,7 @@ def chain_control(words):
     ]
     for output in CHAIN_OUTPUTS:
         true_rail, false_rail = output.lower(), f"{output.lower()}_n"
-        lines += [
-            "",
-            f"  * {output}: the rail that the word should raise, and the other",
-            f"  meas tran true_hold find v({true_rail}) at=$&t_hold",
-            f"  meas tran false_hold find v({false_rail}) at=$&t_hold",
-            f"  if {true_rail}_bits[k] = 1",
-            "    let raised = true_hold",
-            "    let kept = false_hold",
-            "  else",
-            "    let raised = false_hold",
-            "    let kept = true_hold",
-            "  end",
-            "  if raised < half | kept > half",
-            "    let wrong = 1",
-            "  end",
-        ]
+        lines += judge_rails(output, true_rail, false_rail, f"{true_rail}_bits", "let wrong = 1")
     lines += [
         "",
         "  if k = 0",
