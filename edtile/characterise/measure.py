@@ -227,6 +227,21 @@ def delivered_energy(waves, voltage, current, start, stop, signed):
     return float(np.trapezoid(power, time))
 
 
+def supply_energy(waves, voltage, current, start, stop, cycles):
+    """Energy per cycle of a DC supply or bias over a steady-state window of whole cycles.
+
+    Returns the window's signed integral counted once where it is positive, and beside it the
+    positive part taken instant by instant. A decoupled rail absorbs displacement charge that the
+    wells hand back a cycle later, so only the first is charged to the cell, but a DC source is never
+    credited for energy it takes net.
+    """
+    if cycles < 1:
+        raise MeasurementError(f"{waves.path}: energy needs at least one cycle, got {cycles}")
+    window = delivered_energy(waves, voltage, current, start, stop, signed=True)
+    instant = delivered_energy(waves, voltage, current, start, stop, signed=False)
+    return max(window, 0.0) / cycles, instant / cycles
+
+
 def energy_per_cycle(waves, start, period, cycles, clocks=(), supplies=()):
     """Energy per cycle over `cycles` whole periods from `start`.
 

@@ -1,0 +1,673 @@
+"""Characterisation of the power-clocked cells"""
+
+import argparse
+import csv
+import io
+import math
+import re
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from edtile.characterise import measure, ngspice
+from edtile.characterise.run import Run, RunError, run_all
+from edtile.clocks import FourPhase, covering_words, pwl
+from edtile.template import LAYERS
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "edtile.limits.toml"
+COMMAND = ("build/venv/bin/python -m edtile.characterise.pfal --extracted build/extracted --gds build/gds "
+           "--out build/char --table build/tables/pfal_cells.csv")
+
+CELLS = ("pfal_buf", "pfal_and2")
+INPUTS = {"pfal_buf": ("A",), "pfal_and2": ("A", "B")}
+LOAD_CELL = "pfal_buf"
+
+PERIOD = 100e-9
+DUT_PHASE = 1
+LOAD_PHASE = 2
+WIRE_CAPACITANCE = 2e-15
+STEPS_PER_PERIOD = 1000
+BUFFER_WORDS = 6
+STEADY_CYCLES = 2
+
+# clock periods of the rate search, longest first, in ns
+RATE_PERIODS_NS = (100, 50, 40, 30, 20, 15, 10, 7, 5, 3, 2)
+
+# The plain NWell to substrate junction is the substrate diode of the kit's ESD diodes (model
+# dsub_2kv_mod, whose NWell sits on VDD). Its model has no sidewall capacitance, so the
+# perimeter passed as pj changes no figure.
+WELL_MODEL = "dsub_2kv_mod"
+WELL_MODEL_FILE = "libs.tech/ngspice/models/sg13g2_esd.lib"
+
+
+class CharacterisationError(RuntimeError):
+    """An input or a result that stops the characterisation."""
+
+
+# corners and inputs
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def read_corners(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: corner file is missing")
+    try:
+        with path.open("rb") as handle:
+            entries = tomllib.load(handle).get("corner", [])
+        corners = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+                   for entry in entries]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacterisationError(f"{path}: corners not readable: {error}") from None
+    if not corners:
+        raise CharacterisationError(f"{path}: no corner")
+    return corners
+
+
+@dataclass(frozen=True)
+class Netlist:
+    """An extracted cell: its file, ports and capacitors by node pair."""
+
+    path: Path
+    name: str
+    ports: tuple
+    text: str
+    capacitors: tuple
+
+    def capacitance(self, node, other=None):
+        """Total capacitance on a node, or between two nodes, in F."""
+        total = 0.0
+        for first, second, value in self.capacitors:
+            pair = {first.upper(), second.upper()}
+            if node.upper() in pair and (other is None or pair == {node.upper(), other.upper()}):
+                total += value
+        return total
+
+
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text)
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SCALE[match[2].lower() if match[2] else None]
+
+
+def read_netlist(path, cell):
+    """Read the subcircuit of one cell from the netlist that signoff extract wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: extracted netlist of {cell} is missing (run make extract)")
+    text = path.read_text(errors="replace")
+    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    end = re.compile(r"^\.ends\b", re.IGNORECASE | re.MULTILINE).search(text, header.end()) if header else None
+    if not end:
+        raise CharacterisationError(f"{path}: no whole subcircuit {cell}")
+    first_line = text.count("\n", 0, header.start()) + 2
+    capacitors = []
+    for number, line in enumerate(text[header.end():end.start()].splitlines()[1:], first_line):
+        fields = line.split()
+        if fields and fields[0][0] in "Cc" and not fields[0].startswith("*"):
+            try:
+                capacitors.append((fields[1], fields[2], spice_number(fields[3])))
+            except (IndexError, ValueError):
+                raise CharacterisationError(f"{path}: line {number} is not a capacitor: {line.strip()!r}") from None
+    return Netlist(path, cell, tuple(header[1].split()), text, tuple(capacitors))
+
+
+@dataclass(frozen=True)
+class Well:
+    """The drawn NWell of a cell, in um2 and um."""
+
+    area: float
+    perimeter: float
+
+
+def read_well(path):
+    """Area and perimeter of the merged NWell in a cell's GDS."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: layout is missing (run make cells)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CharacterisationError(f"{path}: not readable as GDS: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CharacterisationError(f"{path}: {len(tops)} top cells, expected one")
+    layer = layout.find_layer(*LAYERS["NWell"])
+    if layer is None:
+        raise CharacterisationError(f"{path}: no NWell")
+    region = db.Region(tops[0].begin_shapes_rec(layer)).merged()
+    if region.is_empty():
+        raise CharacterisationError(f"{path}: no NWell")
+    return Well(round(region.area() * layout.dbu ** 2, 4), round(region.perimeter() * layout.dbu, 4))
+
+
+@dataclass(frozen=True)
+class Junction:
+    """Zero-bias area capacitance (F/um2), built-in voltage and grading of the well junction."""
+
+    cj: float
+    vj: float
+    m: float
+
+    def capacitance(self, area, voltage):
+        return self.cj * area / (1 + voltage / self.vj) ** self.m
+
+    def charge(self, area, voltage):
+        """Charge that a reverse bias from 0 to `voltage` puts on the junction."""
+        return self.cj * area * self.vj * ((1 + voltage / self.vj) ** (1 - self.m) - 1) / (1 - self.m)
+
+
+def read_junction(path=None):
+    """The kit's plain NWell to substrate junction from its model card."""
+    path = Path(path) if path else ngspice.kit_path() / WELL_MODEL_FILE
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: the kit's diode models are missing")
+    card = re.search(rf"^\.model\s+{WELL_MODEL}\s+d\s*\((.*?)\)", path.read_text(errors="replace"),
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not card:
+        raise CharacterisationError(f"{path}: no model {WELL_MODEL}")
+    values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", card[1])}
+    try:
+        cj = spice_number(values.get("cj", values.get("cj0", "")))
+        vj = spice_number(values.get("vj", "1"))
+        m = spice_number(values.get("m", "0.5"))
+        sidewall = spice_number(values.get("cjsw", "0"))
+    except ValueError as error:
+        raise CharacterisationError(f"{path}: {WELL_MODEL}: {error}") from None
+    if not (cj > 0 and vj > 0 and 0 < m < 1) or sidewall != 0:
+        raise CharacterisationError(f"{path}: {WELL_MODEL} has figures this bench does not expect: {values}")
+    return Junction(cj, vj, m)
+
+
+# cases and decks
+
+@dataclass(frozen=True)
+class Case:
+    cell: str
+    corner: Corner
+    pattern: str
+    period: float = PERIOD
+    step: float = None
+
+    @property
+    def label(self):
+        period = "" if self.period == PERIOD else f"_t{self.period * 1e9:g}ns"
+        step = "" if self.step is None else f"_step{self.step * 1e12:g}ps"
+        return f"{self.corner.name}/{self.cell}/{self.pattern}{period}{step}"
+
+    @property
+    def inputs(self):
+        return INPUTS[self.cell]
+
+    @property
+    def clocks(self):
+        return FourPhase(self.period, self.corner.vdd)
+
+
+def words(case):
+    """Words the cell evaluates, one per cycle of PC1."""
+    if case.pattern == "vectors":
+        return covering_words(len(case.inputs))
+    if case.pattern == "alternating":
+        return tuple(((n + 1) % 2,) * len(case.inputs) for n in range(BUFFER_WORDS))
+    if case.pattern == "constant":
+        return tuple((1,) * len(case.inputs) for _ in range(BUFFER_WORDS))
+    raise ValueError(f"unknown pattern {case.pattern!r}")
+
+
+def input_words(case):
+    """The words on the inputs: one more than the cell evaluates, so that a window closes on the state it opened in."""
+    sequence = words(case)
+    return sequence + (sequence[1] if case.pattern == "vectors" else sequence[-2],)
+
+
+def switching_pattern(cell):
+    return "vectors" if len(INPUTS[cell]) > 1 else "alternating"
+
+
+def function(cell, word):
+    if cell == "pfal_buf":
+        return word[0]
+    if cell == "pfal_and2":
+        return word[0] & word[1]
+    raise ValueError(f"no function known for {cell}")
+
+
+def judged_cycles(case):
+    """Cycles whose levels are judged: all but the first, which starts from the operating point."""
+    return list(range(1, len(words(case))))
+
+
+def energy_cycles(case):
+    """Cycles of the steady-state window: the whole closed sequence, or the last cycles of a repeated one."""
+    if case.pattern == "vectors":
+        return judged_cycles(case)
+    return list(range(len(words(case)) - STEADY_CYCLES, len(words(case))))
+
+
+def vectors(case):
+    names = ["v(pc1)", "i(vpc1)", "v(vdd)", "i(vdd)", "v(y)", "v(y_n)", "i(vmy)", "i(vmy_n)"]
+    for name in case.inputs:
+        node = name.lower()
+        names += [f"v({node})", f"i(v{node})", f"v({node}_n)", f"i(v{node}_n)"]
+    return names
+
+
+def deck(case, dut, load, wells, commands=()):
+    """A deck of one cell on PC1, its inputs shaped as outputs of a stage on PC0, loaded by a pfal_buf on PC2."""
+    corner = case.corner
+    clocks = case.clocks
+    sequence = input_words(case)
+    stop = clocks.evaluate_start(DUT_PHASE, len(words(case)))
+    step = case.step or case.period / STEPS_PER_PERIOD
+
+    lines = [
+        f"* characterisation {case.label}",
+        f"* written by {COMMAND}",
+        f".lib cornerMOShv.lib mos_{corner.process}",
+        f".lib cornerDIO.lib dio_{corner.process}",
+        f".include {dut.path.name}",
+    ]
+    if load.path.name != dut.path.name:
+        lines.append(f".include {load.path.name}")
+    lines += [f".temp {corner.temp:g}", ""]
+
+    # power clocks, supplies and protocol inputs
+    lines += [
+        "* power clocks of the cell and of its load, and separate supplies",
+        f"VPC1 pc1 0 {pwl(clocks.clock(DUT_PHASE, len(sequence)))}",
+        f"VPC2 pc2 0 {pwl(clocks.clock(LOAD_PHASE, len(sequence)))}",
+        f"VDD vdd 0 {corner.vdd:g}",
+        f"VDDL vddl 0 {corner.vdd:g}",
+        "",
+        "* inputs shaped as outputs of a stage on PC0, 00 in every recover",
+    ]
+    for bit, name in enumerate(case.inputs):
+        node = name.lower()
+        lines += clocks.input_sources(name, [word[bit] for word in sequence], DUT_PHASE, node, f"{node}_n")
+
+    # cell, ammeters, load and wiring
+    nets = {"PC": "pc1", "Y": "y_cell", "Y_N": "y_n_cell", "VDD": "vdd", "VSS": "0"}
+    for name in case.inputs:
+        nets[name] = name.lower()
+        nets[f"{name}_N"] = f"{name.lower()}_n"
+    load_nets = {"A": "y", "A_N": "y_n", "PC": "pc2", "Y": "z", "Y_N": "z_n", "VDD": "vddl", "VSS": "0"}
+    lines += [
+        "",
+        "* cell under test, its output ammeters, and a pfal_buf on PC2 as its load",
+        "XDUT " + " ".join(nets[port.upper()] for port in dut.ports) + f" {dut.name}",
+        "VMY y_cell y 0",
+        "VMY_N y_n_cell y_n 0",
+        "XLOAD " + " ".join(load_nets[port.upper()] for port in load.ports) + f" {load.name}",
+        *(f"CW{node.upper()} {node} 0 {WIRE_CAPACITANCE:g}" for node in ("y", "y_n", "z", "z_n")),
+        "",
+        "* NWell to substrate junctions on the power clocks, which extraction leaves out",
+        f"DWELLDUT 0 pc1 {WELL_MODEL} area={wells[dut.name].area:g} pj={wells[dut.name].perimeter:g}",
+        f"DWELLLOAD 0 pc2 {WELL_MODEL} area={wells[load.name].area:g} pj={wells[load.name].perimeter:g}",
+        "",
+    ]
+    lines.append(ngspice.control(f"tran {step:.6g} {stop:.9g}", vectors(case), commands=commands))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# figures of one run
+
+def rms_current(waves, current, start, stop):
+    time, values = waves.window(current, start, stop)
+    return float(math.sqrt(np.trapezoid(values ** 2, time) / (stop - start)))
+
+
+def delivered_charge(waves, current, start, stop):
+    """Charge that a source delivers over [start, stop], counting only where it delivers."""
+    time, values = waves.window(current, start, stop)
+    return float(np.trapezoid(np.maximum(-values, 0.0), time))
+
+
+def measure_run(case, waves):
+    """Figures of one run: swing over the judged cycles, the rest over the steady-state window."""
+    clocks = case.clocks
+    amplitude = case.corner.vdd
+    sequence = words(case)
+    judged = judged_cycles(case)
+    steady = energy_cycles(case)
+    bits = [function(case.cell, sequence[n]) for n in judged]
+    rails = [rail for name in case.inputs for rail in (name.lower(), f"{name.lower()}_n")]
+
+    # levels at the ends of hold and of recover
+    lowest_high, highest_low = measure.swing(
+        waves, "v(y)", "v(y_n)", [clocks.recover_start(DUT_PHASE, n) for n in judged], bits)
+    residue = measure.residue(waves, ["v(y)", "v(y_n)"], [clocks.wait_start(DUT_PHASE, n) for n in judged])
+
+    # A word is wrong when its raised rail ends hold below half the amplitude, the other rail ends it
+    # above, or the raised rail does not rise through half after PC does; the latency of a right word
+    # is the delay of that rise.
+    wrong = 0
+    latencies = []
+    for n, bit in zip(judged, bits):
+        instant = clocks.recover_start(DUT_PHASE, n)
+        raised, kept = ("v(y)", "v(y_n)") if bit else ("v(y_n)", "v(y)")
+        if waves.at(raised, instant) < 0.5 * amplitude or waves.at(kept, instant) > 0.5 * amplitude:
+            wrong += 1
+            continue
+        try:
+            latencies.append(measure.latency(waves, "v(pc1)", raised, amplitude,
+                                             clocks.evaluate_start(DUT_PHASE, n), instant))
+        except measure.MeasurementError:
+            wrong += 1
+
+    # energy by the rule of each source over the steady-state window
+    start = clocks.evaluate_start(DUT_PHASE, steady[0])
+    stop = start + len(steady) * case.period
+    count = len(steady)
+    pc = measure.delivered_energy(waves, "v(pc1)", "i(vpc1)", start, stop, signed=True) / count
+    vdd_window, vdd_instant = measure.supply_energy(waves, "v(vdd)", "i(vdd)", start, stop, count)
+    inputs = sum(measure.delivered_energy(waves, f"v({rail})", f"i(v{rail})", start, stop, signed=True)
+                 for rail in rails) / count
+    outputs = sum(measure.delivered_energy(waves, f"v({rail})", f"i(vm{rail})", start, stop, signed=True)
+                  for rail in ("y", "y_n")) / count
+    vdd_signed = measure.delivered_energy(waves, "v(vdd)", "i(vdd)", start, stop, signed=True) / count
+
+    # charge of each input's rising ramp
+    capacitances = {}
+    for bit, name in enumerate(case.inputs):
+        for rail, level in ((name.lower(), 1), (f"{name.lower()}_n", 0)):
+            rises = [n for n in judged if sequence[n][bit] == level]
+            if rises:
+                capacitances[rail] = max(
+                    delivered_charge(waves, f"i(v{rail})", clocks.evaluate_start(0, n), clocks.hold_start(0, n))
+                    for n in rises) / amplitude
+
+    return {
+        "amplitude_v": amplitude,
+        "wrong_words": wrong,
+        "highest_low_v": highest_low,
+        "lowest_high_fraction": lowest_high / amplitude,
+        "residue_v": residue,
+        "peak_pc_ua": measure.peak_current(waves, "i(vpc1)", start, stop) * 1e6,
+        "rms_pc_ua": rms_current(waves, "i(vpc1)", start, stop) * 1e6,
+        "energy_pc_fj": pc * 1e15,
+        "energy_vdd_fj": vdd_window * 1e15,
+        "energy_vdd_instant_fj": vdd_instant * 1e15,
+        "energy_inputs_fj": inputs * 1e15,
+        "energy_outputs_fj": outputs * 1e15,
+        "heat_fj": (pc + vdd_signed + inputs + outputs) * 1e15,
+        "pc_charge_fc": delivered_charge(waves, "i(vpc1)", start, stop) / count * 1e15,
+        "latency_ns": max(latencies) * 1e9 if latencies else math.nan,
+        **{f"cin_{rail}_ff": value * 1e15 for rail, value in capacitances.items()},
+    }
+
+
+def swing_met(figures, stated=None):
+    """Reasons why a run misses the stated swing or gives a wrong word; empty when it meets both."""
+    amplitude = figures["amplitude_v"]
+    misses = measure.swing_misses(amplitude, figures["residue_v"], figures["lowest_high_fraction"] * amplitude,
+                                  figures["highest_low_v"], stated=stated)
+    if figures["wrong_words"]:
+        misses.insert(0, f"{figures['wrong_words']} wrong words")
+    return misses
+
+
+def max_rate_period(results):
+    """Shortest period at which this period and every longer one meet the swing.
+
+    results maps a period in ns to its list of misses. Returns (period, next shorter period or None).
+    """
+    if not results:
+        raise CharacterisationError("the rate search has no period")
+    periods = sorted(results, reverse=True)
+    if results[periods[0]]:
+        raise CharacterisationError(f"the cell misses the swing at the longest period, {periods[0]:g} ns: "
+                                    f"{'; '.join(results[periods[0]])}")
+    found = periods[0]
+    for period in periods[1:]:
+        if results[period]:
+            return found, period
+        found = period
+    return found, None
+
+
+# the table
+
+# Energies under this magnitude per cycle are written as 0. The window integral of the displacement current
+# into VDD cancels to about 1e-13 fJ, far below what the integration resolves (0.02 fJ between time steps).
+ENERGY_FLOOR_FJ = 1e-3
+
+COLUMNS = [
+    "cell", "corner", "process", "vdd_v", "temp_c", "period_ns", "pattern",
+    "highest_low_v", "lowest_high_fraction", "residue_v",
+    "peak_pc_ua", "rms_pc_ua",
+    "energy_pc_fj", "energy_vdd_fj", "energy_vdd_instant_fj", "energy_inputs_fj", "energy_outputs_fj", "heat_fj",
+    "latency_ns", "cin_a_ff", "cin_a_n_ff", "cin_b_ff", "cin_b_n_ff",
+    "max_rate_mhz", "rate_period_ns", "first_miss_ns", "rate_limit",
+    "peak_pc_constant_ua", "energy_pc_constant_fj", "heat_constant_fj",
+    "pc_charge_fc", "pc_wiring_ff", "pc_well_ff",
+]
+
+
+def significant(value, digits=3, floor=0.0):
+    """A figure rounded to three significant digits, written without an exponent where that is short.
+
+    A magnitude below `floor` is written as 0.
+    """
+    if value is None or value == "":
+        return ""
+    if isinstance(value, str):
+        return value
+    if not math.isfinite(value):
+        raise CharacterisationError(f"figure is not finite: {value!r}")
+    if abs(value) < floor or value == 0:
+        return "0"
+    rounded = float(f"{value:.{digits}g}")
+    text = f"{rounded:.{max(digits - 1 - math.floor(math.log10(abs(rounded))), 0)}f}"
+    return text if abs(rounded) >= 1e-3 else f"{rounded:.{digits - 1}e}"
+
+
+def table_text(rows, notes):
+    out = io.StringIO()
+    out.write(f"# written by {COMMAND}\n")
+    for note in notes:
+        out.write(f"# {note}\n")
+    writer = csv.DictWriter(out, fieldnames=COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        missing = [key for key in COLUMNS if key not in row]
+        if missing:
+            raise CharacterisationError(f"row {row.get('cell')} {row.get('corner')} lacks {', '.join(missing)}")
+        writer.writerow({key: significant(row[key], floor=ENERGY_FLOOR_FJ if key.startswith("energy_") else 0.0)
+                         for key in COLUMNS})
+    return out.getvalue()
+
+
+def read_table(path):
+    """Rows of a written table, keyed by column, with its notes."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: table is missing")
+    lines = path.read_text().splitlines()
+    notes = [line[2:] for line in lines if line.startswith("# ")]
+    body = [line for line in lines if not line.startswith("#")]
+    reader = csv.DictReader(body)
+    if reader.fieldnames != COLUMNS:
+        raise CharacterisationError(f"{path}: columns are not the table's")
+    rows = list(reader)
+    for number, row in enumerate(rows, 1):
+        if None in row or None in row.values():
+            raise CharacterisationError(f"{path}: row {number} does not have the table's {len(COLUMNS)} columns")
+    return rows, notes
+
+
+# the runs
+
+class Characterisation:
+    def __init__(self, extracted, gds, out, jobs, corners=None):
+        self.out = Path(out)
+        self.jobs = jobs
+        self.corners = corners or read_corners()
+        self.netlists = {cell: read_netlist(Path(extracted) / f"{cell}.spice", cell)
+                         for cell in (*CELLS, LOAD_CELL)}
+        self.wells = {cell: read_well(Path(gds) / f"{cell}.gds") for cell in (*CELLS, LOAD_CELL)}
+        self.junction = read_junction()
+
+    def run_of(self, case, read=True, commands=(), outputs=("waves.txt",), folder=None):
+        dut, load = self.netlists[case.cell], self.netlists[LOAD_CELL]
+        files = {dut.path.name: dut.text, load.path.name: load.text}
+        return Run(case.label, Path(folder) if folder else self.out / case.label,
+                   deck(case, dut, load, self.wells, commands), outputs=outputs,
+                   read=(lambda paths: measure_run(case, measure.read_waveforms(paths[0]))) if read else None,
+                   files=files)
+
+    def cases(self):
+        main, rate = [], []
+        for corner in self.corners:
+            for cell in CELLS:
+                main += [Case(cell, corner, switching_pattern(cell)), Case(cell, corner, "constant")]
+                rate += [Case(cell, corner, switching_pattern(cell), period * 1e-9)
+                         for period in RATE_PERIODS_NS if not math.isclose(period * 1e-9, PERIOD)]
+        return main, rate
+
+    def execute(self):
+        main, rate = self.cases()
+        results = run_all([self.run_of(case) for case in main + rate], self.jobs, title="characterisation")
+        figures = dict(zip([case.label for case in main + rate], results))
+
+        rows = []
+        for corner in self.corners:
+            for cell in CELLS:
+                switching = Case(cell, corner, switching_pattern(cell))
+                constant = Case(cell, corner, "constant")
+                row = figures[switching.label]
+                by_period = {PERIOD * 1e9: swing_met(row)}
+                for case in rate:
+                    if case.cell == cell and case.corner == corner:
+                        by_period[round(case.period * 1e9, 6)] = swing_met(figures[case.label])
+                found, first_miss = max_rate_period(by_period)
+                dut = self.netlists[cell]
+                well = self.wells[cell]
+                rows.append({
+                    "cell": cell, "corner": corner.name, "process": corner.process, "vdd_v": corner.vdd,
+                    "temp_c": corner.temp, "period_ns": PERIOD * 1e9, "pattern": switching.pattern,
+                    **{key: row.get(key, "") for key in COLUMNS if key in row or key.startswith("cin_")},
+                    "max_rate_mhz": 1e3 / found, "rate_period_ns": found,
+                    "first_miss_ns": "" if first_miss is None else first_miss,
+                    "rate_limit": "none in the search" if first_miss is None else by_period[first_miss][0],
+                    "peak_pc_constant_ua": figures[constant.label]["peak_pc_ua"],
+                    "energy_pc_constant_fj": figures[constant.label]["energy_pc_fj"],
+                    "heat_constant_fj": figures[constant.label]["heat_fj"],
+                    "pc_wiring_ff": dut.capacitance("PC") * 1e15,
+                    "pc_well_ff": self.junction.charge(well.area, corner.vdd) / corner.vdd * 1e15,
+                    "misses": by_period,
+                })
+        return rows
+
+    def notes(self):
+        notes = [
+            f"one row per cell and corner: the cell on PC1 of four-phase clocks at T = {PERIOD * 1e9:g} ns "
+            f"(ramps of T/4), inputs shaped as outputs of a stage on PC0 (00 in every recover), "
+            f"loaded by an extracted {LOAD_CELL} on PC2 and {WIRE_CAPACITANCE * 1e15:g} fF of wiring on each output rail",
+            "netlists: build/extracted/CELL.spice from signoff extract; figures rounded to three significant digits",
+            f"NWell junction: the kit's {WELL_MODEL} ({WELL_MODEL_FILE}), the substrate diode of its ESD diodes, "
+            f"cj = {self.junction.cj * 1e18:g} aF/um2, vj = {self.junction.vj:g} V, m = {self.junction.m:g}, "
+            "no sidewall term; one diode on each PC net per cell, sized by the cell's drawn NWell",
+        ]
+        for cell in (*CELLS,):
+            well = self.wells[cell]
+            notes.append(f"{cell}: NWell {well.area:g} um2 and {well.perimeter:g} um, "
+                         f"PC to VDD {self.netlists[cell].capacitance('PC', 'VDD') * 1e15:.3g} fF in the extracted netlist")
+        notes += [
+            "swing: highest_low_v and lowest_high_fraction at the ends of hold, residue_v at the ends of recover, "
+            "over every judged word",
+            "energies per cycle over the steady-state window: energy_pc_fj signed; energy_vdd_fj the VDD integral "
+            "over the whole window counted once if positive, with energy_vdd_instant_fj its positive part taken "
+            "instant by instant beside it; energy_inputs_fj the input sources signed (negative where the cell hands "
+            "energy back to the PC0 stage they stand for); energy_outputs_fj what the load hands into the cell "
+            "through Y and Y_N, signed; heat_fj the sum of the four, VDD signed",
+            "cin_*_ff: charge of the input's rising ramp over the amplitude; pc_charge_fc: charge PC delivers per cycle; "
+            "pc_wiring_ff: extracted capacitance on PC; pc_well_ff: junction charge from 0 V to vdd over vdd",
+            "max_rate_mhz: 1 / rate_period_ns, the shortest period of "
+            + " ".join(f"{period:g}" for period in RATE_PERIODS_NS)
+            + " ns at which it and every longer period meet the stated swing; first_miss_ns is the next one, "
+            "and rate_limit the first way in which that period misses",
+            f"energies of less than {ENERGY_FLOOR_FJ:g} fJ per cycle are written as 0",
+        ]
+        return notes
+
+
+def write_traces(characterisation, folder):
+    """One cycle of the typical switching run of each cell, for the datasheet plots."""
+    corner = characterisation.corners[0]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in CELLS:
+        case = Case(cell, corner, switching_pattern(cell))
+        waves = measure.read_waveforms(characterisation.out / case.label / "waves.txt")
+        sequence = words(case)
+        cycle = max(n for n in judged_cycles(case) if function(cell, sequence[n]))
+        start = case.clocks.evaluate_start(DUT_PHASE, cycle) - case.period / 8
+        instants = np.linspace(start, start + case.period, 401)
+        lines = [f"# written by {COMMAND}", f"# {case.label}, cycle {cycle}, word "
+                 + "".join(map(str, sequence[cycle])),
+                 "time_ns,pc_v,y_v,y_n_v,i_pc_ua"]
+        for instant in instants:
+            lines.append(",".join(f"{value:.5g}" for value in (
+                (instant - start) * 1e9, waves.at("v(pc1)", instant), waves.at("v(y)", instant),
+                waves.at("v(y_n)", instant), -waves.at("i(vpc1)", instant) * 1e6)))
+        (folder / f"{cell}_cycle.csv").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m edtile.characterise.pfal",
+                                     description="Characterise the power-clocked cells on their extracted netlists.")
+    parser.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
+    parser.add_argument("--gds", default="build/gds", help="folder of the cells' layouts")
+    parser.add_argument("--out", default="build/char", help="folder of the runs")
+    parser.add_argument("--table", default="build/tables/pfal_cells.csv", help="table to write")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    options = parser.parse_args(argv)
+    if options.jobs < 1:
+        parser.error("--jobs must be at least 1")
+
+    # clear the old table so that a failed run leaves none behind
+    table = Path(options.table)
+    table.unlink(missing_ok=True)
+    started = time.monotonic()
+    try:
+        characterisation = Characterisation(options.extracted, options.gds, options.out, options.jobs)
+        rows = characterisation.execute()
+        text = table_text(rows, characterisation.notes())
+        write_traces(characterisation, Path(options.out) / "traces")
+    except (CharacterisationError, RunError, measure.MeasurementError, ngspice.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for row in rows:
+        for period, misses in sorted(row["misses"].items(), reverse=True):
+            if misses:
+                print(f"{row['cell']} {row['corner']} at {period:g} ns: {'; '.join(misses)}")
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text(text)
+    print(f"wrote {table} in {time.monotonic() - started:.0f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
