@@ -45,17 +45,28 @@ cells: venv check-env
 benches: venv
 	$(PYTHON) -m edtile.characterise.benches --out build/benches
 
-# copy the rebuilt LEF into the committed views
-views: cells
+# copy the rebuilt LEF, table, Liberty and datasheets into the committed views
+views: char
 	$(PYTHON) -m edtile.views.lef --out build/lef --copy-to views/lef
+	mkdir -p views/tables
+	cp build/tables/pfal_cells.csv views/tables/
+	$(PYTHON) -m edtile.views.liberty --extracted build/extracted --lef views/lef --runs build/char/static \
+	  --out build/lib --jobs $(JOBS) --copy-to views/lib
+	$(PYTHON) -m edtile.views.datasheet --table build/tables/pfal_cells.csv --traces build/char/traces \
+	  --out build/datasheets --copy-to doc/datasheets
 
 # the row cells only: the block is extracted by signoff run
 extract: cells benches
 	signoff extract signoff/edtile.toml $(CELLS)
 
-# stages that are not built yet print so and stand on signoff/pending
+# measured table and datasheets of the power-clocked cells, Liberty of the static cells
 char: extract
-	@echo "char: no characterisation yet; see signoff/pending"
+	$(PYTHON) -m edtile.characterise.pfal --extracted build/extracted --gds build/gds --out build/char \
+	  --table build/tables/pfal_cells.csv --jobs $(JOBS)
+	$(PYTHON) -m edtile.views.liberty --extracted build/extracted --lef views/lef --runs build/char/static \
+	  --out build/lib --jobs $(JOBS)
+	$(PYTHON) -m edtile.views.datasheet --table build/tables/pfal_cells.csv --traces build/char/traces \
+	  --out build/datasheets
 
 macro: char block
 
@@ -87,4 +98,5 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/gds build/lef build/report build/benches build/studies build/signoff build/extracted $(BLOCK_DIR)
+	rm -rf build/gds build/lef build/report build/benches build/studies build/signoff build/extracted build/char \
+	  build/tables build/lib build/datasheets $(BLOCK_DIR)

@@ -29,7 +29,7 @@ Findings of the first review
      - The peak-current hand check C V / T_ramp was off by 9 to 50 times on a cell whose peak is set by a latch short-circuit.
      - medium
      - Each measurement is checked on a plain RC driven by the same trapezoid, where the answer is exact. On a cell, C is the charge delivered in evaluate over V.
-     - ``tests/test_measure.py`` (peak, energy and latency on the RC). The one-point comparison on ``pfal_buf`` belongs to characterisation, not built yet (pending).
+     - ``tests/test_measure.py`` (peak, energy and latency on the RC). ``tests/test_char_crosscheck.py`` compares the characterisation's peak, RMS current, energies, latency and levels of the extracted ``pfal_buf`` with ngspice's own ``meas`` at a five times finer step (edtile user guide, section Characterisation). The peak against the PC charge of a cycle over the ramp time is 1.501, just over that test's bound of 1.5, and stays as a listed miss (``roadmap:test:peak_hand_check_extracted``).
    * - R4
      - The dcdb output turned on the NMOS of the XNOR that it drove.
      - high
@@ -44,12 +44,12 @@ Findings of the first review
      - The signed energy sum credited charge sunk into VBIAS as recovered.
      - low
      - PC sources are integrated signed, VDD and VBIAS only where they deliver. Amended after the first cells by F4: VDD and VBIAS are integrated over the whole steady-state window and counted once where that sum is positive.
-     - ``tests/test_measure.py``, with a source that sinks current, for the rule of the schematic study, which still takes the positive part instant by instant. The amended rule belongs to characterisation, not built yet (pending).
+     - ``tests/test_measure.py``, with a source that sinks current, for the rule of the schematic study, which still takes the positive part instant by instant. The amended rule is ``supply_energy`` in ``edtile/characterise/measure.py``, which the characterisation uses, tested in ``tests/test_char.py``.
    * - R7
      - A Liberty function Y = IQ & PC needs a PC-fall arc that never reaches its slew threshold.
      - high
      - Liberty only for the static cells. Amended after the first cells: the three-state trial is dropped, because the specification gives Liberty to the static cells only and a trial Liberty of the tie cell showed the power-clocked cells failing ``present``.
-     - ``signoff run --only logic,liberty,arcs`` without Liberty, recorded in Sign-off notes, section Liberty and arcs without Liberty. Liberty and arcs stay on the pending list.
+     - ``signoff run --only logic,liberty,arcs`` without Liberty, recorded in Sign-off notes, section Liberty and arcs without Liberty. With the Liberty of ``tie``, ``tap`` and ``fill`` the whole sign-off reports the power-clocked cells as not in the lib in ``liberty`` (``present``) and ``arcs``. Those eight items stand on the pending list with ``tool:`` reasons, and the four-phase logic check and the measured table stand in (Sign-off notes, section Liberty of the static cells).
    * - R8
      - The macro as a ``row = false`` cell had no Verilog, vectors or levels, so its logic check could not pass.
      - high
@@ -120,12 +120,12 @@ Findings of the review after the first cells
      - The energy rule charged the macro for energy that its primary-input sources take back (13.07 fJ charged against 6.25 fJ dissipated in a four-stage chain), while the static reference left its input drivers out.
      - high
      - Each side counts what driving its inputs costs by the same rule: the macro's primary-input sources signed, the supply of the reference's input inverters. A lone cell's table gives its heat beside its energy.
-     - The schematic study already reports the signed input energy and the heat of each cell. The measured tables and the static reference study will apply the rule, and neither is built yet (pending, ``roadmap:char:tables`` and ``roadmap:study:static_reference``).
+     - The measured table ``views/tables/pfal_cells.csv`` gives the input sources signed, what the load hands back through the outputs, and the heat of each cell. For ``pfal_buf`` at ``typ_3p3V_25C`` the inputs take back 6.83 fJ per cycle and the heat is 1.34 fJ (``make char``). ``tests/test_char.py`` tests the rule on a cell that hands energy back to its input sources. The static reference study will apply the rule and is not built yet (pending, ``roadmap:study:static_reference``).
    * - F4
      - Counting each instant's positive part of the VDD energy charged energy that the well returns a cycle later (0.33 fJ per cycle where the signed sum over the window was 0.001 fJ per cycle).
      - low
      - VDD and VBIAS are integrated over the whole steady-state window and counted once where that sum is positive, with the instant-by-instant figure reported beside it.
-     - The energy tests of characterisation, with a VDD whose net per cycle follows the data and sums to zero over the window. Not built yet (pending, ``roadmap:char:tables``). The schematic study keeps the instant-by-instant rule, which its report states.
+     - ``tests/test_char.py``, with a VDD whose net per cycle follows the data (+1.45, +0.04 and -1.48 fJ) and sums to nearly zero over the window, and with a window whose sum is negative, which counts zero. The measured table gives the window figure first (0 fJ for both cells at both corners) and the instant-by-instant figure beside it (3.10 fJ for ``pfal_buf`` at ``typ_3p3V_25C``). The schematic study keeps the instant-by-instant rule, which its report states.
    * - F5
      - The idle spare's PC pin sits on the tie's LO net, while the tiler makes every PC pin of a row part of that row's power net, so the spare would join its row's clock and fail macro LVS. Worked from the edtile architecture and the LEFs, not run.
      - high

@@ -124,6 +124,75 @@ Every PFAL cell holds an NWell tie onto its own PC pad and a substrate tie onto 
 
 The Verilog model of a PFAL cell captures its function on the rising PC and drives Y = PC & q and Y_N = PC & !q, which matches the transistors inside the stated swing. The sign-off's logic check runs the cells on four-phase vectors (``signoff/logic.toml``). Only the hold step is judged, because the outputs are undriven in recover and wait. At the nominal period the function is judged by the ``pfal_wrong_words`` row of the bench ``benches/pfal_swing.sp``, which counts every word whose raised rail is below half the PC amplitude, or whose other rail is above it, at the end of hold.
 
+Characterisation
+----------------
+
+``make char`` characterises the power-clocked cells on the netlists that ``signoff extract`` writes to ``build/extracted/``, never on the schematics, and writes the Liberty of the static cells. Each ngspice run is one deck in its own folder under ``build/char/``, on one thread, and the runner (``edtile/characterise/run.py``) keeps as many runs going as ``make`` is given cores. The list of runs is fixed: 48 decks of the power-clocked cells and 6 of the static cells. A missing netlist, an ngspice error or an output that cannot be read stops ``make char`` with the deck's path, and nothing is written to the table or the Liberty files. ``make views`` copies the results into ``views/tables/``, ``views/lib/`` and ``doc/datasheets/``, and the ``rebuilt`` check of the sign-off compares the committed table, Liberty files and datasheets with the ones that ``make char`` has just written.
+
+Each power-clocked cell (``python -m edtile.characterise.pfal``) sits on PC1 of the nominal four-phase clocks. Its inputs are shaped as outputs of a stage on PC0 by ``edtile/clocks.py``, valid through evaluate and 00 through every recover. It drives one extracted ``pfal_buf`` on PC2 and 2 fF of wiring on each output rail. The cell and its load have supplies of their own, so that the VDD figures are the cell's alone. ``pfal_buf`` runs six alternating words, and ``pfal_and2`` runs 17 words in which every input vector follows every other. Each cell also runs a constant word (A = 1, or AB = 11) for the peak current and the energy of a cell whose output does not change.
+
+Magic's extraction leaves out the NWell-to-substrate junction, and on ``pal3v3`` that junction hangs on the power clock. The benches therefore add one diode from VSS to each PC net for each cell on it, sized by the area of the cell's drawn NWell. The kit's model of the plain NWell-to-substrate junction is ``dsub_2kv_mod`` in its ESD diode models (the substrate diode of ``diodevdd_2kv``, whose NWell is on VDD), with 99.77 aF/um2 at zero bias, vj = 0.4547 V and m = 0.5. The model has no sidewall term, so the well's perimeter changes no figure. The kit's process specification gives no NWell junction figure. From 0 V to 3.3 V the junction of ``pfal_buf`` (15.5 um2) takes 2.64 fC, which a one-ramp ngspice run of the diode alone agrees with within 0.3 % (``tests/test_char_crosscheck.py``).
+
+The table ``views/tables/pfal_cells.csv`` holds one row for each cell and corner, with every figure rounded to three significant digits. Its notes name the generator, the load, the junction model and each cell's NWell and PC-to-VDD capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - swing
+     - lowest high level (as a share of the PC amplitude) and highest low level of Y and Y_N at the end of hold, over every judged word, and the residue, the highest rail at the end of recover
+   * - peak and RMS current
+     - of the PC1 source over the steady-state window
+   * - energy per cycle
+     - PC signed, VDD integrated over the whole window and counted once where the sum is positive, the input sources signed, what the load hands back through Y and Y_N, and the heat of the cell, the signed sum of all four
+   * - latency
+     - PC at 50 % of its swing to the rising output at 50 %, the worst over the judged words
+   * - input capacitance
+     - the charge of each input rail's rising ramp over the amplitude, the largest over the judged words
+   * - maximum rate
+     - 1 / T for the shortest T of 100, 50, 40, 30, 20, 15, 10, 7, 5, 3 and 2 ns at which that period and every longer one give the right rail within the stated swing on every word
+   * - PC load
+     - the charge that PC delivers per cycle, the extracted capacitance on PC, and the junction's charge from 0 V to the amplitude over the amplitude
+
+The steady-state window is the last two periods of the alternating words and the last 16 periods of the covering words, whose last word equals the first, so that each window ends in the state it began in.
+
+The energy rule follows the design review (findings F3 and F4). A power-clock generator can take energy back, so PC is integrated signed. A DC rail with its decoupling absorbs the displacement charge that the wells couple into it and hands it back a cycle later, so VDD is integrated over the whole window and taken once where the sum is positive, and a DC source is never credited for energy that it takes net. The extracted cells couple PC into VDD through the well under the VDD rail (0.285 fF in ``pfal_buf``). Taken instant by instant, the positive part of that current costs 3.10 fJ per cycle at ``typ_3p3V_25C``, while the window figure is 0 fJ. The table and the datasheets give the window figure first and the instant-by-instant figure beside it.
+
+The input sources stand for a stage on PC0, which would take back what they receive, so they are counted signed. The PC2 stage that the cell drives hands energy back to the cell through its gates, and the cell hands energy on to its inputs. In the run of ``pfal_buf`` at ``typ_3p3V_25C`` PC1 delivered 1.62 fJ per cycle, the load handed 6.55 fJ into Y and Y_N, and the input sources took 6.83 fJ back, which leaves 1.34 fJ of heat in the cell. In a long chain every stage both receives and hands on such energy, so the heat is the figure to use per cell. ``tests/test_char.py`` tests the rule on a VDD current whose net per cycle follows the data (+1.45, +0.04 and -1.48 fJ) and sums to nearly zero over the window, and on a cell that hands energy back to its input sources.
+
+The residue sets the maximum rate. At short ramps the falling rail cannot follow PC down through the PMOS, and the residue passes the stated 0.5 V before any word goes wrong. At ``typ_3p3V_25C`` both cells pass at 20 ns and miss at 15 ns (residue 0.506 V for ``pfal_buf``), so their maximum rate is 50 MHz. At ``slow_3p0V_125C`` they pass at 15 ns and miss at 10 ns, so the maximum rate there is 66.7 MHz.
+
+Each kind of figure that the sign-off does not simulate again is compared once with a second calculation or simulation (``tests/test_char_crosscheck.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Agreement in the last run
+   * - peak and RMS current, energies, PC charge, latency, levels
+     - the table's run of ``pfal_buf`` at ``typ_3p3V_25C`` against ngspice's own ``meas`` on a run at a five times finer step
+     - within 1.4 % (heat) and 0.1 % or better for the rest
+   * - peak current
+     - the PC charge per cycle over the ramp time (design review, finding R3)
+     - 1.501 times, just over the test's bound of 1.5, a listed miss, because the latch decision adds a spike of about 0.9 ns
+   * - input capacitance
+     - gate area times the HV oxide capacitance (7.5 nm, process specification, section Layer Thickness Values), both overlaps at 0.45 fF/um and the extracted wiring on the pin
+     - 0.75 to 0.81 of the estimate
+   * - maximum rate
+     - runs at the found period and at the next one, judged from ngspice's ``meas`` values
+     - passes at the found period and misses at the next, for both cells
+   * - well junction charge
+     - a one-ramp ngspice run of the diode alone
+     - within 0.3 %
+
+The measurement code itself is also run on a plain RC driven by the same trapezoid, where peak, energy and latency are known exactly (``tests/test_measure.py``).
+
+The datasheets in ``doc/datasheets/`` give each power-clocked cell's function, ports, protocol, table at both corners, the load that it puts on its phase and a plot of one cycle. They are written from the table by ``python -m edtile.views.datasheet``.
+
+The Liberty files ``views/lib/edtile_typ_3p3V_25C.lib`` and ``views/lib/edtile_slow_3p0V_125C.lib`` hold ``tie``, ``tap`` and ``fill`` (``python -m edtile.views.liberty``). Areas come from the LEF, every power pin is a ``pg_pin``, and the tie's outputs have the constant functions "1" and "0". The tap's PC pin is a ``pg_pin`` of type ``nwell``, because it only biases the row's NWell. Leakage is the DC power of every supply pin of the extracted netlist with the outputs open, and it is 0 pW for all three cells at both corners (below 0.001 pW). The tie's transistors are both on with no voltage across them, and the extracted netlists hold no well junction. The power-clocked cells have no Liberty, because the specification gives Liberty to the static cells only. Their primary views are the Verilog model and the measured table.
+
 Blocks
 ------
 

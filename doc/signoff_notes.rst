@@ -84,7 +84,24 @@ Design review finding R7 asks what the sign-off reports for ``pfal_buf`` when no
            error run: no [[corner]] has a lib
    PASS  logic        15 of 15 items passed, 4 s
 
-A trial with Liberty for ``tie`` alone (a configuration under ``build/``, not a view of the project) reported ``pfal_buf is not in the lib of corner typ_3p3V_25C`` for liberty and arcs, and the same at the slow corner and for ``pfal_and2``. Once the static cells have Liberty, each power-clocked cell therefore needs a pending row until the three-state model has been tried.
+A trial with Liberty for ``tie`` alone (a configuration under ``build/``, not a view of the project) reported ``pfal_buf is not in the lib of corner typ_3p3V_25C`` for liberty and arcs, and the same at the slow corner and for ``pfal_and2``.
+
+Liberty of the static cells
+---------------------------
+
+``make char`` writes ``views/lib/edtile_typ_3p3V_25C.lib`` and ``views/lib/edtile_slow_3p0V_125C.lib`` with ``tie``, ``tap`` and ``fill`` (edtile user guide, section Characterisation), and ``signoff/edtile.toml`` adds each file to its corner. The specification gives Liberty to the static cells only, so no three-state model of the power-clocked cells is written. The whole ``signoff run signoff/edtile.toml`` on the work tree that became the characterisation commits, on 8 cores, gave:
+
+.. code-block:: text
+
+   OPEN  arcs         0 of 4 items passed, 0 s
+           error pfal_buf/typ_3p3V_25C/run: pfal_buf is not in the lib of corner typ_3p3V_25C
+           (the same for pfal_buf at slow_3p0V_125C and for pfal_and2 at both corners)
+           note: no Liberty arc to simulate: tie, pal_chain4
+   OPEN  liberty      30 of 34 items passed, 1 s
+           fail pfal_buf/typ_3p3V_25C/present: pfal_buf is not in the lib of corner typ_3p3V_25C
+           (the same for pfal_buf at slow_3p0V_125C and for pfal_and2 at both corners)
+
+Every item of ``tie``, ``tap`` and ``fill`` passed in ``liberty`` at both corners (pins, area, tables, senses, complete), and OpenSTA and Yosys read both files without a complaint. ``arcs`` has no item for the static cells. The tie has no input and so no arc, and ``tap`` and ``fill`` are judged by their isolation benches. The leakage in the Liberty files is therefore checked only by ``tests/test_liberty.py``, which compares the bench's figure for one off HV NMOS at the tie's size with a separate operating point of the transistor (ratio 1.0002). The eight items of the power-clocked cells stand on the pending list with reasons that start with ``tool:``, because the sign-off asks Liberty of every row cell with outputs. The four-phase logic check on the extracted netlists and the measured table ``views/tables/pfal_cells.csv`` stand in.
 
 Routed block pal_chain4
 -----------------------
