@@ -103,6 +103,18 @@ Liberty of the static cells
 
 Every item of ``tie``, ``tap`` and ``fill`` passed in ``liberty`` at both corners (pins, area, tables, senses, complete), and OpenSTA and Yosys read both files without a complaint. ``arcs`` has no item for the static cells. The tie has no input and so no arc, and ``tap`` and ``fill`` are judged by their isolation benches. The leakage in the Liberty files is therefore checked only by ``tests/test_liberty.py``, which compares the bench's figure for one off HV NMOS at the tie's size with a separate operating point of the transistor (ratio 1.0002). The eight items of the power-clocked cells stand on the pending list with reasons that start with ``tool:``, because the sign-off asks Liberty of every row cell with outputs. The four-phase logic check on the extracted netlists and the measured table ``views/tables/pfal_cells.csv`` stand in.
 
+Planted faults of the characterised views
+-----------------------------------------
+
+Two planted faults show that the ``rebuilt`` check catches a characterisation or a Liberty writer that has changed since the views were committed. ``liberty_area`` (``tests/faults/liberty_area.patch``) makes the Liberty writer take the width squared as the area, and ``char_wire_load`` (``tests/faults/char_wire_load.patch``) loads each output rail of the characterisation bench with 1 fF of wiring in place of the stated 2 fF. Each entry rebuilds only what its patch touches. ``signoff run signoff/edtile.toml --only faults -v`` on the work tree of commit e650d76 with these two entries added (8 of 9 entries caught in 160 s on 6 cores, the miss being ``wrong_phase_strap_function``) reported:
+
+.. code-block:: text
+
+   pass liberty_area: caught by rebuilt:views/lib/edtile_slow_3p0V_125C.lib: 3 entries differ from
+        build/lib/edtile_slow_3p0V_125C.lib: tie/area (48.384 against 51.84), tap/area (12.9024 against 3.6864),
+        fill/area (3.2256 against 0.2304)
+   pass char_wire_load: caught by rebuilt:views/tables/pfal_cells.csv: differs from build/tables/pfal_cells.csv
+
 Routed block pal_chain4
 -----------------------
 
