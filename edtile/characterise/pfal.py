@@ -7,19 +7,18 @@ import math
 import re
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from edtile.characterise import measure, ngspice
+from edtile.characterise.corners import Corner, CornerError, read_corners
 from edtile.characterise.run import Run, RunError, run_all
 from edtile.clocks import FourPhase, covering_words, pwl
 from edtile.template import LAYERS
 
 ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "edtile.limits.toml"
 COMMAND = ("build/venv/bin/python -m edtile.characterise.pfal --extracted build/extracted --gds build/gds "
            "--out build/char --table build/tables/pfal_cells.csv")
 
@@ -49,31 +48,7 @@ class CharacterisationError(RuntimeError):
     """An input or a result that stops the characterisation."""
 
 
-# corners and inputs
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def read_corners(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterisationError(f"{path}: corner file is missing")
-    try:
-        with path.open("rb") as handle:
-            entries = tomllib.load(handle).get("corner", [])
-        corners = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-                   for entry in entries]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise CharacterisationError(f"{path}: corners not readable: {error}") from None
-    if not corners:
-        raise CharacterisationError(f"{path}: no corner")
-    return corners
-
+# inputs
 
 @dataclass(frozen=True)
 class Netlist:
@@ -522,7 +497,7 @@ class Characterisation:
     def __init__(self, extracted, gds, out, jobs, corners=None):
         self.out = Path(out)
         self.jobs = jobs
-        self.corners = corners or read_corners()
+        self.corners = corners or list(read_corners().values())
         self.netlists = {cell: read_netlist(Path(extracted) / f"{cell}.spice", cell)
                          for cell in (*CELLS, LOAD_CELL)}
         self.wells = {cell: read_well(Path(gds) / f"{cell}.gds") for cell in (*CELLS, LOAD_CELL)}
@@ -655,7 +630,7 @@ def main(argv=None):
         rows = characterisation.execute()
         text = table_text(rows, characterisation.notes())
         write_traces(characterisation, Path(options.out) / "traces")
-    except (CharacterisationError, RunError, measure.MeasurementError, ngspice.SimulationError) as error:
+    except (CharacterisationError, CornerError, RunError, measure.MeasurementError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

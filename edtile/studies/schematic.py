@@ -6,19 +6,18 @@ import shutil
 import sys
 import threading
 import time
-import tomllib
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from edtile import schematic as schematics
 from edtile.characterise import measure, ngspice
+from edtile.characterise.corners import Corner, read_corners
 from edtile.clocks import FourPhase, covering_words, pwl
 from edtile.template import DEVICE_WIDTHS
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells" / "spice"
-LIMITS = ROOT / "signoff" / "edtile.limits.toml"
 COMMAND = "build/venv/bin/python -m edtile.studies.schematic --out build/studies/schematic --jobs N"
 
 PERIOD = 100e-9
@@ -102,21 +101,6 @@ def write_variant(subckt, path, widths=None, pmos_bulk=None):
 
 
 # study cases
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def read_corners():
-    with LIMITS.open("rb") as handle:
-        corners = tomllib.load(handle)["corner"]
-    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                  float(entry["temp"])) for entry in corners}
-
 
 @dataclass(frozen=True)
 class Case:

@@ -640,9 +640,9 @@ def build(options):
     pairs = arguments(options)
     command = command_line(pairs)
     try:
-        corners = {corner.name: corner for corner in pfal.read_corners()}
+        corners = pfal.read_corners()
         stated = measure.stated_swing()
-    except (pfal.CharacterisationError, measure.MeasurementError) as error:
+    except (pfal.CharacterisationError, pfal.CornerError, measure.MeasurementError) as error:
         raise DatasheetError(str(error)) from None
     rows, notes = read_rows(options.table, corners)
     bench = read_notes(options.table, notes)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from edtile.characterise import ngspice
 from edtile.characterise.run import Run, RunError, run_all
-from edtile.studies.schematic import read_corners
+from edtile.characterise.corners import read_corners
 from edtile.tile.lef import LefError, read_macros
 
 PROGRAM = "build/venv/bin/python -m edtile.views.liberty"
