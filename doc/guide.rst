@@ -173,7 +173,7 @@ Each kind of figure that the sign-off does not simulate again is compared once w
      - Agreement in the last run
    * - peak and RMS current, energies, PC charge, latency, levels
      - the table's run of ``pfal_buf`` at ``typ_3p3V_25C`` against ngspice's own ``meas`` on a run at a five times finer step
-     - within 1.4 % (heat) and 0.1 % or better for the rest
+     - within 1.4 % (heat), 1.1 % (PC energy) and 0.2 % or better for the rest
    * - peak current
      - the PC charge per cycle over the ramp time (design review, finding R3)
      - 1.501 times, just over the test's bound of 1.5, a listed miss, because the latch decision adds a spike of about 0.9 ns

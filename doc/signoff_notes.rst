@@ -89,11 +89,11 @@ A trial with Liberty for ``tie`` alone (a configuration under ``build/``, not a 
 Liberty of the static cells
 ---------------------------
 
-``make char`` writes ``views/lib/edtile_typ_3p3V_25C.lib`` and ``views/lib/edtile_slow_3p0V_125C.lib`` with ``tie``, ``tap`` and ``fill`` (edtile user guide, section Characterisation), and ``signoff/edtile.toml`` adds each file to its corner. The specification gives Liberty to the static cells only, so no three-state model of the power-clocked cells is written. The whole ``signoff run signoff/edtile.toml`` on the work tree that became the characterisation commits, on 8 cores, gave:
+``make char`` writes ``views/lib/edtile_typ_3p3V_25C.lib`` and ``views/lib/edtile_slow_3p0V_125C.lib`` with ``tie``, ``tap`` and ``fill`` (edtile user guide, section Characterisation), and ``signoff/edtile.toml`` adds each file to its corner. The specification gives Liberty to the static cells only, so no three-state model of the power-clocked cells is written. The whole ``signoff run signoff/edtile.toml`` of the two-core CI run of commit 151a2a2 (section Time of the CI stages) gave:
 
 .. code-block:: text
 
-   OPEN  arcs         0 of 4 items passed, 0 s
+   OPEN  arcs         0 of 4 items passed, 1 s
            error pfal_buf/typ_3p3V_25C/run: pfal_buf is not in the lib of corner typ_3p3V_25C
            (the same for pfal_buf at slow_3p0V_125C and for pfal_and2 at both corners)
            note: no Liberty arc to simulate: tie, pal_chain4
@@ -188,50 +188,54 @@ The two rows of a pair share one NWell, and the well is on the power clock throu
 Time of the CI stages
 ---------------------
 
-``.ci/run`` prints the time of every stage (Design review of the edtile plan, finding R10). The CI budget of the specification is for a two-core machine. Both runs below were made on a fresh clone of the repository (``git clone``, then ``HOME=/nonexistent CI=true bash .ci/run``) on an 8-core machine of the project. The two-core run was pinned to cores 0 and 1 with ``taskset -c 0,1``, so ``nproc`` gave 2 to the study, to OpenROAD and to ``signoff``. During the pinned run the other cores ran only short pytest runs of the tiler of a few seconds each (pinned to cores 2 to 7).
+``.ci/run`` prints the time of every stage (Design review of the edtile plan, finding R10). The CI budget of the specification is for a two-core machine. Both runs below were made on a fresh clone of the repository (``git clone``, then ``HOME=/nonexistent CI=true bash .ci/run``) on an 8-core machine of the project, pinned to cores 0 and 1 with ``taskset -c 0,1``, so ``nproc`` gave 2 to the characterisation, the study, OpenROAD and ``signoff``. During the run of commit 397e2bc the other cores ran only short pytest runs of the tiler, and during the run of commit 151a2a2 they ran one ``signoff run --only faults`` of the work tree and pytest runs, pinned to cores 2 to 7.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Two cores, commit 397e2bc (s)
-     - Eight cores, commit 68a1503 (s)
-     - Counted by
+     - Commit 397e2bc (s)
+     - Commit 151a2a2 (s)
+     - Counted by, at commit 151a2a2
    * - packages
      - 0
      - 0
      - system packages, all present
    * - venv
      - 43
-     - 46
+     - 41
      - 33 pinned packages from the registry
    * - cells
      - 6
-     - 5
+     - 4
      - 5 cells, their LEF and the 2 generated benches
    * - extract
      - 6
-     - 6
+     - 7
      - 5 cells
+   * - char
+     - (no stage)
+     - 109
+     - 48 ngspice runs of the power-clocked cells and 6 of the static cells, with the cells and extraction made again
    * - macro
      - 4
      - 3
      - one OpenROAD run of ``pal_chain4``, with the tiler, the tap check and the merge
    * - studies
      - 51
-     - 19
+     - 44
      - 30 ngspice runs of the schematic study
    * - signoff
      - 261
-     - 143
-     - every check, 7 planted-fault entries, 4 of which route the block again
+     - 347
+     - every check, 9 planted-fault entries, 4 of which route the block again and one of which characterises the cells again
    * - test
      - 17
-     - 22
-     - 296 tests, and 1 expected failure
+     - 58
+     - 507 tests and 2 expected failures, with the ngspice runs of the second measurements of the characterisation and the study
    * - total
      - 388
-     - 244
+     - 613
      -
 
-On two cores the whole run took 6.5 minutes of the 60 that the specification allows. The block added about 4 s in the macro stage and about 3 minutes in the sign-off on two cores, where the logic check took 126 s, the spec rows 139 s and the faults 119 s for all cells. ``signoff`` runs checks side by side, so these times overlap.
+On two cores the whole run took 10.2 minutes of the 60 that the specification allows. Characterisation took 109 s of its budget of 10 minutes. The two new planted faults made the ``faults`` check take 256 s, against 128 s with the seven entries of commit e650d76 in an otherwise equal two-core run. ``signoff`` runs checks side by side, so its check times overlap.
