@@ -524,8 +524,8 @@ def test_netlist_ports_and_capacitance():
 
 @pytest.mark.parametrize("change, cell, message", [
     (None, "pfal_buf", "extracted netlist of pfal_buf is missing"),
-    (("", ""), "pfal_and2", "no whole subcircuit pfal_and2"),
-    ((".ends pfal_buf", ""), "pfal_buf", "no whole subcircuit pfal_buf"),
+    (("", ""), "pfal_and2", "no .subckt pfal_and2"),
+    ((".ends pfal_buf", ""), "pfal_buf", ".subckt pfal_buf has no .ends"),
     (("Cw4 Y Y_N 1.5f", "Cw4 Y Y_N"), "pfal_buf", "line 9 is not a capacitor: 'Cw4 Y Y_N'"),
     (("Cw4 Y Y_N 1.5f", "Cw4 Y Y_N 1.5x"), "pfal_buf", "line 9 is not a capacitor"),
     (("Cw1 PC VDD 2e-16", "Cw1 PC VDD two"), "pfal_buf", "line 6 is not a capacitor"),
@@ -534,7 +534,7 @@ def test_missing_or_garbled_netlist_fails(tmp_path, change, cell, message):
     path = tmp_path / "pfal_buf.spice"
     if change is not None:
         path.write_text((CASES / "pfal_buf.spice").read_text().replace(*change))
-    with pytest.raises(pfal.CharacterisationError, match=re.escape(message)) as failure:
+    with pytest.raises(pfal.NetlistError, match=re.escape(message)) as failure:
         pfal.read_netlist(path, cell)
     print(failure.value)
     assert str(path) in str(failure.value)

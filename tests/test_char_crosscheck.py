@@ -150,12 +150,9 @@ def gate_estimate(netlist, pin):
     """Gate area times the HV oxide capacitance, both overlaps, and the extracted wiring on a pin, in F."""
     cox = EPSILON_OXIDE / OXIDE_THICKNESS
     total = netlist.capacitance(pin)
-    for line in netlist.text.splitlines():
-        fields = line.split()
-        if fields and fields[0].upper().startswith("X") and len(fields) > 5 and fields[2].upper() == pin.upper():
-            sizes = {key: pfal.spice_number(value) for key, value in
-                     (field.split("=", 1) for field in fields[6:] if "=" in field) if key in ("w", "l")}
-            total += sizes["w"] * sizes["l"] * cox + 2 * sizes["w"] * 1e6 * MILLER_PER_UM
+    for device in netlist.transistors:
+        if device.gate.upper() == pin.upper():
+            total += device.w * device.l * cox + 2 * device.w * 1e6 * MILLER_PER_UM
     return total
 
 

@@ -174,9 +174,14 @@ def test_the_cells_are_read_with_their_pins_and_areas():
         assert [pin.name for pin in cell.outputs] == outputs
 
 
-def test_a_netlist_without_ends_fails():
+def no_ends_folder(folder):
+    shutil.copyfile(CASES / "tie_no_ends.spice", folder / "tie.spice")
+    return folder
+
+
+def test_a_netlist_without_ends_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="has no .ends") as failure:
-        liberty.read_subckt(CASES / "tie_no_ends.spice", "tie")
+        liberty.read_cell("tie", no_ends_folder(tmp_path), LEF)
     print(failure.value)
 
 

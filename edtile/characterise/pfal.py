@@ -14,6 +14,7 @@ import numpy as np
 
 from edtile.characterise import measure, ngspice
 from edtile.characterise.corners import Corner, CornerError, read_corners
+from edtile.characterise.extracted import NetlistError, read_netlist, spice_number
 from edtile.characterise.run import Run, RunError, run_all
 from edtile.clocks import FourPhase, covering_words, pwl
 from edtile.template import LAYERS
@@ -49,59 +50,6 @@ class CharacterisationError(RuntimeError):
 
 
 # inputs
-
-@dataclass(frozen=True)
-class Netlist:
-    """An extracted cell: its file, ports and capacitors by node pair."""
-
-    path: Path
-    name: str
-    ports: tuple
-    text: str
-    capacitors: tuple
-
-    def capacitance(self, node, other=None):
-        """Total capacitance on a node, or between two nodes, in F."""
-        total = 0.0
-        for first, second, value in self.capacitors:
-            pair = {first.upper(), second.upper()}
-            if node.upper() in pair and (other is None or pair == {node.upper(), other.upper()}):
-                total += value
-        return total
-
-
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
-SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def spice_number(text):
-    match = SPICE_NUMBER.match(text)
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(match[1]) * SCALE[match[2].lower() if match[2] else None]
-
-
-def read_netlist(path, cell):
-    """Read the subcircuit of one cell from the netlist that signoff extract wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterisationError(f"{path}: extracted netlist of {cell} is missing (run make extract)")
-    text = path.read_text(errors="replace")
-    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    end = re.compile(r"^\.ends\b", re.IGNORECASE | re.MULTILINE).search(text, header.end()) if header else None
-    if not end:
-        raise CharacterisationError(f"{path}: no whole subcircuit {cell}")
-    first_line = text.count("\n", 0, header.start()) + 2
-    capacitors = []
-    for number, line in enumerate(text[header.end():end.start()].splitlines()[1:], first_line):
-        fields = line.split()
-        if fields and fields[0][0] in "Cc" and not fields[0].startswith("*"):
-            try:
-                capacitors.append((fields[1], fields[2], spice_number(fields[3])))
-            except (IndexError, ValueError):
-                raise CharacterisationError(f"{path}: line {number} is not a capacitor: {line.strip()!r}") from None
-    return Netlist(path, cell, tuple(header[1].split()), text, tuple(capacitors))
-
 
 @dataclass(frozen=True)
 class Well:
@@ -630,7 +578,8 @@ def main(argv=None):
         rows = characterisation.execute()
         text = table_text(rows, characterisation.notes())
         write_traces(characterisation, Path(options.out) / "traces")
-    except (CharacterisationError, CornerError, RunError, measure.MeasurementError, ngspice.SimulationError) as error:
+    except (CharacterisationError, CornerError, NetlistError, RunError, measure.MeasurementError,
+            ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

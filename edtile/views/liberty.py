@@ -11,6 +11,7 @@ from pathlib import Path
 from edtile.characterise import ngspice
 from edtile.characterise.run import Run, RunError, run_all
 from edtile.characterise.corners import read_corners
+from edtile.characterise.extracted import NetlistError, read_netlist
 from edtile.tile.lef import LefError, read_macros
 
 PROGRAM = "build/venv/bin/python -m edtile.views.liberty"
@@ -90,44 +91,13 @@ class Leakage:
 
 # read the inputs
 
-def read_subckt(path, name):
-    """(ports, transistors as (drain, gate, source, bulk), text) of one subcircuit of a SPICE file."""
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"{path}: netlist of {name} is missing; run signoff extract first")
-    text = path.read_text(errors="replace")
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-
-    ports, transistors, inside, ended = None, [], False, False
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
-            ports, inside = tuple(words[2:]), True
-        elif keyword == ".ends" and inside:
-            inside, ended = False, True
-        elif inside and keyword.startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            if len(nodes) >= 5 and "mos" in nodes[-1].lower():
-                transistors.append(tuple(nodes[:4]))
-    if ports is None:
-        raise LibertyError(f"{path}: no .subckt {name}")
-    if not ended:
-        raise LibertyError(f"{path}: .subckt {name} has no .ends")
-    if not ports:
-        raise LibertyError(f"{path}: .subckt {name} has no ports")
-    return ports, transistors, text
-
-
 def read_cell(name, extracted, lef):
     """One cell from its extracted netlist and its LEF, with its pins checked against both."""
-    netlist = Path(extracted) / f"{name}.spice"
-    ports, transistors, text = read_subckt(netlist, name)
+    try:
+        netlist = read_netlist(Path(extracted) / f"{name}.spice", name)
+    except NetlistError as error:
+        raise LibertyError(str(error)) from None
+    ports = netlist.ports
     lef_path = Path(lef) / f"{name}.lef"
     if not lef_path.is_file():
         raise LibertyError(f"{lef_path}: LEF of {name} is missing")
@@ -155,15 +125,16 @@ def read_cell(name, extracted, lef):
             raise LibertyError(f"{lef_path}: {pin.name} of {name} is {direction or 'without direction'}; an input "
                                f"needs timing tables, and only cells whose signal pins are all outputs are written here")
         pins.append(Pin(pin.name, use, direction))
-    cell = Cell(name, macro.width * macro.height, ports, tuple(pins), text)
+    cell = Cell(name, macro.width * macro.height, ports, tuple(pins), netlist.text)
 
     # check the rails of the outputs and the well pins
     kinds = {SUPPLIES[pin.name][0] for pin in cell.supplies}
     if cell.outputs and not {"primary_power", "primary_ground"} <= kinds:
         raise LibertyError(f"{lef_path}: {name} has outputs but not both a power and a ground pin")
     for pin in cell.supplies:
-        if SUPPLIES[pin.name][0] == "nwell" and any(pin.name in nodes[:3] for nodes in transistors):
-            raise LibertyError(f"{netlist}: the well pin {pin.name} of {name} reaches a transistor's drain, gate or source")
+        if SUPPLIES[pin.name][0] == "nwell" and any(
+                pin.name in (device.drain, device.gate, device.source) for device in netlist.transistors):
+            raise LibertyError(f"{netlist.path}: the well pin {pin.name} of {name} reaches a transistor's drain, gate or source")
     return cell
 
 
