@@ -4,15 +4,14 @@ import argparse
 import csv
 import shutil
 import sys
-import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from edtile import schematic as schematics
 from edtile.characterise import measure, ngspice
 from edtile.characterise.corners import Corner, read_corners
+from edtile.characterise.run import Run, RunError, run_all
 from edtile.clocks import FourPhase, covering_words, pwl
 from edtile.template import DEVICE_WIDTHS
 
@@ -324,15 +323,7 @@ class Study:
         self.jobs = jobs
         self.sweep = sweep
         self.corners = read_corners()
-        self.lock = threading.Lock()
-        self.done = 0
-        self.total = 0
         self.thresholds = {}
-
-    def progress(self, text):
-        with self.lock:
-            self.done += 1
-            print(f"[{self.done:2d}/{self.total}] {text}", flush=True)
 
     def cases(self):
         cases = []
@@ -363,62 +354,47 @@ class Study:
                              f"{', '.join(outside)}")
         return cases
 
-    def run_threshold(self, corner):
-        folder = self.out / corner.name / "nmos_threshold"
+    def threshold_run(self, corner):
+        """The DC run of one corner that reads the latch NMOS threshold."""
         latch = read_subckt(CELLS / "pfal_buf.spice")
         deck, squares = threshold_deck(corner, latch)
-        started = time.monotonic()
-        [path] = ngspice.run(folder, deck)
-        try:
-            waves = measure.read_waveforms(path)
-            value = measure.threshold_voltage(waves, "i(vd)", THRESHOLD_CURRENT_PER_SQUARE * squares)
-        except measure.MeasurementError as error:
-            raise measure.MeasurementError(f"{folder / 'deck.cir'}: {error}") from error
-        self.thresholds[corner.name] = value
-        self.progress(f"{corner.name} NMOS threshold {value:.3f} V ({time.monotonic() - started:.1f} s)")
 
-    def run_case(self, case):
+        def read(paths):
+            waves = measure.read_waveforms(paths[0])
+            return measure.threshold_voltage(waves, "i(vd)", THRESHOLD_CURRENT_PER_SQUARE * squares)
+
+        return Run(f"{corner.name} NMOS threshold", self.out / corner.name / "nmos_threshold", deck, read=read)
+
+    def case_run(self, case):
+        """The run of one case, with its cells copied or rewritten into its folder first."""
         folder = self.out / case.label
         folder.mkdir(parents=True, exist_ok=True)
-        started = time.monotonic()
         dut, load = prepare_cells(case, folder)
-        [path] = ngspice.run(folder, cell_deck(case, dut, load))
-        try:
-            figures_by_vector = measure_cell(case, measure.read_waveforms(path))
-        except measure.MeasurementError as error:
-            raise measure.MeasurementError(f"{folder / 'deck.cir'}: {error}") from error
-        rows = []
-        for vector, figures in figures_by_vector.items():
-            rows.append({
-                "study": case.study, "cell": case.cell, "corner": case.corner.name,
-                "bulk": case.bulk, "pattern": case.pattern, "vector": vector,
-                "ratio": round(dut.width("function") / dut.width("latch"), 3),
-                "w_function_um": dut.width("function"), "w_latch_um": dut.width("latch"),
-                "w_pmos_um": dut.width("pmos"), "amplitude_v": case.corner.vdd,
-                "period_ns": round(case.period * 1e9, 3), **figures,
-                "deck": str(folder.relative_to(self.out) / "deck.cir"),
-            })
-        self.progress(f"{case.label} ({time.monotonic() - started:.1f} s)")
-        return rows
+
+        def read(paths):
+            rows = []
+            for vector, figures in measure_cell(case, measure.read_waveforms(paths[0])).items():
+                rows.append({
+                    "study": case.study, "cell": case.cell, "corner": case.corner.name,
+                    "bulk": case.bulk, "pattern": case.pattern, "vector": vector,
+                    "ratio": round(dut.width("function") / dut.width("latch"), 3),
+                    "w_function_um": dut.width("function"), "w_latch_um": dut.width("latch"),
+                    "w_pmos_um": dut.width("pmos"), "amplitude_v": case.corner.vdd,
+                    "period_ns": round(case.period * 1e9, 3), **figures,
+                    "deck": str(folder.relative_to(self.out) / "deck.cir"),
+                })
+            return rows
+
+        return Run(case.label, folder, cell_deck(case, dut, load), read=read)
 
     def execute(self):
         self.out.mkdir(parents=True, exist_ok=True)
         cases = self.cases()
-        self.total = len(cases) + len(self.corners)
-        print(f"schematic study: {self.total} ngspice runs, at most {self.jobs} at a time", flush=True)
-
-        rows = []
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            futures = [pool.submit(self.run_threshold, corner) for corner in self.corners.values()]
-            futures += [pool.submit(self.run_case, case) for case in cases]
-            _, pending = wait(futures, return_when=FIRST_EXCEPTION)
-            for future in pending:
-                future.cancel()
-            for future in futures:
-                if future.done() and not future.cancelled() and future.exception():
-                    raise future.exception()
-            for future in futures[len(self.corners):]:
-                rows.extend(future.result())
+        corners = list(self.corners.values())
+        runs = [self.threshold_run(corner) for corner in corners] + [self.case_run(case) for case in cases]
+        results = run_all(runs, self.jobs, title="schematic study")
+        self.thresholds = {corner.name: value for corner, value in zip(corners, results)}
+        rows = [row for case_rows in results[len(corners):] for row in case_rows]
 
         for row in rows:
             row["nmos_threshold_v"] = self.thresholds[row["corner"]]
@@ -506,7 +482,11 @@ def main(argv=None):
 
     started = time.monotonic()
     study = Study(arguments.out, arguments.jobs, sweep=arguments.sweep)
-    rows = study.execute()
+    try:
+        rows = study.execute()
+    except RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     write_results(rows, study.out / "results.csv")
     write_report(rows, study.corners, study.thresholds, study.out / "report.rst")
     print(f"wrote {study.out / 'results.csv'} and {study.out / 'report.rst'} "
