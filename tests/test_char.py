@@ -717,3 +717,36 @@ def test_repeated_labels_or_folders_and_no_jobs_fail(tmp_path, fake):
         run_all([first], 0, ngspice_program=fake)
     print(failure.value)
     assert run_all([first], 1, ngspice_program=fake) == ["one"]
+
+
+# rate of the library
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_library_rate_is_the_least_over_the_corners(order):
+    rows = [{"corner": "typ_3p3V_25C", "max_rate_mhz": "50.0"}, {"corner": "slow_3p0V_125C", "max_rate_mhz": "66.7"}]
+    assert pfal.library_rate(rows[::order]) == (50.0, "typ_3p3V_25C")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_library_rate_set_by_the_slow_corner(order):
+    rows = [{"corner": "typ_3p3V_25C", "max_rate_mhz": 66.7}, {"corner": "slow_3p0V_125C", "max_rate_mhz": 50.0}]
+    assert pfal.library_rate(rows[::order]) == (50.0, "slow_3p0V_125C")
+
+
+def test_library_rate_of_equal_rates_names_the_first_corner():
+    rows = [{"corner": "slow_3p0V_125C", "max_rate_mhz": "50"}, {"corner": "typ_3p3V_25C", "max_rate_mhz": "50"}]
+    assert pfal.library_rate(rows) == (50.0, "slow_3p0V_125C")
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    [{"corner": "typ_3p3V_25C", "max_rate_mhz": ""}],
+    [{"corner": "typ_3p3V_25C", "max_rate_mhz": "fast"}],
+    [{"corner": "typ_3p3V_25C", "max_rate_mhz": "nan"}],
+    [{"corner": "typ_3p3V_25C", "max_rate_mhz": "0"}],
+    [{"corner": "", "max_rate_mhz": "50"}],
+    [{"max_rate_mhz": "50"}],
+])
+def test_library_rate_of_missing_or_garbled_rows_fails(rows):
+    with pytest.raises(pfal.CharacterisationError):
+        pfal.library_rate(rows)

@@ -369,6 +369,28 @@ def max_rate_period(results):
     return found, None
 
 
+def library_rate(rows):
+    """Least maximum PC rate over the corners of one cell's rows, as (rate in MHz, corner that sets it).
+
+    rows holds mappings with the keys corner and max_rate_mhz, as numbers or as the table's text.
+    Of equal rates the first row's corner is given.
+    """
+    least = None
+    for row in rows:
+        try:
+            rate = float(row["max_rate_mhz"])
+            corner = row["corner"]
+        except (KeyError, TypeError, ValueError):
+            raise CharacterisationError(f"no corner and rate in row {row!r}") from None
+        if not (math.isfinite(rate) and rate > 0) or not corner:
+            raise CharacterisationError(f"no corner and rate in row {row!r}")
+        if least is None or rate < least[0]:
+            least = (rate, corner)
+    if least is None:
+        raise CharacterisationError("no row gives a maximum rate")
+    return least
+
+
 # the table
 
 # Energies under this magnitude per cycle are written as 0. The window integral of the displacement current
