@@ -405,7 +405,7 @@ COLUMNS = [
     "latency_ns", "cin_a_ff", "cin_a_n_ff", "cin_b_ff", "cin_b_n_ff",
     "max_rate_mhz", "rate_period_ns", "first_miss_ns", "rate_limit",
     "peak_pc_constant_ua", "energy_pc_constant_fj", "heat_constant_fj",
-    "pc_charge_fc", "pc_wiring_ff", "pc_well_ff",
+    "pc_charge_fc", "pc_charge_constant_fc", "pc_wiring_ff", "pc_well_ff",
 ]
 
 
@@ -518,6 +518,7 @@ class Characterisation:
                     "peak_pc_constant_ua": figures[constant.label]["peak_pc_ua"],
                     "energy_pc_constant_fj": figures[constant.label]["energy_pc_fj"],
                     "heat_constant_fj": figures[constant.label]["heat_fj"],
+                    "pc_charge_constant_fc": figures[constant.label]["pc_charge_fc"],
                     "pc_wiring_ff": dut.capacitance("PC") * 1e15,
                     "pc_well_ff": self.junction.charge(well.area, corner.vdd) / corner.vdd * 1e15,
                     "misses": by_period,
@@ -546,7 +547,8 @@ class Characterisation:
             "instant by instant beside it; energy_inputs_fj the input sources signed (negative where the cell hands "
             "energy back to the PC0 stage they stand for); energy_outputs_fj what the load hands into the cell "
             "through Y and Y_N, signed; heat_fj the sum of the four, VDD signed",
-            "cin_*_ff: charge of the input's rising ramp over the amplitude; pc_charge_fc: charge PC delivers per cycle; "
+            "cin_*_ff: charge of the input's rising ramp over the amplitude; pc_charge_fc and pc_charge_constant_fc: "
+            "charge PC delivers per cycle in the switching and the constant run; "
             "pc_wiring_ff: extracted capacitance on PC; pc_well_ff: junction charge from 0 V to vdd over vdd",
             "max_rate_mhz: 1 / rate_period_ns, the shortest period of "
             + " ".join(f"{period:g}" for period in RATE_PERIODS_NS)
