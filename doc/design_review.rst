@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of edtile was reviewed once before any design work, and the findings R1 to R10 below come from that review. A second review of the plan added the cases S1 to S3. The findings F1 to F5 come from the review of the changes after the first cells (Design review of the edtile plan, section Review of the changes after the first cells). The table gives each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the table says so, and the part has a row on the pending list (``signoff/pending``).
+The plan of edtile was reviewed once before any design work, and the findings R1 to R10 below come from that review. A second review of the plan added the cases S1 to S3. The findings F1 to F5 come from the review of the changes after the first cells (Design review of the edtile plan, section Review of the changes after the first cells). The findings G1 to G4 come from the review of the macro and power-study plans (Design review of the edtile plan, section Review of the macro and power-study plans). The table gives each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the table says so, and the part has a row on the pending list (``signoff/pending``).
 
 Findings of the first review
 ----------------------------
@@ -131,3 +131,36 @@ Findings of the review after the first cells
      - high
      - The spare's LEF gives PC as USE SIGNAL, and the tiler leaves it out of the by-row connection of the PC power nets.
      - Macro LVS and the routed block that first holds the spare. ``pal_chain4`` is routed, but the spare is not drawn yet (pending, ``roadmap:cell:spare_pfal_and2``).
+
+Findings of the review of the macro and power-study plans
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Stage 4's rows hold about 32 sites of cells against about 58 in stage 1's, so a tiler that pads the short rows with ``decap`` adds some 26 sites of ``sg13_hv_nmos`` per row that the schematic, written from the structural source, does not hold. ``lvs:edtile_macro`` then fails with no fault planted, and the LVS faults fail without their patch and catch nothing.
+     - high
+     - Every ``decap`` of the macro is an instance of the hand-written structural source. The tiler places the listed decaps in the rows with the most room and pads the rest with ``fill`` only, so it never adds a cell that holds a device.
+     - The macro's LVS, clean without a fault. The macro and the ``decap`` cell are not built yet (pending, ``roadmap:block:edtile_macro`` and ``roadmap:cell:decap``). ``pal_chain4`` is padded with ``fill`` only, and its LVS passes.
+   * - G2
+     - A spare drawn as ``pfal_and2``, with its NWell tie under its PC pad, shares the stage 3 row's NWell, which the taps hold on PC2. LO and PC2 become one net, and PC2 drives the tie's LO pull-down directly (268 uA at PC2 = 3.3 V, tt, about 44 pJ per cycle).
+     - high
+     - ``spare_pfal_and2`` draws its PMOS in an NWell island of its own, tied to its own PC pin and at least 1.8 um from the row's wells (NW.b1).
+     - The spare's ``drc`` and ``lvs`` and the macro's LVS. The spare is not drawn yet (pending, ``roadmap:cell:spare_pfal_and2``).
+   * - G3
+     - Runs of macro size were not in the CI budget. With the macro function bench, the peak ratio and the swapped-straps entries at two corners each, the macro's logic check run again under a fault whose target is all of ``logic``, the power study in ``make studies`` and ``char_wire_load`` characterising every cell a second time, CI would take roughly 33 to 40 minutes on two cores, outside the project's own aim of 30.
+     - medium
+     - The budget counts every ngspice run of macro size where it runs, at the measured 60 to 70 s per simulated microsecond. The first cuts are runs that gate nothing and fault entries narrowed to the item that they target. The covering words are never cut.
+     - The fault ``and2_cross_cut`` fails ``logic:pfal_and2`` and no longer runs the logic of the other cells and blocks. The fault ``char_wire_load`` characterises ``pfal_buf`` alone (``--cells pfal_buf``) and keeps the other cells' rows of the built table, and its patch halves the wiring that the deck draws while the table's notes still state 2 fF, so that only the measured figures can catch it. The rate search stops at its first missed period. The two-core CI time is given in Sign-off notes, section Time of the CI stages. The macro runs are not built yet (pending, ``roadmap:block:edtile_macro`` and ``roadmap:study:static_reference``).
+   * - G4
+     - The power work item asked for a test of a ratio just past 0.5, which could only be a project test of the locked row that the sign-off judges, or a second judge inside the bench.
+     - low
+     - The bench's own code is tested on its peak pick with unequal peaks in both orders and on a missing or garbled waveform. The 0.5 bound is judged by the sign-off alone.
+     - The tests of the power bench's code, which come with the static reference study and are not built yet (pending, ``roadmap:study:static_reference``).
