@@ -54,16 +54,18 @@ def lobes(time, starts, period, nets, amplitude=VDD):
 
 
 def synthetic(case, delays=None, highs=None, sags=None, kept=None, tails=None, flipped=(), rises=None,
-              pc=PC_CAPACITANCE, inputs=INPUT_CAPACITANCE, load=LOAD_CAPACITANCE, vdd_nets=None, drop=(), cut=0.0):
+              pc=PC_CAPACITANCE, inputs=INPUT_CAPACITANCE, load=LOAD_CAPACITANCE, vdd_nets=None, drop=(), cut=0.0,
+              hold_currents=None):
     """Waveforms of an ideal cell on PC1 whose ports are capacitors, currents in ngspice's sign.
 
     Per cycle: delays holds the raised rail's delay of rise, highs the level it rises to, sags the
     level it sags to by the end of hold, tails its level at the end of recover, and kept the level the
     other rail reaches in hold; flipped cycles raise the wrong rail. rises maps (rail, cycle) to an
-    input's rising capacitance, vdd_nets a cycle to its net VDD energy in J.
+    input's rising capacitance, vdd_nets a cycle to its net VDD energy in J. hold_currents maps an input
+    rail to a current in A that its source delivers through every hold of PC0 in which the rail is raised.
     """
-    delays, highs, sags, kept, tails, rises, vdd_nets = (
-        value or {} for value in (delays, highs, sags, kept, tails, rises, vdd_nets))
+    delays, highs, sags, kept, tails, rises, vdd_nets, hold_currents = (
+        value or {} for value in (delays, highs, sags, kept, tails, rises, vdd_nets, hold_currents))
     clocks = case.clocks
     amplitude = case.corner.vdd
     period, ramp = case.period, clocks.ramp
@@ -111,6 +113,16 @@ def synthetic(case, delays=None, highs=None, sags=None, kept=None, tails=None, f
             by_cycle = np.array([rises.get((rail, n), rise) for n in range(len(sequence) + 1)])
             vectors[f"v({rail})"] = volts[rail]
             vectors[f"i(v{rail})"] = -charging(rail, by_cycle[cycle_of], fall)
+
+    # deliver a current into a raised input through the hold of PC0, ramped in and out inside it
+    for rail, current in hold_currents.items():
+        corners = []
+        for n in range(len(sequence)):
+            begin, end = clocks.hold_start(0, n), clocks.recover_start(0, n)
+            corners += [(begin + ramp / 10, 0.0), (begin + ramp / 5, current), (end - ramp / 5, current),
+                        (end - ramp / 10, 0.0)]
+        raised = volts[rail] > 0.99 * amplitude
+        vectors[f"i(v{rail})"] -= np.where(raised, np.interp(time, *zip(*corners), left=0.0, right=0.0), 0.0)
     for rail in ("y", "y_n"):
         vectors[f"v({rail})"] = volts[rail]
         vectors[f"i(vm{rail})"] = charging(rail, *load)
@@ -228,6 +240,20 @@ def test_input_capacitance_is_the_largest_rise(capacitances):
     figures = pfal.measure_run(case, synthetic(case, rises={("a", 2): capacitances[0], ("a", 4): capacitances[1]}))
     print(f"rises {capacitances}: cin_a {figures['cin_a_ff']:.4f} fF")
     assert figures["cin_a_ff"] == pytest.approx(3.5, rel=CORNER_ERROR)
+
+
+def test_input_capacitance_leaves_out_the_hold():
+    case = buffer_case()
+    plain = pfal.measure_run(case, synthetic(case))
+    figures = pfal.measure_run(case, synthetic(case, hold_currents={"a": 1e-6, "a_n": 1e-6}))
+    print(f"1 uA into a and a_n through each hold: cin_a {figures['cin_a_ff']:.4f} fF, "
+          f"cin_a_n {figures['cin_a_n_ff']:.4f} fF, input energy {figures['energy_inputs_fj']:.4f} fJ "
+          f"against {plain['energy_inputs_fj']:.4f} fJ without")
+
+    # the current is in the waveforms, but not in the charge of the rising ramp
+    assert figures["energy_inputs_fj"] > plain["energy_inputs_fj"] + 1.0
+    assert figures["cin_a_ff"] == pytest.approx(3.0, rel=CORNER_ERROR)
+    assert figures["cin_a_n_ff"] == pytest.approx(4.0, rel=CORNER_ERROR)
 
 
 @pytest.mark.parametrize("kept, wrong", [(0.5 * VDD - 1e-3, 0), (0.5 * VDD + 1e-3, 1)])

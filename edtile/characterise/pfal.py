@@ -38,6 +38,9 @@ STEADY_CYCLES = 2
 # clock periods of the rate search, longest first, in ns
 RATE_PERIODS_NS = (100, 50, 40, 30, 20, 15, 10, 7, 5, 3, 2)
 
+# the table's note of the library rate of one cell
+LIBRARY_RATE_NOTE = re.compile(r"(\w+): maximum PC rate of the library (\S+) MHz, set by (\S+)")
+
 # The plain NWell to substrate junction is the substrate diode of the kit's ESD diodes (model
 # dsub_2kv_mod, whose NWell sits on VDD). Its model has no sidewall capacitance, so the
 # perimeter passed as pj changes no figure.
@@ -350,6 +353,18 @@ def swing_met(figures, stated=None):
     return misses
 
 
+def search_periods():
+    """Periods of the rate search in ns, longest first: the main run's period and those of RATE_PERIODS_NS."""
+    return tuple(sorted({round(PERIOD * 1e9, 6), *RATE_PERIODS_NS}, reverse=True))
+
+
+def rate_case(cell, corner, period):
+    """The switching case of a cell at a period of the rate search in ns; the main period is the main run."""
+    if math.isclose(period * 1e-9, PERIOD):
+        return Case(cell, corner, switching_pattern(cell))
+    return Case(cell, corner, switching_pattern(cell), period * 1e-9)
+
+
 def max_rate_period(results):
     """Shortest period at which this period and every longer one meet the swing.
 
@@ -408,6 +423,9 @@ COLUMNS = [
     "pc_charge_fc", "pc_charge_constant_fc", "pc_wiring_ff", "pc_well_ff",
 ]
 
+# columns of text, which a kept row need not give as numbers
+TEXT_COLUMNS = ("cell", "corner", "process", "pattern", "rate_limit")
+
 
 def significant(value, digits=3, floor=0.0):
     """A figure rounded to three significant digits, written without an exponent where that is short.
@@ -448,13 +466,16 @@ def read_table(path):
     path = Path(path)
     if not path.is_file():
         raise CharacterisationError(f"{path}: table is missing")
-    lines = path.read_text().splitlines()
-    notes = [line[2:] for line in lines if line.startswith("# ")]
-    body = [line for line in lines if not line.startswith("#")]
-    reader = csv.DictReader(body)
-    if reader.fieldnames != COLUMNS:
-        raise CharacterisationError(f"{path}: columns are not the table's")
-    rows = list(reader)
+    try:
+        lines = path.read_text().splitlines()
+        notes = [line[2:] for line in lines if line.startswith("# ")]
+        body = [line for line in lines if not line.startswith("#")]
+        reader = csv.DictReader(body)
+        if reader.fieldnames != COLUMNS:
+            raise CharacterisationError(f"{path}: columns are not the table's")
+        rows = list(reader)
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise CharacterisationError(f"{path}: not readable as the table: {error}") from None
     for number, row in enumerate(rows, 1):
         if None in row or None in row.values():
             raise CharacterisationError(f"{path}: row {number} does not have the table's {len(COLUMNS)} columns")
@@ -481,51 +502,116 @@ class Characterisation:
                    read=(lambda paths: measure_run(case, measure.read_waveforms(paths[0]))) if read else None,
                    files=files)
 
-    def cases(self):
-        main, rate = [], []
-        for corner in self.corners:
-            for cell in CELLS:
-                main += [Case(cell, corner, switching_pattern(cell)), Case(cell, corner, "constant")]
-                rate += [Case(cell, corner, switching_pattern(cell), period * 1e-9)
-                         for period in RATE_PERIODS_NS if not math.isclose(period * 1e-9, PERIOD)]
-        return main, rate
+    def execute(self, cells=CELLS):
+        """Rows of the given cells at every corner, in the table's order.
 
-    def execute(self):
-        main, rate = self.cases()
-        results = run_all([self.run_of(case) for case in main + rate], self.jobs, title="characterisation")
-        figures = dict(zip([case.label for case in main + rate], results))
+        The first round runs the main and constant runs, and the main run is the rate search's longest
+        period. Each later round runs the next shorter period of every search that has not missed yet,
+        because the rate needs every longer period to meet the swing.
+        """
+        searches = [(corner, cell) for corner in self.corners for cell in cells]
+        results = {(corner.name, cell): {} for corner, cell in searches}
+        figures = {}
+        rounds = 0
+        for period in search_periods():
+            going = [(corner, cell) for corner, cell in searches if not any(results[corner.name, cell].values())]
+            if not going:
+                break
+
+            # run this round's decks, the main and constant runs in the first
+            wanted = [rate_case(cell, corner, period) for corner, cell in going]
+            if not figures:
+                wanted += [case for corner, cell in searches
+                           for case in (Case(cell, corner, switching_pattern(cell)), Case(cell, corner, "constant"))]
+            runs = {case.label: self.run_of(case) for case in wanted if case.label not in figures}
+            if runs:
+                title = f"characterisation round {rounds + 1} ({period:g} ns)"
+                figures.update(zip(runs, run_all(runs.values(), self.jobs, title=title)))
+                rounds += 1
+
+            # judge the swing and stop each search at its first miss
+            for corner, cell in going:
+                misses = swing_met(figures[rate_case(cell, corner, period).label])
+                results[corner.name, cell][period] = misses
+                if misses:
+                    print(f"rate search: {cell} at {corner.name} misses at {period:g} ns and stops", flush=True)
+
+                    # a miss at the longest period fails here, before another round
+                    searched_rate(cell, corner, results[corner.name, cell])
+        print(f"characterisation: {len(figures)} ngspice runs in {rounds} rounds", flush=True)
 
         rows = []
-        for corner in self.corners:
-            for cell in CELLS:
-                switching = Case(cell, corner, switching_pattern(cell))
-                constant = Case(cell, corner, "constant")
-                row = figures[switching.label]
-                by_period = {PERIOD * 1e9: swing_met(row)}
-                for case in rate:
-                    if case.cell == cell and case.corner == corner:
-                        by_period[round(case.period * 1e9, 6)] = swing_met(figures[case.label])
-                found, first_miss = max_rate_period(by_period)
-                dut = self.netlists[cell]
-                well = self.wells[cell]
-                rows.append({
-                    "cell": cell, "corner": corner.name, "process": corner.process, "vdd_v": corner.vdd,
-                    "temp_c": corner.temp, "period_ns": PERIOD * 1e9, "pattern": switching.pattern,
-                    **{key: row.get(key, "") for key in COLUMNS if key in row or key.startswith("cin_")},
-                    "max_rate_mhz": 1e3 / found, "rate_period_ns": found,
-                    "first_miss_ns": "" if first_miss is None else first_miss,
-                    "rate_limit": "none in the search" if first_miss is None else by_period[first_miss][0],
-                    "peak_pc_constant_ua": figures[constant.label]["peak_pc_ua"],
-                    "energy_pc_constant_fj": figures[constant.label]["energy_pc_fj"],
-                    "heat_constant_fj": figures[constant.label]["heat_fj"],
-                    "pc_charge_constant_fc": figures[constant.label]["pc_charge_fc"],
-                    "pc_wiring_ff": dut.capacitance("PC") * 1e15,
-                    "pc_well_ff": self.junction.charge(well.area, corner.vdd) / corner.vdd * 1e15,
-                    "misses": by_period,
-                })
+        for corner, cell in searches:
+            switching = Case(cell, corner, switching_pattern(cell))
+            constant = Case(cell, corner, "constant")
+            row = figures[switching.label]
+            by_period = results[corner.name, cell]
+            found, first_miss = searched_rate(cell, corner, by_period)
+            dut = self.netlists[cell]
+            well = self.wells[cell]
+            rows.append({
+                "cell": cell, "corner": corner.name, "process": corner.process, "vdd_v": corner.vdd,
+                "temp_c": corner.temp, "period_ns": PERIOD * 1e9, "pattern": switching.pattern,
+                **{key: row.get(key, "") for key in COLUMNS if key in row or key.startswith("cin_")},
+                "max_rate_mhz": 1e3 / found, "rate_period_ns": found,
+                "first_miss_ns": "" if first_miss is None else first_miss,
+                "rate_limit": "none in the search" if first_miss is None else by_period[first_miss][0],
+                "peak_pc_constant_ua": figures[constant.label]["peak_pc_ua"],
+                "energy_pc_constant_fj": figures[constant.label]["energy_pc_fj"],
+                "heat_constant_fj": figures[constant.label]["heat_fj"],
+                "pc_charge_constant_fc": figures[constant.label]["pc_charge_fc"],
+                "pc_wiring_ff": dut.capacitance("PC") * 1e15,
+                "pc_well_ff": self.junction.charge(well.area, corner.vdd) / corner.vdd * 1e15,
+                "misses": by_period,
+            })
         return rows
 
-    def notes(self):
+    def kept_rows(self, path, rows, notes, cells):
+        """Rows of the cells not run from an old table, by corner name and cell, checked to be this bench's."""
+        kept = {}
+        for number, row in enumerate(rows, 1):
+            where = f"{path}: row {number} ({row['cell']} at {row['corner']})"
+            if row["cell"] not in CELLS:
+                raise CharacterisationError(f"{where}: not a characterised cell")
+            if row["cell"] in cells:
+                continue
+            corner = next((corner for corner in self.corners if corner.name == row["corner"]), None)
+            if corner is None:
+                raise CharacterisationError(f"{where}: not a corner of this run")
+            if (row["corner"], row["cell"]) in kept:
+                raise CharacterisationError(f"{where}: a second row of that cell and corner")
+            fixed = {"process": corner.process, "vdd_v": significant(corner.vdd), "temp_c": significant(corner.temp),
+                     "period_ns": significant(PERIOD * 1e9), "pattern": switching_pattern(row["cell"])}
+            wrong = [key for key, value in fixed.items() if row[key] != value]
+            if wrong:
+                raise CharacterisationError(f"{where}: this run's corner gives another {', '.join(wrong)}")
+            for key in COLUMNS:
+                if key in TEXT_COLUMNS or (row[key] == "" and (key.startswith("cin_") or key == "first_miss_ns")):
+                    continue
+                try:
+                    value = float(row[key])
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise CharacterisationError(f"{where}: {key} is not a number: {row[key]!r}")
+            kept[row["corner"], row["cell"]] = row
+
+        missing = [f"{cell} at {corner.name}" for corner in self.corners for cell in CELLS
+                   if cell not in cells and (corner.name, cell) not in kept]
+        if missing:
+            raise CharacterisationError(f"{path}: no row of {', '.join(missing)}")
+
+        # rows written by another bench or from other inputs would not match the notes
+        expected = [f"written by {COMMAND}", *self.method_notes()]
+        found = [note for note in notes if not LIBRARY_RATE_NOTE.fullmatch(note)]
+        if found != expected:
+            differing = next((note for note, want in zip(found, expected) if note != want),
+                             "a note too many or too few")
+            raise CharacterisationError(f"{path}: its notes are not those of this run ({differing!r}), "
+                                        "so its rows cannot be kept; run without --cells")
+        return kept
+
+    def method_notes(self):
         notes = [
             f"one row per cell and corner: the cell on PC1 of four-phase clocks at T = {PERIOD * 1e9:g} ns "
             f"(ramps of T/4), inputs shaped as outputs of a stage on PC0 (00 in every recover), "
@@ -551,20 +637,43 @@ class Characterisation:
             "charge PC delivers per cycle in the switching and the constant run; "
             "pc_wiring_ff: extracted capacitance on PC; pc_well_ff: junction charge from 0 V to vdd over vdd",
             "max_rate_mhz: 1 / rate_period_ns, the shortest period of "
-            + " ".join(f"{period:g}" for period in RATE_PERIODS_NS)
-            + " ns at which it and every longer period meet the stated swing; first_miss_ns is the next one, "
-            "and rate_limit the first way in which that period misses",
+            + " ".join(f"{period:g}" for period in search_periods())
+            + " ns at which it and every longer period meet the stated swing; the search runs the periods "
+            "longest first and stops at the first that misses, first_miss_ns, and rate_limit is the first way "
+            "in which that period misses",
             f"energies of less than {ENERGY_FLOOR_FJ:g} fJ per cycle are written as 0",
         ]
         return notes
 
+    def notes(self, rows):
+        """The notes of the method, then the library rate of each cell from the rows."""
+        notes = self.method_notes()
+        for cell in CELLS:
+            rate, corner = library_rate([row for row in rows if row["cell"] == cell])
+            notes.append(f"{cell}: maximum PC rate of the library {significant(rate)} MHz, set by {corner}")
+        return notes
 
-def write_traces(characterisation, folder):
+
+def searched_rate(cell, corner, results):
+    """The rate search's period and first miss, or the failure named by cell and corner."""
+    try:
+        return max_rate_period(results)
+    except CharacterisationError as error:
+        raise CharacterisationError(f"{cell} at {corner.name}: {error}") from None
+
+
+def merged_rows(corners, rows, kept):
+    """Rows run and rows kept, by corner and then by cell in the order of CELLS."""
+    run = {(row["corner"], row["cell"]): row for row in rows}
+    return [run.get((corner.name, cell)) or kept[corner.name, cell] for corner in corners for cell in CELLS]
+
+
+def write_traces(characterisation, folder, cells=CELLS):
     """One cycle of the typical switching run of each cell, for the datasheet plots."""
     corner = characterisation.corners[0]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for cell in CELLS:
+    for cell in cells:
         case = Case(cell, corner, switching_pattern(cell))
         waves = measure.read_waveforms(characterisation.out / case.label / "waves.txt")
         sequence = words(case)
@@ -589,26 +698,34 @@ def main(argv=None):
     parser.add_argument("--out", default="build/char", help="folder of the runs")
     parser.add_argument("--table", default="build/tables/pfal_cells.csv", help="table to write")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--cells", nargs="+", choices=CELLS, metavar="CELL",
+                        help=f"characterise only these of {', '.join(CELLS)}, and keep the other cells' rows "
+                             "of the table at --table")
     options = parser.parse_args(argv)
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
+    cells = [cell for cell in CELLS if cell in (options.cells or CELLS)]
 
-    # clear the old table so that a failed run leaves none behind
+    # read the rows kept from the old table, then clear it so that a failed run leaves none behind
     table = Path(options.table)
-    table.unlink(missing_ok=True)
     started = time.monotonic()
     try:
+        try:
+            old = read_table(table) if len(cells) < len(CELLS) else None
+        finally:
+            table.unlink(missing_ok=True)
         characterisation = Characterisation(options.extracted, options.gds, options.out, options.jobs)
-        rows = characterisation.execute()
-        text = table_text(rows, characterisation.notes())
-        write_traces(characterisation, Path(options.out) / "traces")
+        kept = characterisation.kept_rows(table, *old, cells) if old else {}
+        rows = merged_rows(characterisation.corners, characterisation.execute(cells), kept)
+        text = table_text(rows, characterisation.notes(rows))
+        write_traces(characterisation, Path(options.out) / "traces", cells)
     except (CharacterisationError, CornerError, NetlistError, RunError, measure.MeasurementError,
             ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     for row in rows:
-        for period, misses in sorted(row["misses"].items(), reverse=True):
+        for period, misses in sorted(row.get("misses", {}).items(), reverse=True):
             if misses:
                 print(f"{row['cell']} {row['corner']} at {period:g} ns: {'; '.join(misses)}")
     table.parent.mkdir(parents=True, exist_ok=True)
