@@ -1,5 +1,7 @@
 """Sign-off bench tests"""
 
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -29,6 +31,30 @@ def test_committed_swing_bench_is_the_generated_one():
     committed = (ROOT / "benches" / "pfal_swing.sp").read_text()
     assert committed == benches.swing_bench(), "benches/pfal_swing.sp differs from its generator"
     assert committed.splitlines()[1] == f"* written by {benches.PROGRAM} --out benches"
+
+
+def test_vectors_print_as_toml_and_exit_with_zero(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "edtile.characterise.benches", "--vectors", "--out",
+                             str(tmp_path / "benches")], cwd=ROOT, capture_output=True, text=True)
+    print(f"exit {result.returncode}, {len(result.stdout.splitlines())} lines, stderr {result.stderr!r}")
+    assert result.returncode == 0 and result.stderr == ""
+    assert tomllib.loads(result.stdout)["vectors"] == benches.chain_vectors()
+    assert not (tmp_path / "benches").exists()
+
+
+def test_vectors_of_a_wrong_word_exit_with_an_error(monkeypatch, capsys):
+    monkeypatch.setattr(benches, "CHAIN_WORDS", ((0, 0, 0, 0), (1, 1, 1)))
+    assert benches.main(["--vectors"]) == 1
+    out, error = capsys.readouterr()
+    print(error)
+    assert out == "" and "every word needs 4 bits" in error
+
+
+def test_vectors_with_an_unknown_option_exit_with_two():
+    result = subprocess.run([sys.executable, "-m", "edtile.characterise.benches", "--vectors", "--nokit"],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(f"exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode == 2 and result.stdout == "" and "unrecognized arguments: --nokit" in result.stderr
 
 
 def test_swing_bench_drives_the_protocol():

@@ -349,7 +349,12 @@ def main(argv=None):
                         help="print the vectors of pal_chain4 as TOML for its sign-off configuration, and write nothing")
     options = parser.parse_args(argv)
     if options.vectors:
-        print(toml_lines("vectors", chain_vectors()))
+        try:
+            lines = chain_vectors()
+        except ValueError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(toml_lines("vectors", lines))
         return 0
     folder = Path(options.out)
     folder.mkdir(parents=True, exist_ok=True)
