@@ -19,6 +19,24 @@ MILLER_PER_UM = 0.45e-15
 EPSILON_OXIDE = 3.9 * 8.854e-12
 
 
+def ratio_text(figure, second, floor=0.0):
+    """The ratio of two figures, undefined where the second lies within floor of zero."""
+    return f"{figure / second:.4f}" if abs(second) > floor else f"undefined, within {floor:g} of 0"
+
+
+@pytest.fixture
+def show(capsys):
+    """Write lines to the terminal past pytest's capture, so that the log carries the compared values."""
+    started = []
+
+    # start a test's first line on its own, after the progress letters
+    def write(line):
+        with capsys.disabled():
+            print(("" if started else "\n") + line, flush=True)
+        started.append(line)
+    return write
+
+
 @pytest.fixture(scope="module")
 def characterisation():
     return pfal.Characterisation(pfal.ROOT / "build" / "extracted", pfal.ROOT / "build" / "gds",
@@ -92,57 +110,63 @@ def fine(characterisation, typical, tmp_path_factory):
     return {"case": case, "coarse": coarse, "spice": spice, "cycles": len(steady)}
 
 
-def compare(label, numpy_value, spice_value, rel, abs_tolerance=0.0):
-    print(f"{label}: numpy at the table's step {numpy_value:.5g}, ngspice meas at a finer step {spice_value:.5g}")
+def compare(show, fine, label, numpy_value, spice_value, rel, abs_tolerance=0.0):
+    case = fine["case"]
+    show(f"{case.cell} {case.corner.name} {label}: numpy at the table's step {numpy_value:.5g}, "
+         f"ngspice meas at a finer step {spice_value:.5g}, ratio {ratio_text(numpy_value, spice_value, abs_tolerance)}")
     assert numpy_value == pytest.approx(spice_value, rel=rel, abs=abs_tolerance)
 
 
-def test_peak_and_rms_pc_current_against_ngspice(fine):
+def test_peak_and_rms_pc_current_against_ngspice(fine, show):
     coarse, spice = fine["coarse"], fine["spice"]
     peak = max(abs(spice["pc_most"]), abs(spice["pc_least"])) * 1e6
-    compare("peak PC current (uA)", coarse["peak_pc_ua"], peak, rel=0.03)
-    compare("RMS PC current (uA)", coarse["rms_pc_ua"], spice["pc_rms"] * 1e6, rel=0.03)
+    compare(show, fine, "peak PC current (uA)", coarse["peak_pc_ua"], peak, rel=0.03)
+    compare(show, fine, "RMS PC current (uA)", coarse["rms_pc_ua"], spice["pc_rms"] * 1e6, rel=0.03)
 
 
-def test_energies_against_ngspice(fine):
+def test_energies_against_ngspice(fine, show):
     coarse, spice, cycles = fine["coarse"], fine["spice"], fine["cycles"]
     per_cycle = {key: spice[key] / cycles * 1e15 for key in
                  ("pc_energy", "vdd_energy", "vdd_instant", "input_energy", "output_energy")}
-    compare("PC energy (fJ)", coarse["energy_pc_fj"], per_cycle["pc_energy"], rel=0.05, abs_tolerance=0.05)
-    compare("VDD energy, window rule (fJ)", coarse["energy_vdd_fj"], max(per_cycle["vdd_energy"], 0.0),
+    compare(show, fine, "PC energy (fJ)", coarse["energy_pc_fj"], per_cycle["pc_energy"], rel=0.05,
+            abs_tolerance=0.05)
+    compare(show, fine, "VDD energy, window rule (fJ)", coarse["energy_vdd_fj"], max(per_cycle["vdd_energy"], 0.0),
             rel=0.05, abs_tolerance=0.05)
-    compare("VDD energy, instant by instant (fJ)", coarse["energy_vdd_instant_fj"], per_cycle["vdd_instant"],
-            rel=0.05, abs_tolerance=0.05)
-    compare("input energy (fJ)", coarse["energy_inputs_fj"], per_cycle["input_energy"], rel=0.05, abs_tolerance=0.05)
-    compare("output energy (fJ)", coarse["energy_outputs_fj"], per_cycle["output_energy"], rel=0.05,
+    compare(show, fine, "VDD energy, instant by instant (fJ)", coarse["energy_vdd_instant_fj"],
+            per_cycle["vdd_instant"], rel=0.05, abs_tolerance=0.05)
+    compare(show, fine, "input energy (fJ)", coarse["energy_inputs_fj"], per_cycle["input_energy"], rel=0.05,
+            abs_tolerance=0.05)
+    compare(show, fine, "output energy (fJ)", coarse["energy_outputs_fj"], per_cycle["output_energy"], rel=0.05,
             abs_tolerance=0.05)
     heat = per_cycle["pc_energy"] + per_cycle["vdd_energy"] + per_cycle["input_energy"] + per_cycle["output_energy"]
-    compare("heat (fJ)", coarse["heat_fj"], heat, rel=0.05, abs_tolerance=0.05)
-    compare("PC charge (fC)", coarse["pc_charge_fc"], fine["spice"]["pc_charge"] / cycles * 1e15, rel=0.03)
+    compare(show, fine, "heat (fJ)", coarse["heat_fj"], heat, rel=0.05, abs_tolerance=0.05)
+    compare(show, fine, "PC charge (fC)", coarse["pc_charge_fc"], fine["spice"]["pc_charge"] / cycles * 1e15,
+            rel=0.03)
 
 
-def test_latency_and_levels_against_ngspice(fine):
+def test_latency_and_levels_against_ngspice(fine, show):
     coarse, spice = fine["coarse"], fine["spice"]
     case = fine["case"]
     cycles = pfal.judged_cycles(case)
     amplitude = case.corner.vdd
-    compare("latency (ns)", coarse["latency_ns"], max(spice[f"latency{n}"] for n in cycles) * 1e9,
+    compare(show, fine, "latency (ns)", coarse["latency_ns"], max(spice[f"latency{n}"] for n in cycles) * 1e9,
             rel=0.1, abs_tolerance=0.01)
-    compare("lowest high (share of PC)", coarse["lowest_high_fraction"],
+    compare(show, fine, "lowest high (share of PC)", coarse["lowest_high_fraction"],
             min(spice[f"high{n}"] for n in cycles) / amplitude, rel=0.01)
-    compare("highest low (V)", coarse["highest_low_v"], max(spice[f"low{n}"] for n in cycles), rel=0.1,
+    compare(show, fine, "highest low (V)", coarse["highest_low_v"], max(spice[f"low{n}"] for n in cycles), rel=0.1,
             abs_tolerance=0.005)
-    compare("residue (V)", coarse["residue_v"], max(spice[f"residue{n}"] for n in cycles), rel=0.03)
+    compare(show, fine, "residue (V)", coarse["residue_v"], max(spice[f"residue{n}"] for n in cycles), rel=0.03)
 
 
 @pytest.mark.xfail(strict=True, reason="peak is 1.501 times the PC charge over the ramp on the extracted pfal_buf, "
                                       "just over the factor 1.5; the latch decision adds a spike of about 0.9 ns")
-def test_peak_is_charge_over_ramp_within_a_factor(fine):
+def test_peak_is_charge_over_ramp_within_a_factor(fine, show):
     # the charge of evaluate over the ramp is the adiabatic current; the latch decision adds a short spike
     coarse = fine["coarse"]
     ramp = fine["case"].period / 4
     adiabatic = coarse["pc_charge_fc"] * 1e-15 / ramp * 1e6
-    print(f"peak {coarse['peak_pc_ua']:.3f} uA against PC charge over the ramp {adiabatic:.3f} uA")
+    show(f"pfal_buf {fine['case'].corner.name} peak PC current (uA): measured {coarse['peak_pc_ua']:.4g}, "
+         f"PC charge over the ramp {adiabatic:.4g}, ratio {ratio_text(coarse['peak_pc_ua'], adiabatic)}")
     assert 1 / 1.5 <= coarse["peak_pc_ua"] / adiabatic <= 1.5
 
 
@@ -157,16 +181,17 @@ def gate_estimate(netlist, pin):
 
 
 @pytest.mark.parametrize("cell,pin", [("pfal_buf", "A"), ("pfal_buf", "A_N"), ("pfal_and2", "A"), ("pfal_and2", "B_N")])
-def test_input_capacitance_against_gate_area(characterisation, cell, pin):
+def test_input_capacitance_against_gate_area(characterisation, show, cell, pin):
     rows, _ = pfal.read_table(TABLE)
     row = next(row for row in rows if row["cell"] == cell and row["process"] == "tt")
     measured = float(row[f"cin_{pin.lower()}_ff"])
     estimate = gate_estimate(characterisation.netlists[cell], pin) * 1e15
-    print(f"{cell} {pin}: measured {measured} fF, gate area x Cox + overlaps + wiring {estimate:.3f} fF")
+    show(f"{cell} {row['corner']} input capacitance of {pin} (fF): table {measured:.4g}, gate area x Cox + "
+         f"overlaps + wiring {estimate:.4g}, ratio {ratio_text(measured, estimate)}")
     assert 1 / 1.5 <= measured / estimate <= 1.5
 
 
-def test_well_junction_charge_against_ngspice(characterisation, typical, tmp_path):
+def test_well_junction_charge_against_ngspice(characterisation, typical, tmp_path, show):
     junction, area = characterisation.junction, characterisation.wells["pfal_buf"].area
     deck = "\n".join([
         "* NWell junction charged by one PC ramp",
@@ -187,7 +212,8 @@ def test_well_junction_charge_against_ngspice(characterisation, typical, tmp_pat
     _, measures = ngspice.run(tmp_path, deck, outputs=("waves.txt", MEASURES))
     simulated = ngspice.read_figures(measures, ["well_charge"])["well_charge"]
     formula = junction.charge(area, typical.vdd)
-    print(f"well charge: formula {formula * 1e15:.4f} fC, ngspice {simulated * 1e15:.4f} fC")
+    show(f"pfal_buf {typical.name} NWell junction charge (fC): formula {formula * 1e15:.4g}, ngspice "
+         f"{simulated * 1e15:.4g}, ratio {ratio_text(formula, simulated)}")
     assert formula == pytest.approx(simulated, rel=0.02)
 
 
@@ -217,7 +243,7 @@ def judged_by_ngspice(characterisation, case, folder):
 
 
 @pytest.mark.parametrize("cell", ["pfal_buf", "pfal_and2"])
-def test_max_rate_against_runs_at_the_found_and_next_period(characterisation, typical, tmp_path, cell):
+def test_max_rate_against_runs_at_the_found_and_next_period(characterisation, typical, tmp_path, show, cell):
     rows, _ = pfal.read_table(TABLE)
     row = next(row for row in rows if row["cell"] == cell and row["process"] == "tt")
     found, next_period = float(row["rate_period_ns"]), float(row["first_miss_ns"])
@@ -227,6 +253,7 @@ def test_max_rate_against_runs_at_the_found_and_next_period(characterisation, ty
                                                               found * 1e-9), tmp_path / "found")
     at_next = judged_by_ngspice(characterisation, pfal.Case(cell, typical, pfal.switching_pattern(cell),
                                                              next_period * 1e-9), tmp_path / "next")
-    print(f"{cell}: at {found:g} ns {at_found or 'no miss'}; at {next_period:g} ns {at_next or 'no miss'}")
+    show(f"{cell} {typical.name} maximum rate: table {float(row['max_rate_mhz']):g} MHz; ngspice at the found "
+         f"{found:g} ns {at_found or 'no miss'}, at the next {next_period:g} ns {at_next or 'no miss'}")
     assert not at_found
     assert at_next
