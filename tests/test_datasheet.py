@@ -1,6 +1,8 @@
 """Datasheet writer tests"""
 
 import shutil
+import subprocess
+import sys
 import xml.dom.minidom
 from pathlib import Path
 
@@ -34,6 +36,38 @@ def write_inputs(folder, table_text=None, trace_text=None):
     return folder / "pfal_cells.csv", folder / "traces"
 
 
+def set_figure(table_text, corner, column, value):
+    """The table text with one figure of the pfal_buf row at corner replaced."""
+    lines = []
+    for line in table_text.splitlines():
+        if line.startswith(f"pfal_buf,{corner},"):
+            fields = line.split(",")
+            fields[pfal.COLUMNS.index(column)] = value
+            line = ",".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def table_rows(text, section):
+    """Rows of the first list table of a section of the page, by their first cell."""
+    lines = text.split(f"\n{section}\n", 1)[1].splitlines()
+    rows = []
+    for line in lines[lines.index(".. list-table::") + 1:]:
+        if line.startswith("   * -"):
+            rows.append([line[6:].strip()])
+        elif line.startswith("     -"):
+            rows[-1].append(line[6:].strip())
+        elif rows and not line:
+            break
+    return {row[0]: row[1:] for row in rows}
+
+
+def written_page(tmp_path, table=TABLE):
+    out = tmp_path / "out"
+    assert run(table, out=out) == 0
+    return (out / "pfal_buf.rst").read_text()
+
+
 # the page
 
 def test_page_holds_the_figures_of_both_corners(tmp_path):
@@ -49,7 +83,7 @@ def test_page_holds_the_figures_of_both_corners(tmp_path):
                 assert f"- {row[column]}\n" in text, f"{row['corner']} {column} = {row[column]} is not on the page"
         print(f"{row['corner']}: every figure of the row is on the page")
 
-    # PC pin capacitance is wiring plus junction
+    # the part of the load that does not depend on the data is wiring plus junction
     assert "     - 2.32\n     - 2.36\n" in text
     window = text.index("VDD energy per cycle, window rule")
     instant = text.index("VDD energy per cycle, instant by instant")
@@ -71,7 +105,102 @@ def test_copy_to_copies_the_pages_unchanged(tmp_path):
     print(f"copied both files to {copies}")
 
 
+def test_load_gives_charge_and_effective_capacitance_of_both_patterns(tmp_path):
+    text = written_page(tmp_path)
+    rows = {row["corner"]: row for row in pfal.read_table(TABLE)[0]}
+    load = table_rows(text, "Load on the power clock")
+    corners = load["Figure"][1:]
+    assert sorted(corners) == sorted(rows)
+
+    # effective capacitance is charge over amplitude, from the table's own columns
+    for pattern, column in (("switching", "pc_charge_fc"), ("constant", "pc_charge_constant_fc")):
+        assert load[f"PC charge per cycle, {pattern} input"] == ["fC", *(rows[corner][column] for corner in corners)]
+        effective = [pfal.significant(float(rows[corner][column]) / float(rows[corner]["vdd_v"]))
+                     for corner in corners]
+        assert load[f"Effective PC capacitance, {pattern} input"] == ["fF", *effective]
+        print(f"{pattern} input: charge {load[f'PC charge per cycle, {pattern} input'][1:]} fC, "
+              f"effective {effective} fF")
+    assert load["Effective PC capacitance, switching input"] == ["fF", "10.4", "10.1"]
+    assert load["Effective PC capacitance, constant input"] == ["fF", "6.42", "6.53"]
+
+    # wiring and junction are the part that does not depend on the data, never added to the charge
+    assert load["PC wiring capacitance"] == ["fF", "1.52", "1.53"]
+    assert load["NWell junction capacitance"] == ["fF", "0.801", "0.826"]
+    assert load["Part that does not depend on the data"] == ["fF", "2.32", "2.36"]
+    assert "must not be added" in text
+    for stale in ("sum of both", "PC pin capacitance"):
+        assert stale not in text, stale
+    assert "(cj = 99.77 aF/um2, vj = 0.4547 V, m = 0.5, no sidewall term)" in text
+    print("the load section gives both patterns and the part that does not depend on the data")
+
+
+TYP, SLOW = "typ_3p3V_25C", "slow_3p0V_125C"
+
+
+@pytest.mark.parametrize("typ_rate, slow_rate, least, corner", [
+    ("50.0", "66.7", "50.0", TYP),
+    ("66.7", "50.0", "50.0", SLOW),
+    ("40.0", "40.0", "40.0", TYP),
+])
+def test_rate_is_the_least_over_the_corners(tmp_path, typ_rate, slow_rate, least, corner):
+    table_text = set_figure(set_figure(TABLE_TEXT, TYP, "max_rate_mhz", typ_rate), SLOW, "max_rate_mhz", slow_rate)
+    table, _ = write_inputs(tmp_path / "in", table_text)
+    text = written_page(tmp_path, table)
+    sentence = (f"The maximum PC rate of ``pfal_buf`` is {least} MHz. It is the least of the rates at the corners "
+                f"below and is set at {corner}.")
+    print(f"typ {typ_rate} MHz, slow {slow_rate} MHz: {sentence}")
+    assert sentence in text
+    assert table_rows(text, "Maximum rate")["Maximum PC rate"] == ["MHz", typ_rate, slow_rate]
+
+
 # the plot
+
+def case_plot():
+    trace = datasheet.read_trace(TRACE, "pfal_buf", pfal.read_corners())
+    return datasheet.cycle_figure(trace, "pfal_buf")
+
+
+def curves(axes):
+    return {line.get_label(): line for line in axes.get_lines() if not line.get_label().startswith("_")}
+
+
+def test_plot_draws_the_trace_in_two_panels():
+    volts, current = case_plot().axes
+    samples = np.loadtxt(TRACE, delimiter=",", skiprows=3)
+    assert sorted(curves(volts)) == ["PC", "Y", "Y_N"]
+    assert sorted(curves(current)) == ["PC current"]
+    for axes, name, k in ((volts, "PC", 1), (volts, "Y", 2), (volts, "Y_N", 3), (current, "PC current", 4)):
+        line = curves(axes)[name]
+        assert list(line.get_xdata()) == list(samples[:, 0])
+        assert list(line.get_ydata()) == list(samples[:, k])
+        print(f"{name}: {len(samples)} samples, ends at {line.get_ydata()[-1]:g}")
+    assert [curves(volts)[name].get_ydata()[-1] for name in ("PC", "Y", "Y_N")] == [0, 0.28, 0]
+    assert curves(current)["PC current"].get_ydata()[-1] == -0.12
+    assert curves(volts)["PC"].get_linestyle() == "--"
+    assert "(V)" in volts.get_ylabel() and "(uA)" in current.get_ylabel()
+    assert [text.get_text() for text in volts.figure.legends[0].get_texts()] == ["PC", "Y", "Y_N", "PC current"]
+
+
+def test_plot_shades_the_ramps_and_names_the_phases():
+    volts, current = case_plot().axes
+    samples = np.loadtxt(TRACE, delimiter=",", skiprows=3)
+    times, pc = samples[:, 0], samples[:, 1]
+
+    # find the ramps from the samples, from the last at 0 V to the first at the top and back
+    top = np.flatnonzero(pc == pc.max())
+    evaluate = (times[np.flatnonzero(pc > 0)[0] - 1], times[top[0]])
+    recover = (times[top[-1]], times[np.flatnonzero((pc == 0) & (times > times[top[-1]]))[0]])
+    assert (evaluate, recover) == ((12.5, 37.5), (62.5, 87.5))
+
+    for axes in (volts, current):
+        bands = sorted((float(patch.get_x()), float(patch.get_x() + patch.get_width())) for patch in axes.patches)
+        print(f"{axes.get_ylabel()}: shaded {bands}")
+        assert [time for band in bands for time in band] == pytest.approx([*evaluate, *recover])
+    names = [(text.get_text(), float(text.get_position()[0])) for text in volts.texts]
+    print(f"phase names at {names}")
+    assert [name for name, _ in names] == ["wait", "evaluate", "hold", "recover", "wait"]
+    assert [centre for _, centre in names] == pytest.approx([6.25, 25, 50, 75, 93.75])
+
 
 def test_svg_is_deterministic_and_small(tmp_path):
     out = tmp_path / "out"
@@ -82,11 +211,21 @@ def test_svg_is_deterministic_and_small(tmp_path):
     assert (out / "pfal_buf.rst").read_text().count("written by") == 1
     print(f"two runs gave the same SVG of {len(first)} bytes")
 
+    # a second process gives the same bytes
+    argv = [sys.executable, "-m", "edtile.views.datasheet", "--table", str(TABLE), "--traces", str(TRACES),
+            "--out", str(out), "--spice", str(ROOT / "cells" / "spice"), "--lef", str(ROOT / "views" / "lef")]
+    subprocess.run(argv, cwd=ROOT, check=True, capture_output=True)
+    assert (out / "pfal_buf.svg").read_bytes() == first
+    print("a second process gave the same SVG")
+
     lines = first.decode().splitlines()
     assert lines[0].startswith("<?xml ")
     assert lines[1].startswith("<!-- written by build/venv/bin/python -m edtile.views.datasheet (table ")
     assert lines[2] == "<!-- typ_3p3V_25C/pfal_buf/alternating, cycle 4, word 1 -->"
-    xml.dom.minidom.parseString(first)
+    svg = xml.dom.minidom.parseString(first)
+    assert svg.getElementsByTagName("title")[0].firstChild.data == "pfal_buf, one cycle at typ_3p3V_25C"
+    assert not svg.getElementsByTagName("dc:date")
+    assert len(svg.getElementsByTagName("text")) > 10
 
     # a trace of the characterisation's 401 samples still gives a small plot
     samples = np.loadtxt(TRACE, delimiter=",", skiprows=3)
@@ -99,6 +238,16 @@ def test_svg_is_deterministic_and_small(tmp_path):
     size = (tmp_path / "dense_out" / "pfal_buf.svg").stat().st_size
     print(f"401 samples give an SVG of {size} bytes")
     assert size < 40_000
+
+
+def test_a_double_hyphen_in_a_note_stops_the_writer(tmp_path, capsys):
+    out = tmp_path / "a--b"
+    assert run(out=out) == 1
+    error = capsys.readouterr().err
+    with capsys.disabled():
+        print(f"\n{error.strip()}")
+    assert "double hyphen" in error
+    assert not out.exists()
 
 
 # inputs that stop the writer
@@ -118,6 +267,7 @@ FAULTS = {
     "cell twice at one corner": (TABLE_TEXT.replace("pfal_buf,slow_3p0V_125C,ss,3.00,125,",
                                                     "pfal_buf,typ_3p3V_25C,tt,3.30,25.0,"), None),
     "row whose supply is not its corner's": (TABLE_TEXT.replace(",ss,3.00,", ",ss,3.30,"), None),
+    "table with a rate of 0": (set_figure(TABLE_TEXT, "slow_3p0V_125C", "max_rate_mhz", "0"), None),
     "trace with a word for a sample": (None, TRACE_TEXT.replace("50,3.3,3.3,0,-0.1", "50,3.3,high,0,-0.1")),
     "trace with a short line": (None, TRACE_TEXT.replace("50,3.3,3.3,0,-0.1", "50,3.3,3.3")),
     "trace with a renamed column": (None, TRACE_TEXT.replace("i_pc_ua", "i_pc")),
@@ -139,6 +289,18 @@ def test_a_faulty_input_stops_and_writes_nothing(tmp_path, fault, capsys):
         print(f"\n{fault}: {error.strip()}")
     assert error.startswith("error: ")
     assert not out.exists()
+
+
+@pytest.mark.parametrize("fault, found", [("trace with a word for a sample", "'high' is not a number"),
+                                          ("trace with a short line", "has 3 fields")])
+def test_a_faulty_trace_line_is_named_by_its_number(tmp_path, fault, found, capsys):
+    line_number = TRACE_TEXT.splitlines().index("50,3.3,3.3,0,-0.1") + 1
+    table, traces = write_inputs(tmp_path / "in", *FAULTS[fault])
+    assert run(table, traces, out=tmp_path / "out") == 1
+    error = capsys.readouterr().err
+    with capsys.disabled():
+        print(f"\n{fault} on line {line_number}: {error.strip()}")
+    assert f"line {line_number}" in error and found in error
 
 
 @pytest.mark.parametrize("missing", ["table", "trace"])

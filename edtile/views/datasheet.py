@@ -2,12 +2,16 @@
 
 import argparse
 import csv
+import io
 import math
 import re
 import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from matplotlib import style
+from matplotlib.figure import Figure
 
 from edtile import schematic
 from edtile.characterise import measure, pfal
@@ -252,99 +256,68 @@ def phases(trace):
 
 # draw the cycle
 
-WIDTH, HEIGHT = 640, 400
-LEFT, RIGHT = 62, 622
-VOLT_PANEL = (30, 210)
-CURRENT_PANEL = (242, 342)
+# The styles start from matplotlib's defaults, so that no matplotlibrc of the machine changes the plot, and fix
+# the SVG hash salt, so that the ids of clip paths are the same in every run.
+PLOT_STYLE = {"svg.hashsalt": "edtile datasheet", "svg.fonttype": "none", "font.size": 9}
 COLOURS = {"pc_v": "#222222", "y_v": "#1f5fbf", "y_n_v": "#d0402a", "i_pc_ua": "#2a8a3a"}
-
-# The raised rail lies on PC through evaluate and hold, so PC is drawn last and dashed.
-DASHES = {"pc_v": ' stroke-dasharray="5 3"'}
 LABELS = {"pc_v": "PC", "y_v": "Y", "y_n_v": "Y_N", "i_pc_ua": "PC current"}
+RAMPS = ("evaluate", "recover")
 
 
-def ticks(low, high, count):
-    """Round tick values that cover low to high in about count steps."""
-    span = max(high - low, 1e-9)
-    magnitude = 10 ** math.floor(math.log10(span / count))
-    step = next(factor * magnitude for factor in (1, 2, 2.5, 5, 10) if factor * magnitude >= span / count)
-    first, last = math.floor(low / step + 1e-9), math.ceil(high / step - 1e-9)
-    return [round(k * step, 9) for k in range(first, last + 1)]
+def plot_style():
+    return style.context(["default", PLOT_STYLE])
 
 
-def label(value):
-    return f"{value:g}".replace("-", "\u2212")
+def cycle_figure(trace, cell):
+    """Figure of one cycle: PC, Y and Y_N in the upper panel, the PC current in the lower, the ramps shaded."""
+    times = trace.columns["time_ns"]
+    with plot_style():
+        plot = Figure(figsize=(6.4, 4.2))
+        volts, current = plot.subplots(2, 1, sharex=True, height_ratios=(9, 5))
+        plot.subplots_adjust(left=0.1, right=0.97, top=0.92, bottom=0.2, hspace=0.08)
+
+        # shade the ramps and name the phases
+        for name, start, stop in phases(trace):
+            if name in RAMPS:
+                for axes in (volts, current):
+                    axes.axvspan(start, stop, color="#eeeeee", linewidth=0, zorder=0)
+            volts.text((start + stop) / 2, 1.02, name, transform=volts.get_xaxis_transform(),
+                       ha="center", va="bottom")
+
+        # The raised rail lies on PC through evaluate and hold, so PC is drawn last and dashed.
+        curves = {}
+        for axes, names in ((volts, ("y_v", "y_n_v", "pc_v")), (current, ("i_pc_ua",))):
+            axes.axhline(0, color="#999999", linewidth=0.6, zorder=1)
+            axes.grid(axis="y", color="#dddddd", linewidth=0.6)
+            axes.set_axisbelow(True)
+            for name in names:
+                curves[name], = axes.plot(times, trace.columns[name], color=COLOURS[name], linewidth=1.4,
+                                          label=LABELS[name], linestyle="--" if name == "pc_v" else "-", zorder=2)
+
+        # label the axes and the curves
+        volts.set_xlim(times[0], times[-1])
+        volts.set_ylabel("voltage (V)")
+        current.set_ylabel("current (uA)")
+        current.set_xlabel("time (ns)")
+        plot.legend(handles=[curves[name] for name in TRACE_COLUMNS[1:]], loc="lower center", ncols=4, frameon=False)
+    return plot
+
+
+def xml_comment(text):
+    if "--" in text:
+        raise DatasheetError(f"{text!r} cannot stand in an XML comment, which may not hold a double hyphen")
+    return f"<!-- {text} -->"
 
 
 def cycle_svg(trace, cell, note):
-    times = trace.columns["time_ns"]
-    start, span = times[0], times[-1] - times[0]
-
-    def x(time):
-        return LEFT + (time - start) / span * (RIGHT - LEFT)
-
-    def panel(names, box, count):
-        values = [value for name in names for value in trace.columns[name]]
-        scale = ticks(min(values), max(values), count)
-        top, bottom = box
-
-        def y(value):
-            return bottom - (value - scale[0]) / (scale[-1] - scale[0]) * (bottom - top)
-        return scale, y
-
-    lines = [
-        '<?xml version="1.0" encoding="UTF-8"?>',
-        f"<!-- written by {note} -->",
-        f"<!-- {trace.run}, {trace.detail} -->",
-        f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{HEIGHT}" '
-        f'viewBox="0 0 {WIDTH} {HEIGHT}" font-family="sans-serif" font-size="11">',
-        f"<title>{cell}, one cycle at {trace.corner}</title>",
-        f'<rect width="{WIDTH}" height="{HEIGHT}" fill="#ffffff"/>',
-    ]
-
-    # shade the ramps and name the phases
-    for name, begin, end in phases(trace):
-        if name in ("evaluate", "recover"):
-            for top, bottom in (VOLT_PANEL, CURRENT_PANEL):
-                lines.append(f'<rect x="{x(begin):.1f}" y="{top}" width="{x(end) - x(begin):.1f}" '
-                             f'height="{bottom - top}" fill="#eeeeee"/>')
-        lines.append(f'<text x="{(x(begin) + x(end)) / 2:.1f}" y="{VOLT_PANEL[0] - 8}" '
-                     f'text-anchor="middle">{name}</text>')
-
-    # draw both panels with their grids
-    for names, box, count, unit in ((("y_v", "y_n_v", "pc_v"), VOLT_PANEL, 8, "V"),
-                                    (("i_pc_ua",), CURRENT_PANEL, 4, "uA")):
-        scale, y = panel(names, box, count)
-        for value in scale:
-            colour = "#999999" if value == 0 else "#dddddd"
-            lines.append(f'<line x1="{LEFT}" y1="{y(value):.1f}" x2="{RIGHT}" y2="{y(value):.1f}" '
-                         f'stroke="{colour}" stroke-width="0.6"/>')
-            lines.append(f'<text x="{LEFT - 6}" y="{y(value) + 4:.1f}" text-anchor="end">{label(value)}</text>')
-        middle = (box[0] + box[1]) / 2
-        lines.append(f'<text x="16" y="{middle:.1f}" text-anchor="middle" '
-                     f'transform="rotate(-90 16 {middle:.1f})">{unit}</text>')
-        for name in names:
-            points = " ".join(f"{x(time):.1f},{y(value):.1f}" for time, value in zip(times, trace.columns[name]))
-            lines.append(f'<polyline points="{points}" fill="none" stroke="{COLOURS[name]}" stroke-width="1.4"'
-                         f'{DASHES.get(name, "")}/>')
-        lines.append(f'<rect x="{LEFT}" y="{box[0]}" width="{RIGHT - LEFT}" height="{box[1] - box[0]}" '
-                     f'fill="none" stroke="#000000" stroke-width="0.8"/>')
-
-    # label the time axis and the traces
-    for value in ticks(0, span, 10):
-        lines.append(f'<text x="{x(start + value):.1f}" y="{CURRENT_PANEL[1] + 15}" '
-                     f'text-anchor="middle">{label(value)}</text>')
-    lines.append(f'<text x="{(LEFT + RIGHT) / 2:.0f}" y="{CURRENT_PANEL[1] + 32}" '
-                 'text-anchor="middle">time (ns)</text>')
-    position = LEFT
-    for name in TRACE_COLUMNS[1:]:
-        baseline = HEIGHT - 14
-        lines.append(f'<line x1="{position}" y1="{baseline - 4}" x2="{position + 20}" y2="{baseline - 4}" '
-                     f'stroke="{COLOURS[name]}" stroke-width="2"{DASHES.get(name, "")}/>')
-        lines.append(f'<text x="{position + 26}" y="{baseline}">{LABELS[name]}</text>')
-        position += 40 + 8 * len(LABELS[name])
-    lines.append("</svg>")
-    return "\n".join(lines) + "\n"
+    """The cycle plot as SVG, with notes of its writer and of its run after the XML declaration."""
+    notes = [xml_comment(f"written by {note}"), xml_comment(f"{trace.run}, {trace.detail}")]
+    buffer = io.StringIO()
+    with plot_style():
+        cycle_figure(trace, cell).savefig(buffer, format="svg",
+                                          metadata={"Date": None, "Title": f"{cell}, one cycle at {trace.corner}"})
+    declaration, rest = buffer.getvalue().split("\n", 1)
+    return "\n".join([declaration, *notes, rest])
 
 
 # write the page
@@ -553,23 +526,39 @@ def page(cell, rows, bench, stated, trace, command):
         raise DatasheetError(f"{name}: no note gives its NWell and its PC to VDD capacitance")
     lines += heading("Load on the power clock", "-")
     lines += [
-        "The cell loads its phase with its PC pin capacitance and with the charge that PC delivers into it every "
-        "cycle. A power-clock generator must drive the sum of both over every cell on its phase.",
+        "The cell loads its phase with the charge that PC delivers into it every cycle. The charge counts only the "
+        "instants at which PC delivers and includes the extracted wiring on PC, the NWell junction and the charge "
+        "into the output load. It depends on the data, so it is given for the switching input of the runs above "
+        "and for the constant input (every input held at 1), each with its effective capacitance (the charge "
+        "divided by the amplitude). A power-clock generator must deliver the sum of the charge per cycle over "
+        "every cell on its phase.",
         "",
-        f"The PC pin capacitance is the extracted wiring on PC, which includes {pc_vdd} fF from PC to VDD, plus the "
-        f"NWell junction. The junction is the kit's ``{bench.well_model}`` diode (cj = {bench.cj} aF/um2, "
-        f"vj = {bench.vj} V, m = {bench.m}, no sidewall term) over the cell's NWell of {area} um2. Its figure is "
-        "its charge from 0 V to the amplitude, divided by the amplitude. The charge per cycle counts only the "
-        "instants at which PC delivers and includes the charge into the output load.",
+        "The last three rows give the part of the load that does not depend on the data. It is contained in both "
+        "charges and both effective capacitances and must not be added to them. The wiring is the extracted "
+        f"capacitance on PC, which includes {pc_vdd} fF from PC to VDD. The junction is the kit's "
+        f"``{bench.well_model}`` diode (cj = {bench.cj} aF/um2, vj = {bench.vj} V, m = {bench.m}, no sidewall term) "
+        f"over the cell's NWell of {area} um2, and its figure is its charge from 0 V to the amplitude, divided by "
+        "the amplitude.",
         "",
     ]
-    pin = {corner: pfal.significant(number(rows[corner]["pc_wiring_ff"], name)
-                                    + number(rows[corner]["pc_well_ff"], name)) for corner in corners}
+
+    def given(column):
+        return [rows[corner][column] for corner in corners]
+
+    def effective(column):
+        return [pfal.significant(number(rows[corner][column], name) / number(rows[corner]["vdd_v"], name))
+                for corner in corners]
+
+    fixed = [pfal.significant(number(rows[corner]["pc_wiring_ff"], name) + number(rows[corner]["pc_well_ff"], name))
+             for corner in corners]
     lines += list_table(["Figure", "Unit", *corners],
-                        [["PC wiring capacitance", "fF", *(rows[corner]["pc_wiring_ff"] for corner in corners)],
-                         ["NWell junction capacitance", "fF", *(rows[corner]["pc_well_ff"] for corner in corners)],
-                         ["PC pin capacitance", "fF", *(pin[corner] for corner in corners)],
-                         ["PC charge per cycle", "fC", *(rows[corner]["pc_charge_fc"] for corner in corners)]])
+                        [["PC charge per cycle, switching input", "fC", *given("pc_charge_fc")],
+                         ["Effective PC capacitance, switching input", "fF", *effective("pc_charge_fc")],
+                         ["PC charge per cycle, constant input", "fC", *given("pc_charge_constant_fc")],
+                         ["Effective PC capacitance, constant input", "fF", *effective("pc_charge_constant_fc")],
+                         ["PC wiring capacitance", "fF", *given("pc_wiring_ff")],
+                         ["NWell junction capacitance", "fF", *given("pc_well_ff")],
+                         ["Part that does not depend on the data", "fF", *fixed]])
 
     # tabulate the input capacitance
     lines += heading("Input capacitance", "-")
@@ -583,12 +572,20 @@ def page(cell, rows, bench, stated, trace, command):
                          for rail in rails])
 
     # state the rate
+    try:
+        rate, slowest = pfal.library_rate({"corner": corner, "max_rate_mhz": rows[corner]["max_rate_mhz"]}
+                                          for corner in corners)
+    except pfal.CharacterisationError as error:
+        raise DatasheetError(f"{name}: {error}") from None
     lines += heading("Maximum rate", "-")
     lines += [
-        f"The maximum PC rate is 1 over the shortest period of the rate search ({', '.join(bench.rate_periods)} ns) "
-        "at which the cell gives the right word and meets the stated swing, at that period and at every longer one. "
-        "The first missed period is the next period of the search, and the table gives the first way in which "
-        "the cell misses there. "
+        f"The maximum PC rate of ``{name}`` is {pfal.significant(rate)} MHz. It is the least of the rates at the "
+        f"corners below and is set at {slowest}.",
+        "",
+        "The maximum PC rate at a corner is 1 over the shortest period of the rate search "
+        f"({', '.join(bench.rate_periods)} ns) at which the cell gives the right word and meets the stated swing, "
+        "at that period and at every longer one. The first missed period is the next period of the search, and "
+        "the table gives the first way in which the cell misses there. "
         f"The rate runs sit beside the runs above, with the period in the folder name (such as "
         f"``{bench.runs}/{corners[0]}/{name}/{first['pattern']}_t{number(first['rate_period_ns'], name):g}ns``). "
         f"Every other figure of this datasheet is taken at T = {first['period_ns']} ns.",
