@@ -1,12 +1,0 @@
-VERSION 5.8 ;
-DESIGN units ;
-UNITS DISTANCE MICRONS 1500 ;
-
-ROW row0 pal3v3 0 0 N DO 10 BY 1 STEP 480 0 ;
-
-COMPONENTS 2 ;
-- tap_r0_0 tap + FIXED ( 0 0 ) N ;
-- tap_r0_1 tap + FIXED ( 2880 0 ) N ;
-END COMPONENTS
-
-END DESIGN
