@@ -59,6 +59,7 @@ def test_netlist_leaves_the_cells_to_the_reader():
     ("unknown_cell", "x0: unknown cell pfal_nor2"),
     ("case_clash", "nets m and M differ only in case"),
     ("unused_port", "port B of unused_port reaches no instance"),
+    ("double_pin", "x0.A is connected twice, to A and to A_N"),
 ])
 def test_netlist_refuses_a_bad_source(tmp_path, capsys, case, words):
     path = CASES / f"{case}.v"

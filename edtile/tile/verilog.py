@@ -85,7 +85,12 @@ def read_module(path, name=None):
     # instances with named connections
     known = set(ports) | set(module.wires)
     for cell, instance_name, connections in _INSTANCE.findall(rest):
-        pins = dict(_CONNECTION.findall(connections))
+        pins = {}
+        for pin, net in _CONNECTION.findall(connections):
+            if pin in pins:
+                raise VerilogError(f"{path}: {instance_name}.{pin} is connected twice, to {pins[pin] or 'nothing'} "
+                                   f"and to {net or 'nothing'}")
+            pins[pin] = net
         if not pins or _CONNECTION.sub("", connections).replace(",", "").strip():
             raise VerilogError(f"{path}: instance {instance_name} needs named connections to plain nets")
         for pin, net in pins.items():
