@@ -1,20 +1,32 @@
 """Tiler tests"""
 
+import os
+from dataclasses import replace
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from edtile.template import PAL3V3
+from edtile.template import LAYERS, PAL3V3
 from edtile.tile import tiler
+from edtile.tile.__main__ import main as tile_main
 from edtile.tile.lef import LefError, read_macros
 from edtile.tile.verilog import VerilogError, read_module
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "tile"
 LEFS = [ROOT / "views" / "lef" / f"{cell}.lef" for cell in ("pfal_buf", "pfal_and2", "tap", "tie", "fill")]
+SITE_LEF = ROOT / "views" / "lef" / "pal3v3_site.lef"
 CHAIN = ROOT / "macro" / "pal_chain4.v"
+DOUBLE_PIN = Path(__file__).parent / "cases" / "chain4" / "double_pin.v"
 HEIGHT = tiler.nm(PAL3V3.height)
 RAIL = tiler.nm(PAL3V3.rail_width)
+
+# PC wiring of a block in nm, with joins at x = 0.96 (k + 1) um for PCk
+STRAP_WIDTH = 300
+JOIN_WIDTH = 300
+JOIN_PITCH = 960
+PATCH = (210, 720)
 
 
 @pytest.fixture(scope="module")
@@ -27,6 +39,14 @@ def chain(macros):
     return tiler.plan(read_module(CHAIN), macros)
 
 
+@pytest.fixture(scope="module")
+def chain_block(chain, tmp_path_factory):
+    path = tmp_path_factory.mktemp("chain") / "placed.def"
+    tiler.write_def(chain, path)
+    print(f"reading {path} with KLayout")
+    return read_block(path)
+
+
 def module_text(instances, ports="A, A_N, PC0, VDD, VSS", declarations=""):
     body = "\n".join(instances)
     return (f"module demo ({ports});\n  input A, A_N, PC0;\n  inout VDD, VSS;\n{declarations}{body}\nendmodule\n")
@@ -36,6 +56,64 @@ def write_module(folder, text):
     path = folder / "demo.v"
     path.write_text(text)
     return read_module(path)
+
+
+def kit_file(relative):
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / "ihp-sg13g2" / relative
+    assert path.is_file(), f"kit file {path} is missing"
+    return str(path)
+
+
+def read_block(path):
+    """A placed DEF as KLayout reads it, with the kit's tech LEF and layer map and the cells' LEF geometry."""
+    config = db.LEFDEFReaderConfiguration()
+    config.map_file = kit_file("libs.tech/klayout/tech/sg13g2.map")
+    config.lef_files = [kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"), str(SITE_LEF), *map(str, LEFS)]
+    config.macro_resolution_mode = 1
+    config.instance_property_name = "name"
+    config.net_property_name = "net"
+    config.pin_property_name = "pin"
+    options = db.LoadLayoutOptions()
+    options.lefdef_config = config
+    layout = db.Layout()
+    layout.read(str(path), options)
+    assert round(layout.dbu * tiler.UNITS, 9) == 1, f"{path} reads at {layout.dbu} um a unit"
+    return layout
+
+
+def block_rows(layout):
+    """Rows of placed cells from south to north, each as its outline, the y of its PC track and its instances."""
+    top = layout.top_cell()
+    boundary = layout.layer(*LAYERS["prBoundary"])
+    rows = {}
+    for instance in top.each_inst():
+        if instance.cell.name.startswith("VIA_"):
+            continue
+        box = instance.cell.bbox_per_layer(boundary)
+        assert not box.empty(), f"{instance.cell.name} has no outline"
+        box = box.transformed(instance.trans)
+        track = instance.trans * db.Point(0, tiler.nm(PAL3V3.pc_track))
+        rows.setdefault(box.bottom, []).append((instance, box, track.y))
+    result = []
+    for bottom in sorted(rows):
+        cells = rows[bottom]
+        tracks = {y for _, _, y in cells}
+        assert len(tracks) == 1, f"the cells of the row at y = {bottom} put the PC track at {sorted(tracks)}"
+        outline = db.Box(min(box.left for _, box, _ in cells), bottom,
+                         max(box.right for _, box, _ in cells), max(box.top for _, box, _ in cells))
+        assert outline.height() == HEIGHT
+        result.append((outline, tracks.pop(), [instance for instance, _, _ in cells]))
+    return result
+
+
+def paths(layout, layer):
+    return [shape for shape in layout.top_cell().shapes(layout.layer(*LAYERS[layer])).each() if shape.is_path()]
+
+
+def edges(box):
+    return box.left, box.bottom, box.right, box.top
 
 
 def buffers(count, phase=0, first_input="A"):
@@ -115,6 +193,21 @@ def test_fill_row_keeps_the_tap_pitch_up_to_its_end(macros, total_um):
         x += placed.width
 
 
+@pytest.mark.parametrize("sites, steps", [(16, 16), (17, 18)])
+def test_fill_takes_at_most_one_step_a_site(macros, sites, steps):
+    half = replace(macros["fill"], width=PAL3V3.site_width / 2)
+    total = sites * tiler.nm(PAL3V3.site_width)
+    assert (total - 2 * tiler.nm(macros["tap"].width)) // tiler.nm(half.width) == steps
+    print(f"laying an empty row of {sites} sites, which takes {steps} fill steps of half a site")
+    row = tiler.Row(0, 0)
+    if steps <= sites:
+        assert tiler.lay_row(row, macros | {"fill": half}, total) == total
+        assert sum(placed.cell == "fill" for placed in row.placed) == steps
+    else:
+        with pytest.raises(tiler.TileError, match=f"^row0: the fill stops at .* after {sites} steps"):
+            tiler.lay_row(row, macros | {"fill": half}, total)
+
+
 def test_pairs_take_the_widest_cell_first(tmp_path, macros):
     lines, wires = buffers(2)
     lines.append("  pfal_and2 g (.A(w0), .A_N(w0_n), .B(w1), .B_N(w1_n), .PC(PC0), .Y(z), .Y_N(z_n), "
@@ -184,6 +277,79 @@ def test_stacks_cover_every_clocked_cell(chain):
     assert len(clocked) == taps + 9
 
 
+# PC wiring as KLayout reads the DEF
+
+def test_def_straps_run_from_their_join_to_the_row_end(chain_block):
+    rows = block_rows(chain_block)
+    assert len(rows) == 8
+    west = min(outline.left for outline, _, _ in rows)
+    half = STRAP_WIDTH // 2
+
+    # one Metal2 join a phase in the west margin, across both straps of its pair
+    joins = sorted((shape.property("net"), edges(shape.bbox())) for shape in paths(chain_block, "Metal2")
+                   if shape.bbox().right <= west)
+    expected_joins = []
+    for phase in range(4):
+        x = JOIN_PITCH * (phase + 1)
+        low, high = rows[2 * phase][1], rows[2 * phase + 1][1]
+        expected_joins.append((f"PC{phase}", (x - JOIN_WIDTH // 2, low - half, x + JOIN_WIDTH // 2, high + half)))
+    assert joins == expected_joins
+
+    # a strap a row from the join's west edge to the row's east end, and the pin's wire on the lower row
+    expected = []
+    for index, (outline, y, _) in enumerate(rows):
+        net, x = f"PC{index // 2}", JOIN_PITCH * (index // 2 + 1)
+        expected.append((net, (x - JOIN_WIDTH // 2, y - half, outline.right, y + half)))
+        if index % 2 == 0:
+            expected.append((net, (0, y - half, x, y + half)))
+        print(f"row at y = {outline.bottom}: {net} strap on y = {y} to x = {outline.right}")
+    straps = paths(chain_block, "Metal3")
+    assert all(shape.path_width == STRAP_WIDTH and shape.path.num_points() == 2 for shape in straps)
+    assert sorted((shape.property("net"), edges(shape.bbox())) for shape in straps) == sorted(expected)
+
+
+def test_def_patches_sit_on_metal2_tracks_over_pc_pads(chain_block):
+    top = chain_block.top_cell()
+    rows = block_rows(chain_block)
+    west = min(outline.left for outline, _, _ in rows)
+    pin_layer = chain_block.layer(*LAYERS["Metal1.pin"])
+    landing = chain_block.cell("VIA_Via1_YX").bbox_per_layer(chain_block.layer(*LAYERS["Metal1"]))
+    assert not landing.empty()
+    vias = {(instance.cell.name, instance.trans.disp.x, instance.trans.disp.y)
+            for instance in top.each_inst() if instance.cell.name.startswith("VIA_")}
+
+    def pc_pads(instance):
+        region = db.Region()
+        for shape in instance.cell.shapes(pin_layer).each():
+            if shape.property("pin") == "PC":
+                region.insert(shape.box)
+        return region.transformed(instance.trans)
+
+    clocked = sorted(instance.property("name") for _, _, cells in rows for instance in cells
+                     if not pc_pads(instance).is_empty())
+    covered = []
+    for shape in paths(chain_block, "Metal2"):
+        box = shape.bbox()
+        if box.right <= west:
+            continue
+        centre = box.center()
+        assert (box.width(), box.height()) == PATCH, f"patch {box}"
+
+        # the tech LEF's Metal2 tracks start at x = 0, not at the template's offset inside a cell
+        assert centre.x % tiler.nm(PAL3V3.m2_pitch) == 0, f"patch {box} is off the Metal2 tracks"
+
+        [(index, (outline, y, cells))] = [(n, row) for n, row in enumerate(rows) if row[0].contains(centre)]
+        assert centre.y == y, f"patch {box} is off the PC track of its row"
+        assert shape.property("net") == f"PC{index // 2}"
+        assert {("VIA_Via1_YX", centre.x, centre.y), ("VIA_Via2_YX", centre.x, centre.y)} <= vias
+        via = db.Region(landing.moved(centre.x, centre.y))
+        [pad] = [instance for instance in cells
+                 if not pc_pads(instance).is_empty() and (via - pc_pads(instance)).is_empty()]
+        covered.append(pad.property("name"))
+    print(f"{len(covered)} patches of {PATCH[0]} x {PATCH[1]} nm on {len(clocked)} clocked cells")
+    assert sorted(covered) == clocked
+
+
 def test_def_holds_rows_cells_and_nets(chain, tmp_path):
     path = tmp_path / "placed.def"
     tiler.write_def(chain, path)
@@ -231,6 +397,56 @@ def test_clock_port_without_a_row_fails(tmp_path, macros):
     floorplan = tiler.plan(module, macros)
     with pytest.raises(tiler.TileError, match="PC4 has no row"):
         tiler.write_def(floorplan, tmp_path / "placed.def")
+
+
+def swapped_lefs(case):
+    """The cell LEFs with the one of the case's cell swapped for the case."""
+    cell = case.split("_")[0]
+    return [path for path in LEFS if path.stem != cell] + [CASES / case]
+
+
+def test_fill_of_no_width_fails_in_the_lef_reader_and_in_the_tiler(macros):
+    print("reading a fill LEF of SIZE 0 BY 6.72")
+    with pytest.raises(LefError, match="MACRO fill has no SIZE"):
+        read_macros(swapped_lefs("fill_zero.lef"))
+
+    # give the tiler the fill that the LEF reader refuses
+    print("tiling pal_chain4 with a fill of no width")
+    with pytest.raises(tiler.TileError, match=r"^row0: fill_r0_0 \(fill\) is 0 nm wide, so placing it does not advance"):
+        tiler.plan(read_module(CHAIN), macros | {"fill": replace(macros["fill"], width=0.0)})
+
+
+@pytest.mark.parametrize("case, words", [
+    ("fill_below_1nm.lef", "row0: fill_r0_0 (fill) is 0 nm wide, so placing it does not advance the row"),
+    ("tap_below_1nm.lef", "row0: tap_r0_0 (tap) is 0 nm wide, so placing it does not advance the row"),
+    ("fill_1nm.lef", "row0: the fill stops at 9154 nm after 34 steps, one for each site of the row, "
+                     "short of the end tap at 14400 nm"),
+])
+def test_cell_that_does_not_advance_its_row_fails_with_the_row(tmp_path, capsys, case, words):
+    print(f"tiling pal_chain4 with {case}")
+    out = tmp_path / "placed.def"
+    assert tile_main([str(CHAIN), "--lef", *map(str, swapped_lefs(case)), "--out", str(out)]) == 2
+    assert f"tile error: {words}" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("connections, nets", [
+    (".A(A), .A(A_N)", "A and to A_N"),
+    (".A(A_N), .A(A)", "A_N and to A"),
+    (".A(A), .A(A)", "A and to A"),
+])
+def test_pin_connected_twice_fails(tmp_path, connections, nets):
+    lines, wires = buffers(1)
+    lines[0] = lines[0].replace(".A(A), ", f"{connections}, ")
+    with pytest.raises(VerilogError, match=f"b0.A is connected twice, to {nets}$"):
+        write_module(tmp_path, module_text(lines, declarations=wires))
+
+
+def test_tiler_refuses_a_pin_connected_twice(tmp_path, capsys):
+    out = tmp_path / "placed.def"
+    assert tile_main([str(DOUBLE_PIN), "--lef", *map(str, LEFS), "--out", str(out)]) == 2
+    assert f"tile error: {DOUBLE_PIN}: x0.A is connected twice, to A and to A_N" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_garbled_verilog_and_lef_fail(tmp_path):

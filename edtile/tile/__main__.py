@@ -32,7 +32,7 @@ def main(argv=None):
         cells = [p.name for p in row.placed if p.cell not in ("tap", "fill")]
         taps = sum(p.cell == "tap" for p in row.placed)
         fills = sum(p.cell == "fill" for p in row.placed)
-        print(f"row{row.index} {row.orient} {row.net}: {', '.join(cells) or '-'}; {taps} taps, {fills} fill")
+        print(f"{row.name} {row.orient} {row.net}: {', '.join(cells) or '-'}; {taps} taps, {fills} fill")
     print(f"wrote {options.out}: {floorplan.width / 1000:.2f} x {floorplan.height / 1000:.2f} um, "
           f"{floorplan.row_sites} sites a row, {sum(len(net['stacks']) for net in wiring.values())} PC via stacks")
     return 0

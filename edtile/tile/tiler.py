@@ -53,6 +53,10 @@ class Row:
     placed: list = field(default_factory=list)
 
     @property
+    def name(self):
+        return f"row{self.index}"
+
+    @property
     def orient(self):
         return "N" if self.index % 2 == 0 else "FS"
 
@@ -145,6 +149,8 @@ def lay_row(row, macros, total=None, template=PAL3V3):
 
     def put(name, cell, x):
         width = _width(macros, cell)
+        if width <= 0:
+            raise TileError(f"{row.name}: {name} ({cell}) is {width} nm wide, so placing it does not advance the row")
         row.placed.append(Placed(name, cell, x, width))
         return x + width
 
@@ -169,19 +175,27 @@ def lay_row(row, macros, total=None, template=PAL3V3):
         x = put(instance.name, instance.cell, x)
 
     if total is not None:
+        # take at most one step a site, so that a step that does not advance cannot loop
+        end = total - tap_width
+        steps = total // nm(template.site_width)
         fills = 0
-        while x < total - tap_width:
+        for _ in range(steps):
+            if x >= end:
+                break
             if not room(x, fill_width):
                 # a tap that would reach into the end tap moves back over the fill before it
-                while x + tap_width > total - tap_width and row.placed[-1].cell == FILL:
+                while x + tap_width > end and row.placed[-1].cell == FILL:
                     x = row.placed.pop().x
                     fills -= 1
                 x = put_tap(x)
                 continue
             x = put(f"{FILL}_r{row.index}_{fills}", FILL, x)
             fills += 1
-        if x != total - tap_width:
-            raise TileError(f"row {row.index} does not come out at {total} nm")
+        if x < end:
+            raise TileError(f"{row.name}: the fill stops at {x} nm after {steps} steps, one for each site of the row, "
+                            f"short of the end tap at {end} nm")
+        if x != end:
+            raise TileError(f"{row.name} does not come out at {total} nm")
     return put_tap(x)
 
 
@@ -290,7 +304,7 @@ def write_def(floorplan, path):
 
     # rows in pairs that share VDD
     for row in floorplan.rows:
-        lines.append(f"ROW row{row.index} {template.name} {floorplan.core_x} {floorplan.row_y(row)} {row.orient} "
+        lines.append(f"ROW {row.name} {template.name} {floorplan.core_x} {floorplan.row_y(row)} {row.orient} "
                      f"DO {floorplan.row_sites} BY 1 STEP {site} 0 ;")
 
     # components
