@@ -1,6 +1,5 @@
 """GDS merge tests"""
 
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +8,7 @@ import pytest
 from edtile.tile import merge
 
 CASES = Path(__file__).parent / "cases" / "tile"
+TAP_CASES = Path(__file__).parent / "cases" / "taps"
 METAL1 = (8, 0)
 
 
@@ -61,7 +61,7 @@ def test_cell_moved_off_its_row_fails(tmp_path):
         if instance.property(merge.NAME_PROPERTY) == "north2":
             instance.transform(db.Trans(0, -6720))
     with pytest.raises(merge.MergeError, match=r"north2 \(FS\) lies at \(1920, 0\) in the GDS and at \(1920, 6720\)"):
-        merge.check_placement(CASES / "two_rows.def", layout, top)
+        merge.check_placement(CASES / "two_rows.def", [CASES / "demo.lef"], layout, top)
 
 
 def test_cell_without_boundary_fails(tmp_path):
@@ -89,8 +89,22 @@ def test_cell_without_gds_fails(tmp_path):
 
 
 def test_cut_def_fails(tmp_path):
+    print("merging a DEF cut off inside its COMPONENTS")
     cut = tmp_path / "cut.def"
     text = (CASES / "two_rows.def").read_text()
-    cut.write_text(text.replace("END DESIGN\n", ""))
-    with pytest.raises(merge.MergeError, match="END DESIGN"):
+    cut.write_text(text[:text.index("- north2")])
+    with pytest.raises(merge.MergeError, match="cut.def: cannot read the DEF: Unexpected end of file"):
         merge.merge(cut, [CASES / "demo.lef"], [demo_gds(tmp_path)], tmp_path / "out.gds")
+
+
+def test_placement_check_fails_on_an_unreadable_def(tmp_path):
+    print("checking the placement against a DEF without components")
+    out = tmp_path / "two_rows.gds"
+    merge.merge(CASES / "two_rows.def", [CASES / "demo.lef"], [demo_gds(tmp_path)], out)
+    layout = db.Layout()
+    layout.read(str(out))
+    with pytest.raises(merge.MergeError, match="no_components.def: no placed component"):
+        merge.check_placement(TAP_CASES / "no_components.def", [TAP_CASES / "cells.lef"], layout,
+                              layout.cell("two_rows"))
+    with pytest.raises(merge.MergeError, match="none.lef: cannot read"):
+        merge.check_placement(CASES / "two_rows.def", [tmp_path / "none.lef"], layout, layout.cell("two_rows"))

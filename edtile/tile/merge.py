@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from edtile.tile.taps import TapError, read_def
+from edtile.tile.taps import TapError, read_placement
 
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
@@ -50,6 +50,7 @@ def merge(def_path, lef_paths, gds_paths, out_path):
     config = db.LEFDEFReaderConfiguration()
     config.map_file = kit_file(LAYER_MAP)
     config.lef_files = [kit_file(TECH_LEF), *(str(Path(path).resolve()) for path in lef_paths)]
+    config.read_lef_with_def = False
     config.macro_resolution_mode = 2
     config.macro_layouts = layouts
     config.instance_property_name = NAME_PROPERTY
@@ -58,7 +59,10 @@ def merge(def_path, lef_paths, gds_paths, out_path):
 
     # read the routed block
     block = db.Layout()
-    block.read(str(def_path), options)
+    try:
+        block.read(str(def_path), options)
+    except RuntimeError as error:
+        raise MergeError(f"{def_path}: cannot read the DEF: {error}") from None
     tops = block.top_cells()
     if len(tops) != 1:
         raise MergeError(f"{def_path} gave {len(tops)} top cells")
@@ -75,7 +79,7 @@ def merge(def_path, lef_paths, gds_paths, out_path):
     if missing:
         raise MergeError(f"no GDS for {', '.join(missing)}")
 
-    check_placement(def_path, block, top)
+    check_placement(def_path, lef_paths, block, top)
     for instance in top.each_inst():
         instance.delete_property(NAME_PROPERTY)
 
@@ -84,13 +88,13 @@ def merge(def_path, lef_paths, gds_paths, out_path):
     return top.name, len(list(top.each_inst()))
 
 
-def check_placement(def_path, block, top):
+def check_placement(def_path, lef_paths, block, top):
     """Every cell's boundary lies where its DEF component puts it, flipped rows included."""
     try:
-        placement = read_def(def_path)
+        placement = read_placement(def_path, lef_paths)
     except TapError as error:
         raise MergeError(str(error)) from None
-    scale = placement.units * block.dbu
+    scale = placement.dbu / block.dbu
     boundary = block.layer(*BOUNDARY)
 
     placed = {}
@@ -98,7 +102,7 @@ def check_placement(def_path, block, top):
         name = instance.property(NAME_PROPERTY)
         if name is not None:
             placed[name] = instance
-    for component in placement.components:
+    for component in placement.instances:
         instance = placed.get(component.name)
         if instance is None:
             raise MergeError(f"{component.name} is in the DEF but not in the GDS")
@@ -106,13 +110,13 @@ def check_placement(def_path, block, top):
         if box.empty():
             raise MergeError(f"cell {component.macro} has no boundary on layer {BOUNDARY[0]}/{BOUNDARY[1]}")
         box = box.transformed(instance.cplx_trans)
-        left = round(component.x / scale)
-        bottom = round(component.y / scale)
+        left = round(component.x * scale)
+        bottom = round(component.y * scale)
         if (box.left, box.bottom) != (left, bottom):
             raise MergeError(
                 f"{component.name} ({component.orient}) lies at ({box.left}, {box.bottom}) in the GDS "
                 f"and at ({left}, {bottom}) in the DEF, in database units")
-    return len(placement.components)
+    return len(placement.instances)
 
 
 def main(argv=None):
