@@ -157,7 +157,7 @@ def test_rate_is_the_least_over_the_corners(tmp_path, typ_rate, slow_rate, least
 
 def case_plot():
     trace = datasheet.read_trace(TRACE, "pfal_buf", pfal.read_corners())
-    return datasheet.cycle_figure(trace, "pfal_buf")
+    return datasheet.cycle_figure(trace)
 
 
 def curves(axes):

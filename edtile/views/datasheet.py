@@ -268,7 +268,7 @@ def plot_style():
     return style.context(["default", PLOT_STYLE])
 
 
-def cycle_figure(trace, cell):
+def cycle_figure(trace):
     """Figure of one cycle: PC, Y and Y_N in the upper panel, the PC current in the lower, the ramps shaded."""
     times = trace.columns["time_ns"]
     with plot_style():
@@ -314,8 +314,8 @@ def cycle_svg(trace, cell, note):
     notes = [xml_comment(f"written by {note}"), xml_comment(f"{trace.run}, {trace.detail}")]
     buffer = io.StringIO()
     with plot_style():
-        cycle_figure(trace, cell).savefig(buffer, format="svg",
-                                          metadata={"Date": None, "Title": f"{cell}, one cycle at {trace.corner}"})
+        cycle_figure(trace).savefig(buffer, format="svg",
+                                   metadata={"Date": None, "Title": f"{cell}, one cycle at {trace.corner}"})
     declaration, rest = buffer.getvalue().split("\n", 1)
     return "\n".join([declaration, *notes, rest])
 
