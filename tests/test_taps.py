@@ -59,6 +59,12 @@ def test_units_of_4000_are_read():
     assert taps.check(fine, PAL3V3) == []
 
 
+def test_vias_of_the_nets_are_not_read_as_components():
+    placement = read("vias.def")
+    assert placement.instances == read("clean.def").instances
+    assert taps.check(placement, PAL3V3) == []
+
+
 def test_order_of_the_components_does_not_matter():
     for name in ("clean.def", "ends.def", "pitch.def", "stray.def"):
         placement = read(name)

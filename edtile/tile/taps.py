@@ -97,10 +97,11 @@ def read_placement(def_path, lef_paths):
     instances = []
     names = set()
     for instance in tops[0].each_inst():
+        # the vias and fills of the nets come without a component name
         name = instance.property(NAME_PROPERTY)
         macro = instance.cell.name
         if name is None:
-            raise TapError(f"{def_path}: an instance of {macro} has no component name, not a DEF")
+            continue
         if name in names:
             raise TapError(f"{def_path}: component {name} appears twice")
         names.add(name)
