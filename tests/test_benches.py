@@ -1,5 +1,6 @@
 """Sign-off bench tests"""
 
+import os
 import subprocess
 import sys
 import tomllib
@@ -33,9 +34,15 @@ def test_committed_swing_bench_is_the_generated_one():
     assert committed.splitlines()[1] == f"* written by {benches.PROGRAM} --out benches"
 
 
+def run_benches(folder, *arguments):
+    """The benches command in a fresh interpreter, on the package that this test imported."""
+    environment = dict(os.environ, PYTHONPATH=str(Path(benches.__file__).resolve().parents[2]))
+    return subprocess.run([sys.executable, "-m", "edtile.characterise.benches", *arguments], cwd=folder,
+                          env=environment, capture_output=True, text=True)
+
+
 def test_vectors_print_as_toml_and_exit_with_zero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "edtile.characterise.benches", "--vectors", "--out",
-                             str(tmp_path / "benches")], cwd=ROOT, capture_output=True, text=True)
+    result = run_benches(tmp_path, "--vectors", "--out", str(tmp_path / "benches"))
     print(f"exit {result.returncode}, {len(result.stdout.splitlines())} lines, stderr {result.stderr!r}")
     assert result.returncode == 0 and result.stderr == ""
     assert tomllib.loads(result.stdout)["vectors"] == benches.chain_vectors()
@@ -50,9 +57,8 @@ def test_vectors_of_a_wrong_word_exit_with_an_error(monkeypatch, capsys):
     assert out == "" and "every word needs 4 bits" in error
 
 
-def test_vectors_with_an_unknown_option_exit_with_two():
-    result = subprocess.run([sys.executable, "-m", "edtile.characterise.benches", "--vectors", "--nokit"],
-                            cwd=ROOT, capture_output=True, text=True)
+def test_vectors_with_an_unknown_option_exit_with_two(tmp_path):
+    result = run_benches(tmp_path, "--vectors", "--nokit")
     print(f"exit {result.returncode}: {result.stderr.strip()}")
     assert result.returncode == 2 and result.stdout == "" and "unrecognized arguments: --nokit" in result.stderr
 
