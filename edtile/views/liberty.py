@@ -3,15 +3,18 @@
 import argparse
 import functools
 import math
+import re
 import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from edtile.characterise import ngspice
-from edtile.characterise.run import Run, RunError, run_all
 from edtile.characterise.corners import read_corners
-from edtile.characterise.extracted import NetlistError, read_netlist
+from edtile.characterise.extracted import NetlistError, read_netlist, spice_number
+from edtile.characterise.pfal import WELL_MODEL, WELL_MODEL_FILE
+from edtile.characterise.run import Run, RunError, run_all
+from edtile.template import LAYERS
 from edtile.tile.lef import LefError, read_macros
 
 PROGRAM = "build/venv/bin/python -m edtile.views.liberty"
@@ -35,17 +38,22 @@ ATTRIBUTES = {
 }
 
 # leakage bench
-FINE_GMIN = 1e-15
 GMIN_SPREAD = 0.1
 RAIL_SHARE = 0.1
-GMINS = ("default", "fine")
 
-# A cell with no DC path gave about 1e-17 W of solver noise, of either sign, while one off HV
-# transistor leaks about 0.2 pW. Figures under this floor are written as 0 so that a rebuild gives
-# the same text.
+# At ngspice's default gmin of 1e-12 S the shunt that the solver puts across a junction carries
+# 3.3 pA at 3.3 V, and at 1e-15 S still 3.3 fA, against 0.7 fA from the tie's well junction at
+# 25 C. The bench therefore solves at two far lower gmins and takes their agreement as the sign
+# that gmin no longer counts.
+GMINS = {"fine": 1e-18, "finer": 1e-21}
+
+# The tie's transistors, on with no voltage across them, gave about 1e-17 W of solver noise, of
+# either sign, while one off HV transistor leaks about 0.2 pW and the tie's well junction about
+# 2 fW at 25 C. Figures under this floor are written as 0 so that a rebuild gives the same text.
 FLOOR_WATTS = 1e-15
 
-# ngspice's default abstol of 1 pA is far coarser than the floor, so the bench sets its own.
+# ngspice's default abstol of 1 pA is far coarser than the floor, so the bench sets its own. At
+# 1e-18 A Newton's method failed on a tie netlist, and so did gmin and source stepping.
 ABSTOL = 1e-16
 
 LEAKAGE_UNIT = 1e-12
@@ -54,6 +62,15 @@ DIGITS = 4
 
 class LibertyError(ValueError):
     """An input, a run or a figure from which no Liberty can be written."""
+
+
+@dataclass(frozen=True)
+class Well:
+    """One merged NWell region of a cell's layout, in um2 and um, and the supply pin of its tie."""
+
+    area: float
+    perimeter: float
+    net: str | None
 
 
 @dataclass(frozen=True)
@@ -70,6 +87,7 @@ class Cell:
     ports: tuple
     pins: tuple
     netlist: str
+    wells: tuple
 
     @property
     def supplies(self):
@@ -82,6 +100,10 @@ class Cell:
     def supply(self, pg_type):
         return next(pin.name for pin in self.supplies if SUPPLIES[pin.name][0] == pg_type)
 
+    @property
+    def tied_wells(self):
+        return [well for well in self.wells if well.net]
+
 
 @dataclass(frozen=True)
 class Leakage:
@@ -91,8 +113,8 @@ class Leakage:
 
 # read the inputs
 
-def read_cell(name, extracted, lef):
-    """One cell from its extracted netlist and its LEF, with its pins checked against both."""
+def read_cell(name, extracted, lef, gds):
+    """One cell from its extracted netlist, its LEF and its layout, with its pins checked against both."""
     try:
         netlist = read_netlist(Path(extracted) / f"{name}.spice", name)
     except NetlistError as error:
@@ -125,7 +147,8 @@ def read_cell(name, extracted, lef):
             raise LibertyError(f"{lef_path}: {pin.name} of {name} is {direction or 'without direction'}; an input "
                                f"needs timing tables, and only cells whose signal pins are all outputs are written here")
         pins.append(Pin(pin.name, use, direction))
-    cell = Cell(name, macro.width * macro.height, ports, tuple(pins), netlist.text)
+    wells = read_wells(name, gds, netlist, pins)
+    cell = Cell(name, macro.width * macro.height, ports, tuple(pins), netlist.text, wells)
 
     # check the rails of the outputs and the well pins
     kinds = {SUPPLIES[pin.name][0] for pin in cell.supplies}
@@ -136,6 +159,90 @@ def read_cell(name, extracted, lef):
                 pin.name in (device.drain, device.gate, device.source) for device in netlist.transistors):
             raise LibertyError(f"{netlist.path}: the well pin {pin.name} of {name} reaches a transistor's drain, gate or source")
     return cell
+
+
+def read_wells(name, gds, netlist, pins):
+    """Each merged NWell region of a cell's layout, and the supply pin that its well tie reaches.
+
+    n+ active (Activ outside pSD) inside a region ties it. Every tie of a cell goes on the one net
+    that can hold an NWell, a transistor bulk off the substrate or a well pin; a region without a tie
+    has no net.
+    """
+    import klayout.db as db
+
+    # read the layout
+    path = Path(gds) / f"{name}.gds"
+    if not path.is_file():
+        raise LibertyError(f"{path}: layout of {name} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LibertyError(f"{path}: not readable as GDS: {error}") from None
+    tops = layout.top_cells()
+    if [top.name for top in tops] != [name]:
+        raise LibertyError(f"{path}: top cells {' '.join(top.name for top in tops) or 'none'}, expected {name} alone")
+
+    def region(layer):
+        index = layout.find_layer(*LAYERS[layer])
+        return db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index)).merged()
+
+    nwell = region("NWell")
+    if nwell.is_empty():
+        raise LibertyError(f"{path}: no NWell")
+    ties = (region("Activ") - region("pSD")) & nwell
+
+    # find the net that the ties reach
+    substrate = {pin.name for pin in pins if pin.name in SUPPLIES and SUPPLIES[pin.name][0] == "primary_ground"}
+    nets = {device.bulk for device in netlist.transistors if device.bulk not in substrate}
+    nets |= {pin.name for pin in pins if pin.name in SUPPLIES and SUPPLIES[pin.name][0] == "nwell"}
+    if ties.is_empty() and nets:
+        raise LibertyError(f"{path}: {name} has no NWell tie in its layout, but its NWell must reach {' '.join(sorted(nets))}")
+    if not ties.is_empty():
+        if len(nets) != 1:
+            raise LibertyError(f"{path}: {name} has an NWell tie, and its bulks off the substrate and its "
+                               f"well pins give no single net for it: {' '.join(sorted(nets)) or 'none'}")
+        [net] = nets
+        if net not in SUPPLIES or net not in netlist.ports:
+            raise LibertyError(f"{path}: the NWell of {name} is tied to {net}, which is no supply pin")
+
+    # measure each region
+    wells = []
+    for polygon in sorted(nwell.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):
+        tied = not db.Region(polygon).interacting(ties).is_empty()
+        wells.append(Well(round(polygon.area() * layout.dbu ** 2, 4), round(polygon.perimeter() * layout.dbu, 4),
+                          net if tied else None))
+    return tuple(wells)
+
+
+def read_well_model(path=None):
+    """The figures of the kit's NWell junction card, which must all be numbers and give IS at level 1."""
+    path = Path(path) if path else ngspice.kit_path() / WELL_MODEL_FILE
+    if not path.is_file():
+        raise LibertyError(f"{path}: the kit's diode models are missing")
+    card = re.search(rf"^\.model\s+{WELL_MODEL}\s+d\s*\((.*?)\)", path.read_text(errors="replace"),
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not card:
+        raise LibertyError(f"{path}: no model {WELL_MODEL}")
+    text = re.sub(r"\n\s*\+", " ", card[1])
+    figures = {}
+    for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", text):
+        try:
+            figures[key.lower()] = spice_number(value)
+        except ValueError as error:
+            raise LibertyError(f"{path}: {WELL_MODEL}: {key}: {error}") from None
+    leftover = re.sub(r"(\w+)\s*=\s*(\S+)", "", text).strip()
+    if leftover:
+        raise LibertyError(f"{path}: {WELL_MODEL}: garbled card near {leftover[:40]!r}")
+
+    # ngspice would take IS as 1e-14 A if it were left out. Only level 1, where area= is a plain
+    # factor of IS, has been compared with a hand calculation.
+    if not figures.get("is", 0) > 0:
+        raise LibertyError(f"{path}: {WELL_MODEL} gives no positive IS")
+    if figures.get("level", 1) != 1:
+        raise LibertyError(f"{path}: {WELL_MODEL} is of level {figures['level']:g}, and the bench takes area= "
+                           f"as a factor of IS, as level 1 does")
+    return figures
 
 
 # leakage bench
@@ -149,13 +256,14 @@ def figure_names(cell):
 
 
 def leakage_deck(cell, corner, command=PROGRAM):
-    """Each supply pin at its level and each output open, at the default gmin and at a fine one."""
+    """Each supply pin at its level, each output open and each tied well's junction on its pin, at both gmins."""
     sources = {pin.name.lower(): level(pin, corner.vdd) for pin in cell.supplies}
     power = " + ".join(f"{volts:g} * i(v{name})" for name, volts in sources.items())
     lines = [
         f"* leakage of {cell.name} at {corner.name}",
         f"* written by {command}",
         f".lib cornerMOShv.lib mos_{corner.process}",
+        f".lib cornerDIO.lib dio_{corner.process}",
         f".include {cell.name}.spice",
         f".temp {corner.temp:g}",
         f".option abstol={ABSTOL:g}",
@@ -163,14 +271,16 @@ def leakage_deck(cell, corner, command=PROGRAM):
         *(f"V{name} {name} 0 {volts:g}" for name, volts in sources.items()),
         f"XDUT {' '.join(port.lower() for port in cell.ports)} {cell.name}",
         "",
+        "* NWell to substrate junctions of the tied wells, which extraction leaves out",
+        *(f"DWELL{index} 0 {well.net.lower()} {WELL_MODEL} area={well.area:g} pj={well.perimeter:g}"
+          for index, well in enumerate(cell.tied_wells)),
+        "",
         ".control",
         "set num_threads=1",
     ]
     redirect = ">"
     for gmin, names in figure_names(cell).items():
-        if gmin == "fine":
-            lines.append(f"option gmin={FINE_GMIN:g}")
-        lines += ["op", f"let power_{gmin} = -({power})"]
+        lines += [f"option gmin={GMINS[gmin]:g}", "op", f"let power_{gmin} = -({power})"]
         lines += [f"let level_{pin.name.lower()}_{gmin} = v({pin.name.lower()})" for pin in cell.outputs]
         for name in names:
             lines.append(f"echo \"{name} = $&{name}\" {redirect} {FIGURES}")
@@ -186,11 +296,12 @@ def judge(cell, corner, figures, where):
             raise LibertyError(f"{where}: {name} is {value}")
 
     # take the greater of the two leakages once they agree
-    default, fine = figures["power_default"], figures["power_fine"]
-    if abs(default - fine) > GMIN_SPREAD * max(abs(default), abs(fine)) + FLOOR_WATTS:
-        raise LibertyError(f"{where}: leakage of {cell.name} is {default:.4g} W at the default gmin and "
-                           f"{fine:.4g} W at {FINE_GMIN:g} S, so it hangs on gmin")
-    watts = max(default, fine)
+    [first, second] = GMINS
+    one, other = figures[f"power_{first}"], figures[f"power_{second}"]
+    if abs(one - other) > GMIN_SPREAD * max(abs(one), abs(other)) + FLOOR_WATTS:
+        raise LibertyError(f"{where}: leakage of {cell.name} is {one:.4g} W at gmin {GMINS[first]:g} S and "
+                           f"{other:.4g} W at {GMINS[second]:g} S, so it hangs on gmin")
+    watts = max(one, other)
     if watts < -FLOOR_WATTS:
         raise LibertyError(f"{where}: {cell.name} gives {-watts:.4g} W back to its supplies at DC")
     if watts < FLOOR_WATTS:
@@ -244,15 +355,30 @@ def area_text(area):
     return f"{area:.6f}".rstrip("0").rstrip(".")
 
 
+def well_note(cell):
+    tied = ", ".join(f"{area_text(well.area)} um2 on {well.net}" for well in cell.tied_wells)
+    untied = area_text(round(sum(well.area for well in cell.wells if not well.net), 4))
+    if not tied:
+        return f"{untied} um2 of NWell without a tie, so no junction leakage of its own"
+    if untied == "0":
+        return f"NWell junction {tied}"
+    return f"NWell junction {tied}, and {untied} um2 of NWell without a tie"
+
+
 def library_text(corner, cells, leakages, command):
     """One corner's library: header, conditions, supplies and the cells."""
     maps = {pin.name: level(pin, corner.vdd) for cell in cells for pin in cell.supplies}
     lines = [
         f"/* written by {command} */",
         f"/* {LIBRARY} static cells at {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C.",
-        "   Leakage is the DC power from every supply pin of the extracted netlist with the outputs open,",
-        f"   the greater of the operating points at the default gmin and at {FINE_GMIN:g} S, and 0 under",
-        f"   {FLOOR_WATTS / LEAKAGE_UNIT:g} pW. The extracted netlists hold no NWell-to-substrate junction. */",
+        "   Leakage is the DC power from every supply pin of the extracted netlist with the outputs open",
+        f"   and PC held at the power clock's peak of {SUPPLIES['PC'][2] * corner.vdd:g} V, where the tap's well junction leaks most.",
+        f"   The bench adds the NWell to substrate junction that extraction leaves out, the kit's {WELL_MODEL}",
+        "   over every NWell region of the layout that holds a well tie, on the pin that the tie reaches.",
+        "   A region without a tie floats in a lone cell and draws nothing from its pins. In a row it joins",
+        "   the PC well, whose junction leaks through the PC pins of the taps and the power-clocked cells.",
+        f"   The figure is the greater of the operating points at gmin {' S and '.join(f'{gmin:g}' for gmin in GMINS.values())} S,",
+        f"   and 0 under {FLOOR_WATTS / LEAKAGE_UNIT:g} pW. */",
         f"library ({LIBRARY}_{corner.name}) {{",
         "  delay_model : table_lookup ;",
         "  time_unit : \"1ns\" ;",
@@ -282,7 +408,7 @@ def library_text(corner, cells, leakages, command):
     ]
     for cell in cells:
         leakage = leakages[cell.name]
-        lines += ["", f"  cell ({cell.name}) {{", f"    area : {area_text(cell.area)} ;",
+        lines += ["", f"  cell ({cell.name}) {{", f"    /* {well_note(cell)} */", f"    area : {area_text(cell.area)} ;",
                   f"    cell_leakage_power : {number(leakage.watts / LEAKAGE_UNIT)} ;",
                   *(f"    {attribute} ;" for attribute in ATTRIBUTES.get(cell.name, ()))]
         for pin in cell.supplies:
@@ -302,15 +428,17 @@ def library_path(folder, corner):
     return Path(folder) / f"{LIBRARY}_{corner.name}.lib"
 
 
-def build(names, extracted, lef, runs_dir, out_dir, jobs, corners=None):
+def build(names, extracted, lef, gds, runs_dir, out_dir, jobs, corners=None):
     """{file name: text} of every corner's library; nothing is written but the run folders."""
     corners = list((corners or read_corners()).values())
-    command = f"{PROGRAM} --extracted {extracted} --lef {lef} --runs {runs_dir} --out {out_dir}"
+    command = f"{PROGRAM} --extracted {extracted} --lef {lef} --gds {gds} --runs {runs_dir} --out {out_dir}"
 
-    # read the cells
-    cells = [read_cell(name, extracted, lef) for name in names]
+    # read the cells and the junction card
+    cells = [read_cell(name, extracted, lef, gds) for name in names]
     for cell in cells:
-        print(f"read {cell.name}: {cell.area:g} um2, pins {' '.join(pin.name for pin in cell.pins)}", flush=True)
+        print(f"read {cell.name}: {cell.area:g} um2, pins {' '.join(pin.name for pin in cell.pins)}, {well_note(cell)}", flush=True)
+    model = read_well_model()
+    print(f"read {WELL_MODEL}: is {model['is']:g} A per um2 of area", flush=True)
 
     # run the leakage benches
     runs = leakage_runs(cells, corners, runs_dir, PROGRAM)
@@ -348,6 +476,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m edtile.views.liberty", description="Write the Liberty of the static cells, with leakage from ngspice.")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"), help="folder of the netlists NAME.spice from signoff extract")
     parser.add_argument("--lef", type=Path, default=Path("views/lef"), help="folder of NAME.lef")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the layouts NAME.gds, for the NWell")
     parser.add_argument("--runs", type=Path, default=Path("build/char/static"), help="folder for one ngspice run folder per cell and corner")
     parser.add_argument("--out", type=Path, default=Path("build/lib"), help="folder for the libraries")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
@@ -355,7 +484,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        texts = build(CELLS, args.extracted, args.lef, args.runs, args.out, args.jobs)
+        texts = build(CELLS, args.extracted, args.lef, args.gds, args.runs, args.out, args.jobs)
     except (RunError, ngspice.SimulationError, ValueError) as error:
         # An older library left in place would pass for this build's.
         for corner in read_corners().values():
