@@ -584,8 +584,8 @@ def page(cell, rows, bench, stated, trace, command):
         "",
         "The maximum PC rate at a corner is 1 over the shortest period of the rate search "
         f"({', '.join(bench.rate_periods)} ns) at which the cell gives the right word and meets the stated swing, "
-        "at that period and at every longer one. The first missed period is the next period of the search, and "
-        "the table gives the first way in which the cell misses there. "
+        "at that period and at every longer one. The search runs the periods longest first and stops at the "
+        "first missed period, and the table gives the first way in which the cell misses there. "
         f"The rate runs sit beside the runs above, with the period in the folder name (such as "
         f"``{bench.runs}/{corners[0]}/{name}/{first['pattern']}_t{number(first['rate_period_ns'], name):g}ns``). "
         f"Every other figure of this datasheet is taken at T = {first['period_ns']} ns.",

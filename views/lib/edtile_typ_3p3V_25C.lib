@@ -1,8 +1,13 @@
-/* written by build/venv/bin/python -m edtile.views.liberty --extracted build/extracted --lef views/lef --runs build/char/static --out build/lib */
+/* written by build/venv/bin/python -m edtile.views.liberty --extracted build/extracted --lef views/lef --gds build/gds --runs build/char/static --out build/lib */
 /* edtile static cells at typ_3p3V_25C: process tt, 3.3 V, 25 C.
-   Leakage is the DC power from every supply pin of the extracted netlist with the outputs open,
-   the greater of the operating points at the default gmin and at 1e-15 S, and 0 under
-   0.001 pW. The extracted netlists hold no NWell-to-substrate junction. */
+   Leakage is the DC power from every supply pin of the extracted netlist with the outputs open
+   and PC held at the power clock's peak of 3.3 V, where the tap's well junction leaks most.
+   The bench adds the NWell to substrate junction that extraction leaves out, the kit's dsub_2kv_mod
+   over every NWell region of the layout that holds a well tie, on the pin that the tie reaches.
+   A region without a tie floats in a lone cell and draws nothing from its pins. In a row it joins
+   the PC well, whose junction leaks through the PC pins of the taps and the power-clocked cells.
+   The figure is the greater of the operating points at gmin 1e-18 S and 1e-21 S,
+   and 0 under 0.001 pW. */
 library (edtile_typ_3p3V_25C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -33,8 +38,9 @@ library (edtile_typ_3p3V_25C) {
   voltage_map (PC, 3.3) ;
 
   cell (tie) {
+    /* NWell junction 5.4832 um2 on VDD, and 12.0218 um2 of NWell without a tie */
     area : 48.384 ;
-    cell_leakage_power : 0 ;
+    cell_leakage_power : 0.002263 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;
@@ -58,8 +64,9 @@ library (edtile_typ_3p3V_25C) {
   }
 
   cell (tap) {
+    /* NWell junction 5.6448 um2 on PC */
     area : 12.9024 ;
-    cell_leakage_power : 0 ;
+    cell_leakage_power : 0.002338 ;
     dont_touch : true ;
     dont_use : true ;
     pg_pin (PC) {
@@ -77,6 +84,7 @@ library (edtile_typ_3p3V_25C) {
   }
 
   cell (fill) {
+    /* 1.4112 um2 of NWell without a tie, so no junction leakage of its own */
     area : 3.2256 ;
     cell_leakage_power : 0 ;
     dont_touch : true ;
