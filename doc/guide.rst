@@ -127,7 +127,7 @@ The Verilog model of a PFAL cell captures its function on the rising PC and driv
 Characterisation
 ----------------
 
-``make char`` characterises the power-clocked cells on the netlists that ``signoff extract`` writes to ``build/extracted/``, never on the schematics, and writes the Liberty of the static cells. Each ngspice run is one deck in its own folder under ``build/char/``, on one thread, and the runner (``edtile/characterise/run.py``) keeps as many runs going as ``make`` is given cores. The list of runs is fixed: 48 decks of the power-clocked cells and 6 of the static cells. A missing netlist, an ngspice error or an output that cannot be read stops ``make char`` with the deck's path, and nothing is written to the table or the Liberty files. ``make views`` copies the results into ``views/tables/``, ``views/lib/`` and ``doc/datasheets/``, and the ``rebuilt`` check of the sign-off compares the committed table, Liberty files and datasheets with the ones that ``make char`` has just written.
+``make char`` characterises the power-clocked cells on the netlists that ``signoff extract`` writes to ``build/extracted/``, never on the schematics, and writes the Liberty of the static cells. Each ngspice run is one deck in its own folder under ``build/char/``, on one thread, and the runner (``edtile/characterise/run.py``) keeps as many runs going as ``make`` is given cores. The runs of the power-clocked cells go in rounds. The first round holds the switching and the constant run of each cell and corner at T = 100 ns, and each later round holds the next shorter period of every rate search that has not yet missed. The build of this commit runs 30 decks of the power-clocked cells in 7 rounds and 6 decks of the static cells. A missing netlist, an ngspice error or an output that cannot be read stops ``make char`` with the deck's path, and nothing is written to the table or the Liberty files. ``make views`` copies the results into ``views/tables/``, ``views/lib/`` and ``doc/datasheets/``, and the ``rebuilt`` check of the sign-off compares the committed table, Liberty files and datasheets with the ones that ``make char`` has just written.
 
 Each power-clocked cell (``python -m edtile.characterise.pfal``) sits on PC1 of the nominal four-phase clocks. Its inputs are shaped as outputs of a stage on PC0 by ``edtile/clocks.py``, valid through evaluate and 00 through every recover. It drives one extracted ``pfal_buf`` on PC2 and 2 fF of wiring on each output rail. The cell and its load have supplies of their own, so that the VDD figures are the cell's alone. ``pfal_buf`` runs six alternating words, and ``pfal_and2`` runs 17 words in which every input vector follows every other. Each cell also runs a constant word (A = 1, or AB = 11) for the peak current and the energy of a cell whose output does not change.
 
@@ -151,9 +151,9 @@ The table ``views/tables/pfal_cells.csv`` holds one row for each cell and corner
    * - input capacitance
      - the charge of each input rail's rising ramp over the amplitude, the largest over the judged words
    * - maximum rate
-     - 1 / T for the shortest T of 100, 50, 40, 30, 20, 15, 10, 7, 5, 3 and 2 ns at which that period and every longer one give the right rail within the stated swing on every word
+     - 1 / T for the shortest T of 100, 50, 40, 30, 20, 15, 10, 7, 5, 3 and 2 ns at which that period and every longer one give the right rail within the stated swing on every word. The search runs the periods longest first and stops at the first that misses, because the rate needs every longer period to pass
    * - PC load
-     - the charge that PC delivers per cycle, the extracted capacitance on PC, and the junction's charge from 0 V to the amplitude over the amplitude
+     - the charge that PC delivers per cycle in the switching run and in the constant run, the extracted capacitance on PC, and the junction's charge from 0 V to the amplitude over the amplitude
 
 The steady-state window is the last two periods of the alternating words and the last 16 periods of the covering words, whose last word equals the first, so that each window ends in the state it began in.
 
@@ -161,7 +161,7 @@ The energy rule follows the design review (findings F3 and F4). A power-clock ge
 
 The input sources stand for a stage on PC0, which would take back what they receive, so they are counted signed. The PC2 stage that the cell drives hands energy back to the cell through its gates, and the cell hands energy on to its inputs. In the run of ``pfal_buf`` at ``typ_3p3V_25C`` PC1 delivered 1.62 fJ per cycle, the load handed 6.55 fJ into Y and Y_N, and the input sources took 6.83 fJ back, which leaves 1.34 fJ of heat in the cell. In a long chain every stage both receives and hands on such energy, so the heat is the figure to use per cell. ``tests/test_char.py`` tests the rule on a VDD current whose net per cycle follows the data (+1.45, +0.04 and -1.48 fJ) and sums to nearly zero over the window, and on a cell that hands energy back to its input sources.
 
-The residue sets the maximum rate. At short ramps the falling rail cannot follow PC down through the PMOS, and the residue passes the stated 0.5 V before any word goes wrong. At ``typ_3p3V_25C`` both cells pass at 20 ns and miss at 15 ns (residue 0.506 V for ``pfal_buf``), so their maximum rate is 50 MHz. At ``slow_3p0V_125C`` they pass at 15 ns and miss at 10 ns, so the maximum rate there is 66.7 MHz.
+The residue sets the maximum rate. At short ramps the falling rail cannot follow PC down through the PMOS, and the residue passes the stated 0.5 V before any word goes wrong. At ``typ_3p3V_25C`` both cells pass at 20 ns and miss at 15 ns (residue 0.506 V for ``pfal_buf``), so their maximum rate is 50 MHz. At ``slow_3p0V_125C`` they pass at 15 ns and miss at 10 ns, so the maximum rate there is 66.7 MHz. The residue limit is absolute, and the slow corner's lower supply leaves a lower residue, so the slow corner is not the worst for rate. The rate of the library is the least over the corners, 50 MHz for both cells, set by ``typ_3p3V_25C``. The table's notes and the datasheets give it with the corner that sets it.
 
 Each kind of figure that the sign-off does not simulate again is compared once with a second calculation or simulation (``tests/test_char_crosscheck.py``):
 
@@ -189,9 +189,29 @@ Each kind of figure that the sign-off does not simulate again is compared once w
 
 The measurement code itself is also run on a plain RC driven by the same trapezoid, where peak, energy and latency are known exactly (``tests/test_measure.py``).
 
-The datasheets in ``doc/datasheets/`` give each power-clocked cell's function, ports, protocol, table at both corners, the load that it puts on its phase and a plot of one cycle. They are written from the table by ``python -m edtile.views.datasheet``.
+The datasheets in ``doc/datasheets/`` give each power-clocked cell's function, ports, protocol, table at both corners, the load that it puts on its phase, its maximum rate and a plot of one cycle. They are written from the table by ``python -m edtile.views.datasheet``, and the plot is drawn with matplotlib, with a fixed SVG hash salt and no date, so that a rebuilt plot equals the committed one.
 
-The Liberty files ``views/lib/edtile_typ_3p3V_25C.lib`` and ``views/lib/edtile_slow_3p0V_125C.lib`` hold ``tie``, ``tap`` and ``fill`` (``python -m edtile.views.liberty``). Areas come from the LEF, every power pin is a ``pg_pin``, and the tie's outputs have the constant functions "1" and "0". The tap's PC pin is a ``pg_pin`` of type ``nwell``, because it only biases the row's NWell. Leakage is the DC power of every supply pin of the extracted netlist with the outputs open, and it is 0 pW for all three cells at both corners (below 0.001 pW). The tie's transistors are both on with no voltage across them, and the extracted netlists hold no well junction. The power-clocked cells have no Liberty, because the specification gives Liberty to the static cells only. Their primary views are the Verilog model and the measured table.
+The load that a cell puts on its phase is the charge that PC delivers into it every cycle. It depends on the data, so the datasheet gives it for the switching input and for a constant word, each with its effective capacitance (the charge over the amplitude). The extracted wiring on PC and the NWell junction are the part that does not depend on the data. That part is already contained in the charge and must not be added to it. For ``pfal_buf`` at ``typ_3p3V_25C`` the charge is 35.3 fC per cycle (10.7 fF) on alternating words and 34.4 fC (10.4 fF) on a constant word, of which the wiring and the junction take 2.31 fF. A power-clock generator must deliver the sum of the charges of every cell on its phase.
+
+The Liberty files ``views/lib/edtile_typ_3p3V_25C.lib`` and ``views/lib/edtile_slow_3p0V_125C.lib`` hold ``tie``, ``tap`` and ``fill`` (``python -m edtile.views.liberty``). Areas come from the LEF, every power pin is a ``pg_pin``, and the tie's outputs have the constant functions "1" and "0". The tap's PC pin is a ``pg_pin`` of type ``nwell``, because it only biases the row's NWell. Leakage is the DC power of every supply pin of the extracted netlist with the outputs open and PC held at the power clock's peak, where the tap's well junction leaks most. The tie's transistors are both on with no voltage across them, so the leakage is that of the NWell junction, which extraction leaves out. The bench adds it as the characterisation does, as the kit's ``dsub_2kv_mod`` over every NWell region of the layout that holds a well tie, on the pin that the tie reaches (the tie's VDD island of 5.48 um2 on VDD, the tap's well of 5.64 um2 on PC). An NWell region without a tie floats in a lone cell and draws nothing from its pins. In a row it joins the PC well, whose junction leaks through the PC pins of the taps and the power-clocked cells. At ngspice's default gmin (1e-12 S) the solver's own shunt across the junction carries 3.3 pA at 3.3 V, more than the junction itself at 25 C, so the bench solves at gmin 1e-18 S and 1e-21 S and fails when the two disagree by more than 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - ``typ_3p3V_25C`` (pW)
+     - ``slow_3p0V_125C`` (pW)
+   * - ``tie``
+     - 0.00226
+     - 252.5
+   * - ``tap``
+     - 0.00234
+     - 259.9
+   * - ``fill``
+     - 0
+     - 0
+
+``tests/test_liberty.py`` compares the written figures of ``tie`` and ``tap`` at both corners with a hand calculation from the kit's diode card (IS = 1.7e-16 A per um2, N = 1, XTI = 3, EG = 1.11 eV, TNOM = 27 C), which scales the saturation current to the corner's temperature and multiplies it by the area and the reverse bias. They agree within 0.5 % (``pytest tests/test_liberty.py`` at commit 5a497a2, which asserts agreement within 2 %). The power-clocked cells have no Liberty, because the specification gives Liberty to the static cells only. Their primary views are the Verilog model and the measured table.
 
 Blocks
 ------
@@ -226,7 +246,9 @@ OpenROAD reads the tiler's DEF, takes the routing tracks from the technology LEF
 
 ``pal_chain4`` measures 23.04 x 57.12 um, with 8 rows of 34 sites. It holds 104 instances (9 PFAL cells, the tie, 16 taps and 78 fill cells) and 25 PC via stacks, and the router left no violation (Sign-off notes, section Routed block pal_chain4, which also gives its sign-off results).
 
-The tap check (``make taps``, or ``python -m edtile.tile.taps DEF LEF...``) reads the placed DEF and the cell LEFs. It flags every row that does not start and end with a tap or has two taps more than 30 um apart, and every cell with a point farther than the kit's latch-up distance (20 um, LU.a and LU.b) from the nearest tap centre of its own row. It ends with ``tap check failed`` and exits 1 when it finds anything.
+The tap check (``make taps``, or ``python -m edtile.tile.taps DEF LEF...``) reads the placed DEF and the cell LEFs with KLayout's LEF/DEF reader, which the merge's placement check also uses. It checks the project's tap policy. It flags every row that does not start and end with a tap or has two taps more than 30 um apart, centre to centre, and every cell off the row grid, in the wrong orientation for its row, or overlapping another. It ends with ``tap check failed`` and exits 1 when it finds anything, and exits 2 when it cannot read its inputs. The kit's latch-up distance (LU.a and LU.b, 20 um) is a DRC rule, which the sign-off judges on the routed GDS, so the tap check does not judge it again.
+
+KLayout's DEF reader does not read ROW statements, so the rows are taken from the template, one row height apart from the lowest cell and flipped N, FS, N, FS, and a row's ends are its outermost cells. A row that stops short of the end that its ROW statement gives, and a component that is UNPLACED, which the reader drops without a warning, are therefore not seen. Both stand as listed misses in ``tests/test_taps.py``. The tiler writes every row to the length of the longest and places every component.
 
 Studies
 -------

@@ -101,12 +101,12 @@ Liberty of the static cells
            fail pfal_buf/typ_3p3V_25C/present: pfal_buf is not in the lib of corner typ_3p3V_25C
            (the same for pfal_buf at slow_3p0V_125C and for pfal_and2 at both corners)
 
-Every item of ``tie``, ``tap`` and ``fill`` passed in ``liberty`` at both corners (pins, area, tables, senses, complete), and OpenSTA and Yosys read both files without a complaint. ``arcs`` has no item for the static cells. The tie has no input and so no arc, and ``tap`` and ``fill`` are judged by their isolation benches. The leakage in the Liberty files is therefore checked only by ``tests/test_liberty.py``, which compares the bench's figure for one off HV NMOS at the tie's size with a separate operating point of the transistor (ratio 1.0002). The eight items of the power-clocked cells stand on the pending list with reasons that start with ``tool:``, because the sign-off asks Liberty of every row cell with outputs. The four-phase logic check on the extracted netlists and the measured table ``views/tables/pfal_cells.csv`` stand in.
+Every item of ``tie``, ``tap`` and ``fill`` passed in ``liberty`` at both corners (pins, area, tables, senses, complete), and OpenSTA and Yosys read both files without a complaint. ``arcs`` has no item for the static cells. The tie has no input and so no arc, and ``tap`` and ``fill`` are judged by their isolation benches. The leakage in the Liberty files is therefore checked only by ``tests/test_liberty.py``. It compares the bench's transistor figure for one off HV NMOS at the tie's size with a separate operating point of the transistor, and the written leakage of ``tie`` and ``tap``, which is that of their NWell junctions, with a hand calculation from the kit's ``dsub_2kv_mod`` card at each corner's temperature (within 2 %, edtile user guide, section Characterisation). The eight items of the power-clocked cells stand on the pending list with reasons that start with ``tool:``, because the sign-off asks Liberty of every row cell with outputs. The four-phase logic check on the extracted netlists and the measured table ``views/tables/pfal_cells.csv`` stand in.
 
 Planted faults of the characterised views
 -----------------------------------------
 
-Two planted faults show that the ``rebuilt`` check catches a characterisation or a Liberty writer that has changed since the views were committed. ``liberty_area`` (``tests/faults/liberty_area.patch``) makes the Liberty writer take the width squared as the area, and ``char_wire_load`` (``tests/faults/char_wire_load.patch``) loads each output rail of the characterisation bench with 1 fF of wiring in place of the stated 2 fF. Each entry rebuilds only what its patch touches. ``signoff run signoff/edtile.toml --only faults -v`` on the work tree of commit e650d76 with these two entries added (8 of 9 entries caught in 160 s on 6 cores, the miss being ``wrong_phase_strap_function``) reported:
+Two planted faults show that the ``rebuilt`` check catches a characterisation or a Liberty writer that has changed since the views were committed. ``liberty_area`` (``tests/faults/liberty_area.patch``) makes the Liberty writer take the width squared as the area, and ``char_wire_load`` (``tests/faults/char_wire_load.patch``) halves the wiring capacitors that the characterisation deck draws on each rail, while the table's notes still state 2 fF, so that only the measured figures can differ. Each entry rebuilds only what its patch touches. ``char_wire_load`` characterises ``pfal_buf`` alone (``--cells pfal_buf``, 17 decks under the fault), keeps the other cell's rows of the built table, and names the table as the item that must fail (``rebuilt:views/tables/pfal_cells.csv``), following design review finding G3. Under the fault the rate of ``pfal_buf`` rises to 66.7 MHz at ``typ_3p3V_25C`` and its PC energy falls from 1.62 to 1.29 fJ, while the rows of ``pfal_and2`` are unchanged (a run of the command in a copy of the project with and without the patch). The entry ``and2_cross_cut`` names ``logic:pfal_and2`` in place of all of ``logic`` for the same reason. The whole ``signoff run signoff/edtile.toml`` on the work tree of commit bbf5127 (8 cores, 8 of 9 entries caught, ``faults`` 54 s against 92 s with the entries of commit a5c366b) reported:
 
 .. code-block:: text
 
@@ -114,6 +114,7 @@ Two planted faults show that the ``rebuilt`` check catches a characterisation or
         build/lib/edtile_slow_3p0V_125C.lib: tie/area (48.384 against 51.84), tap/area (12.9024 against 3.6864),
         fill/area (3.2256 against 0.2304)
    pass char_wire_load: caught by rebuilt:views/tables/pfal_cells.csv: differs from build/tables/pfal_cells.csv
+   pass and2_cross_cut: caught by logic:pfal_and2/typ_3p3V_25C/verilog/Y: 7 of 7 steps differ
 
 Routed block pal_chain4
 -----------------------
