@@ -596,7 +596,7 @@ def test_junction_from_its_card():
     (("vj = 0.4547", "vj = 0"), "figures this bench does not expect"),
     (("cj = 99.77E-018", "cj = 0"), "figures this bench does not expect"),
     (("cj = 99.77E-018", "cj = 99.77x"), "not a SPICE number: '99.77x'"),
-    (("cj = 99.77E-018", "cjo_missing = 1"), "not a SPICE number: ''"),
+    (("cj = 99.77E-018", "cjo_missing = 1"), "gives no cj"),
     (("vj = 0.4547", "vj = {vdio}"), "not a SPICE number"),
     (("m = 0.42", "m = 0.42 cjsw = 1e-18x"), "not a SPICE number"),
 ])

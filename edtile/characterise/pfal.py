@@ -102,8 +102,8 @@ class Junction:
         return self.cj * area * self.vj * ((1 + voltage / self.vj) ** (1 - self.m) - 1) / (1 - self.m)
 
 
-def read_junction(path=None):
-    """The kit's plain NWell to substrate junction from its model card."""
+def read_well_card(path=None):
+    """The figures of the kit's NWell junction card by lower-case name, every one a number."""
     path = Path(path) if path else ngspice.kit_path() / WELL_MODEL_FILE
     if not path.is_file():
         raise CharacterisationError(f"{path}: the kit's diode models are missing")
@@ -111,16 +111,29 @@ def read_junction(path=None):
                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not card:
         raise CharacterisationError(f"{path}: no model {WELL_MODEL}")
-    values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", card[1])}
-    try:
-        cj = spice_number(values.get("cj", values.get("cj0", "")))
-        vj = spice_number(values.get("vj", "1"))
-        m = spice_number(values.get("m", "0.5"))
-        sidewall = spice_number(values.get("cjsw", "0"))
-    except ValueError as error:
-        raise CharacterisationError(f"{path}: {WELL_MODEL}: {error}") from None
-    if not (cj > 0 and vj > 0 and 0 < m < 1) or sidewall != 0:
-        raise CharacterisationError(f"{path}: {WELL_MODEL} has figures this bench does not expect: {values}")
+    text = re.sub(r"\n\s*\+", " ", card[1])
+    figures = {}
+    for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", text):
+        try:
+            figures[key.lower()] = spice_number(value)
+        except ValueError as error:
+            raise CharacterisationError(f"{path}: {WELL_MODEL}: {key}: {error}") from None
+    leftover = re.sub(r"(\w+)\s*=\s*(\S+)", "", text).strip()
+    if leftover:
+        raise CharacterisationError(f"{path}: {WELL_MODEL}: garbled card near {leftover[:40]!r}")
+    return figures
+
+
+def read_junction(path=None):
+    """The kit's plain NWell to substrate junction from its model card."""
+    figures = read_well_card(path)
+    if "cj" not in figures and "cj0" not in figures:
+        raise CharacterisationError(f"{path}: {WELL_MODEL} gives no cj")
+    cj = figures.get("cj", figures.get("cj0"))
+    vj = figures.get("vj", 1.0)
+    m = figures.get("m", 0.5)
+    if not (cj > 0 and vj > 0 and 0 < m < 1) or figures.get("cjsw", 0) != 0:
+        raise CharacterisationError(f"{path}: {WELL_MODEL} has figures this bench does not expect: {figures}")
     return Junction(cj, vj, m)
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 from edtile.characterise import ngspice
 from edtile.characterise.corners import read_corners
 from edtile.characterise.extracted import NetlistError, read_netlist, spice_number
+from edtile.characterise import pfal
 from edtile.characterise.pfal import WELL_MODEL, WELL_MODEL_FILE
 from edtile.characterise.run import Run, RunError, run_all
 from edtile.template import LAYERS
@@ -217,23 +218,10 @@ def read_wells(name, gds, netlist, pins):
 
 def read_well_model(path=None):
     """The figures of the kit's NWell junction card, which must all be numbers and give IS at level 1."""
-    path = Path(path) if path else ngspice.kit_path() / WELL_MODEL_FILE
-    if not path.is_file():
-        raise LibertyError(f"{path}: the kit's diode models are missing")
-    card = re.search(rf"^\.model\s+{WELL_MODEL}\s+d\s*\((.*?)\)", path.read_text(errors="replace"),
-                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not card:
-        raise LibertyError(f"{path}: no model {WELL_MODEL}")
-    text = re.sub(r"\n\s*\+", " ", card[1])
-    figures = {}
-    for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", text):
-        try:
-            figures[key.lower()] = spice_number(value)
-        except ValueError as error:
-            raise LibertyError(f"{path}: {WELL_MODEL}: {key}: {error}") from None
-    leftover = re.sub(r"(\w+)\s*=\s*(\S+)", "", text).strip()
-    if leftover:
-        raise LibertyError(f"{path}: {WELL_MODEL}: garbled card near {leftover[:40]!r}")
+    try:
+        figures = pfal.read_well_card(path)
+    except pfal.CharacterisationError as error:
+        raise LibertyError(str(error)) from None
 
     # ngspice would take IS as 1e-14 A if it were left out. Only level 1, where area= is a plain
     # factor of IS, has been compared with a hand calculation.
