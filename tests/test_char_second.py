@@ -8,6 +8,7 @@ import pytest
 
 from edtile.characterise import ngspice, pfal
 from edtile.characterise.run import Run, run_all
+from edtile.clocks import pwl
 
 DECK = pfal.ROOT / "tests" / "cases" / "char_second" / "pfal_buf_typ.cir"
 EXTRACTED = pfal.ROOT / "build" / "extracted"
@@ -62,6 +63,20 @@ def strip_wiring(deck):
     return "\n".join(kept) + "\n"
 
 
+def clock_on_input_phase(deck, case):
+    """The characterisation's deck with the cell's power clock on phase 0, so that PC1 rises with the inputs.
+
+    Fails unless it finds the deck's PC1 card on phase 1 exactly once.
+    """
+    cycles = len(pfal.input_words(case))
+    card = f"VPC1 pc1 0 {pwl(case.clocks.clock(pfal.DUT_PHASE, cycles))}\n"
+    found = deck.count(card)
+    if found != 1:
+        raise AssertionError(f"expected the PC1 card on phase {pfal.DUT_PHASE} once in the deck, "
+                             f"found it {found} times")
+    return deck.replace(card, f"VPC1 pc1 0 {pwl(case.clocks.clock(0, cycles))}\n")
+
+
 @pytest.fixture
 def show(capsys):
     """Write lines to the terminal past pytest's capture, so that the log carries the compared values."""
@@ -87,12 +102,15 @@ def typical(characterisation):
 
 @pytest.fixture(scope="module")
 def figures(characterisation, typical, tmp_path_factory):
-    """The characterisation's deck of pfal_buf at typ_3p3V_25C, the same without wiring, and the separate deck."""
+    """The characterisation's deck of pfal_buf at typ_3p3V_25C, the same without wiring or with PC1 on phase 0,
+    and the separate deck."""
     folder = tmp_path_factory.mktemp("second")
     case = pfal.Case("pfal_buf", typical, "alternating")
     true = characterisation.run_of(case, folder=folder / "characterisation")
     stripped = dataclasses.replace(true, label=f"{case.label} without wiring", folder=folder / "stripped",
                                    deck=strip_wiring(true.deck))
+    early = dataclasses.replace(true, label=f"{case.label} with PC1 on phase 0", folder=folder / "early_clock",
+                                deck=clock_on_input_phase(true.deck, case))
     netlist = EXTRACTED / "pfal_buf.spice"
     if not netlist.is_file():
         raise AssertionError(f"{netlist}: extracted netlist is missing")
@@ -100,8 +118,8 @@ def figures(characterisation, typical, tmp_path_factory):
     second = Run("separate deck", folder / "separate", DECK.read_text(), outputs=(OUTPUT,),
                  read=lambda paths: ngspice.read_figures(paths[0], names),
                  files={netlist.name: netlist.read_text()})
-    results = run_all([true, stripped, second], 2, title="second figures of pfal_buf")
-    return dict(zip(("true", "stripped", "second"), results))
+    results = run_all([true, stripped, early, second], 2, title="second figures of pfal_buf")
+    return dict(zip(("true", "stripped", "early_clock", "second"), results))
 
 
 def test_the_separate_deck_states_the_characterised_corner_ports_and_well(characterisation, typical):
@@ -138,6 +156,20 @@ def test_the_deck_without_wiring_misses_the_input_capacitance(figures):
     _, misses = compare(figures["stripped"], figures["second"])
     missed = {miss.split(":")[0] for miss in misses}
     assert {"cin_a_ff", "cin_a_n_ff"} <= missed
+
+
+# With PC1 rising beside the input, the input transistor's PC terminal and then Y follow its gate up, so its
+# channel hardly inverts and the A to PC coupling sees no change of voltage, and the input capacitance falls.
+# The PMOS latch then settles on the residue left on Y, so in every A_N word X5 fights X1 and PC carries
+# about 170 uA through hold; the charge and energy miss by far more than the capacitance.
+def test_the_deck_with_pc1_on_the_input_phase_misses_the_input_capacitance(figures, show):
+    rows, misses = compare(figures["early_clock"], figures["second"])
+    for name, figure, second, ratio in rows:
+        show(f"pfal_buf typ_3p3V_25C with PC1 on phase 0 {name}: characterisation {figure:.4g}, separate deck "
+             f"{second:.4g}, ratio {ratio:.4f}")
+    missed = {miss.split(":")[0] for miss in misses}
+    assert {"cin_a_ff", "cin_a_n_ff"} <= missed
+    assert all(ratio < 1 for name, _, _, ratio in rows if name.startswith("cin_"))
 
 
 # the comparison itself
@@ -189,3 +221,14 @@ def test_stripping_fails_on_a_deck_without_four_wiring_capacitors():
     assert strip_wiring(deck) == "* title\n.end\n"
     with pytest.raises(AssertionError, match="found 3"):
         strip_wiring(deck.replace("CWZ_N z_n 0 2e-15\n", ""))
+
+
+def test_the_clock_fault_fails_on_a_deck_without_its_pc1_card(typical):
+    case = pfal.Case("pfal_buf", typical, "alternating")
+    cycles = len(pfal.input_words(case))
+    card = f"VPC1 pc1 0 {pwl(case.clocks.clock(pfal.DUT_PHASE, cycles))}\n"
+    deck = f"* title\n{card}.end\n"
+    assert clock_on_input_phase(deck, case) == f"* title\nVPC1 pc1 0 {pwl(case.clocks.clock(0, cycles))}\n.end\n"
+    for wrong, found in (("* title\n.end\n", 0), (deck + card, 2)):
+        with pytest.raises(AssertionError, match=f"found it {found} times"):
+            clock_on_input_phase(wrong, case)
