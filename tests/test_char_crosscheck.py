@@ -24,19 +24,6 @@ def ratio_text(figure, second, floor=0.0):
     return f"{figure / second:.4f}" if abs(second) > floor else f"undefined, within {floor:g} of 0"
 
 
-@pytest.fixture
-def show(capsys):
-    """Write lines to the terminal past pytest's capture, so that the log carries the compared values."""
-    started = []
-
-    # start a test's first line on its own, after the progress letters
-    def write(line):
-        with capsys.disabled():
-            print(("" if started else "\n") + line, flush=True)
-        started.append(line)
-    return write
-
-
 @pytest.fixture(scope="module")
 def characterisation():
     return pfal.Characterisation(pfal.ROOT / "build" / "extracted", pfal.ROOT / "build" / "gds",

@@ -77,19 +77,6 @@ def clock_on_input_phase(deck, case):
     return deck.replace(card, f"VPC1 pc1 0 {pwl(case.clocks.clock(0, cycles))}\n")
 
 
-@pytest.fixture
-def show(capsys):
-    """Write lines to the terminal past pytest's capture, so that the log carries the compared values."""
-    started = []
-
-    # start a test's first line on its own, after the progress letters
-    def write(line):
-        with capsys.disabled():
-            print(("" if started else "\n") + line, flush=True)
-        started.append(line)
-    return write
-
-
 @pytest.fixture(scope="module")
 def characterisation(tmp_path_factory):
     return pfal.Characterisation(EXTRACTED, pfal.ROOT / "build" / "gds", tmp_path_factory.mktemp("char"), 1)
