@@ -29,7 +29,7 @@ Findings of the first review
      - The peak-current hand check C V / T_ramp was off by 9 to 50 times on a cell whose peak is set by a latch short-circuit.
      - medium
      - Each measurement is checked on a plain RC driven by the same trapezoid, where the answer is exact. On a cell, C is the charge delivered in evaluate over V.
-     - ``tests/test_measure.py`` (peak, energy and latency on the RC). ``tests/test_char_crosscheck.py`` compares the characterisation's peak, RMS current, energies, latency and levels of the extracted ``pfal_buf`` with ngspice's own ``meas`` at a five times finer step (edtile user guide, section Characterisation). The peak against the PC charge of a cycle over the ramp time is 1.501, just over that test's bound of 1.5, and stays as a listed miss (``roadmap:test:peak_hand_check_extracted``).
+     - ``tests/test_measure.py`` (peak, energy and latency on the RC). ``tests/test_char_crosscheck.py`` compares the characterisation's peak, RMS current, energies, latency and levels of the extracted ``pfal_buf`` with ngspice's own ``meas`` at a five times finer step (edtile user guide, section Characterisation). The peak against the PC charge of a cycle over the ramp time is 1.501, just over that test's bound of 1.5, and stays as a listed miss (``roadmap:test:peak_hand_check_extracted``). ``tests/test_char_second.py`` compares the PC charge, the PC energy and the input capacitance of ``pfal_buf`` with a separately written deck, and shows that comparison failing when the characterisation deck loses its output wiring (charge and energy) or runs its PC1 on the inputs' phase (input capacitance).
    * - R4
      - The dcdb output turned on the NMOS of the XNOR that it drove.
      - high

@@ -163,14 +163,23 @@ The input sources stand for a stage on PC0, which would take back what they rece
 
 The residue sets the maximum rate. At short ramps the falling rail cannot follow PC down through the PMOS, and the residue passes the stated 0.5 V before any word goes wrong. At ``typ_3p3V_25C`` both cells pass at 20 ns and miss at 15 ns (residue 0.506 V for ``pfal_buf``), so their maximum rate is 50 MHz. At ``slow_3p0V_125C`` they pass at 15 ns and miss at 10 ns, so the maximum rate there is 66.7 MHz. The residue limit is absolute, and the slow corner's lower supply leaves a lower residue, so the slow corner is not the worst for rate. The rate of the library is the least over the corners, 50 MHz for both cells, set by ``typ_3p3V_25C``. The table's notes and the datasheets give it with the corner that sets it.
 
-Each kind of figure that the sign-off does not simulate again is compared once with a second calculation or simulation (``tests/test_char_crosscheck.py``):
+Each kind of figure that the sign-off does not simulate again is compared once with a second calculation or simulation (``tests/test_char_crosscheck.py`` and ``tests/test_char_second.py``). Both files print every compared pair and its ratio past pytest's capture, so the log of every ``make test`` carries them. The agreement below is that of ``pytest tests/test_char_crosscheck.py tests/test_char_second.py`` at commit ef2ce15.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Compared with
-     - Agreement in the last run
+     - Agreement at commit ef2ce15
+   * - PC charge, PC energy and input capacitance
+     - a separately written deck (``tests/cases/char_second/pfal_buf_typ.cir``) with its own clocks, inputs, ammeters, time step and window and the loads that the table's notes state, measured by ngspice's own ``meas``
+     - 1.0000 (charge), 1.0055 (energy), 1.0000 (both input pins), within bounds of 2 %, 5 % and 2 %
+   * - the same, with the characterisation deck's 2 fF of output wiring removed
+     - the separate deck
+     - 0.81 (charge) and 0.61 (energy), both outside their bounds. The input capacitance stays at 0.9975, because PC1 is at 0 V while an input rises, and stands as a listed miss
+   * - the same, with the characterisation deck's PC1 on phase 0
+     - the separate deck
+     - 0.32 and 0.63 for the input capacitance of A and A_N, outside the bound
    * - peak and RMS current, energies, PC charge, latency, levels
      - the table's run of ``pfal_buf`` at ``typ_3p3V_25C`` against ngspice's own ``meas`` on a run at a five times finer step
      - within 1.4 % (heat), 1.1 % (PC energy) and 0.2 % or better for the rest
@@ -186,6 +195,8 @@ Each kind of figure that the sign-off does not simulate again is compared once w
    * - well junction charge
      - a one-ramp ngspice run of the diode alone
      - within 0.3 %
+
+The comparison with ngspice's ``meas`` at a finer step reruns the characterisation's own deck, so a wrong load, timing or sign that the deck and the measurement share would pass it. The separate deck shares none of them, and its comparison is shown to fail on a deck without its wiring and on a deck whose PC1 runs on the inputs' phase.
 
 The measurement code itself is also run on a plain RC driven by the same trapezoid, where peak, energy and latency are known exactly (``tests/test_measure.py``).
 
