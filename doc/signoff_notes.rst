@@ -189,7 +189,7 @@ The two rows of a pair share one NWell, and the well is on the power clock throu
 Time of the CI stages
 ---------------------
 
-``.ci/run`` prints the time of every stage (Design review of the edtile plan, finding R10). The CI budget of the specification is for a two-core machine. Both runs below were made on a fresh clone of the repository (``git clone``, then ``HOME=/nonexistent CI=true bash .ci/run``) on an 8-core machine of the project, pinned to cores 0 and 1 with ``taskset -c 0,1``, so ``nproc`` gave 2 to the characterisation, the study, OpenROAD and ``signoff``. During the run of commit 397e2bc the other cores ran only short pytest runs of the tiler, and during the run of commit 151a2a2 they ran one ``signoff run --only faults`` of the work tree and pytest runs, pinned to cores 2 to 7.
+``.ci/run`` prints the time of every stage (Design review of the edtile plan, finding R10). The CI budget of the specification is for a two-core machine. The runs below were made on a fresh clone of the repository (``git clone``, then ``HOME=/nonexistent CI=true bash .ci/run``) on an 8-core machine of the project, pinned to cores 0 and 1 with ``taskset -c 0,1``, so ``nproc`` gave 2 to the characterisation, the study, OpenROAD and ``signoff``. During the run of commit 397e2bc the other cores ran only short pytest runs of the tiler, during the run of commit 151a2a2 they ran one ``signoff run --only faults`` of the work tree and pytest runs, pinned to cores 2 to 7, and during the run of commit 05c2e26 they ran nothing of the project.
 
 .. list-table::
    :header-rows: 1
@@ -197,46 +197,57 @@ Time of the CI stages
    * - Stage
      - Commit 397e2bc (s)
      - Commit 151a2a2 (s)
-     - Counted by, at commit 151a2a2
+     - Commit 05c2e26 (s)
+     - Counted by, at commit 05c2e26
    * - packages
+     - 0
      - 0
      - 0
      - system packages, all present
    * - venv
      - 43
      - 41
+     - 31
      - 33 pinned packages from the registry
    * - cells
      - 6
      - 4
+     - 3
      - 5 cells, their LEF and the 2 generated benches
    * - extract
      - 6
      - 7
+     - 5
      - 5 cells
    * - char
      - (no stage)
      - 109
-     - 48 ngspice runs of the power-clocked cells and 6 of the static cells, with the cells and extraction made again
+     - 61
+     - 30 ngspice runs of the power-clocked cells in 7 rounds (48 before the rate search stopped at its first miss) and 6 of the static cells, with the cells and extraction made again
    * - macro
      - 4
      - 3
+     - 2
      - one OpenROAD run of ``pal_chain4``, with the tiler, the tap check and the merge
    * - studies
      - 51
      - 44
+     - 35
      - 30 ngspice runs of the schematic study
    * - signoff
      - 261
      - 347
-     - every check, 9 planted-fault entries, 4 of which route the block again and one of which characterises the cells again
+     - 140
+     - every check, 9 planted-fault entries, 4 of which route the block again, one of which characterises ``pfal_buf`` again and one of which runs the logic of ``pfal_and2`` alone
    * - test
      - 17
      - 58
-     - 507 tests and 2 expected failures, with the ngspice runs of the second measurements of the characterisation and the study
+     - 50
+     - 631 tests and 7 expected failures, with the ngspice runs of the second measurements of the characterisation and the study
    * - total
      - 388
      - 613
+     - 327
      -
 
-On two cores the whole run took 10.2 minutes of the 60 that the specification allows. Characterisation took 109 s of its budget of 10 minutes. The two new planted faults made the ``faults`` check take 256 s, against 128 s with the seven entries of commit e650d76 in an otherwise equal two-core run. ``signoff`` runs checks side by side, so its check times overlap.
+On two cores the whole run of commit 05c2e26 took 5.5 minutes of the 60 that the specification allows. Characterisation took 61 s of its budget of 10 minutes. The ``faults`` check took 69 s, against 256 s in the run of commit 151a2a2, where ``char_wire_load`` characterised every cell with every period of the rate search and ``and2_cross_cut`` ran the whole logic check. ``signoff`` runs checks side by side, so its check times overlap. The run of commit 151a2a2 shared the machine with another sign-off run, so part of its difference comes from load, not from the narrowed faults.
