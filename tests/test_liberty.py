@@ -379,7 +379,7 @@ def gds_without_nwell(folder):
     (("tie", "tie_unknown_model.spice"), None, None, "ngspice exited"),
     (None, None, lambda folder: (folder / "tie.gds").unlink(), "layout of tie is missing"),
     (None, None, garbled_gds, "not readable as GDS"),
-    (None, None, renamed_gds, "top cells nokit_tie, expected tie alone"),
+    (None, None, renamed_gds, "top cell nokit_tie, expected tie"),
     (None, None, gds_without_nwell, "tie.gds: no NWell"),
 ])
 def test_a_bad_input_stops_the_build_and_writes_nothing(tmp_path, capsys, netlist, lef, layout, says):

@@ -62,8 +62,8 @@ class Well:
     perimeter: float
 
 
-def read_well(path):
-    """Area and perimeter of the merged NWell in a cell's GDS."""
+def read_layout(path):
+    """A cell's GDS and its one top cell."""
     import klayout.db as db
 
     path = Path(path)
@@ -77,10 +77,18 @@ def read_well(path):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CharacterisationError(f"{path}: {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+def read_well(path):
+    """Area and perimeter of the merged NWell in a cell's GDS."""
+    import klayout.db as db
+
+    layout, top = read_layout(path)
     layer = layout.find_layer(*LAYERS["NWell"])
     if layer is None:
         raise CharacterisationError(f"{path}: no NWell")
-    region = db.Region(tops[0].begin_shapes_rec(layer)).merged()
+    region = db.Region(top.begin_shapes_rec(layer)).merged()
     if region.is_empty():
         raise CharacterisationError(f"{path}: no NWell")
     return Well(round(region.area() * layout.dbu ** 2, 4), round(region.perimeter() * layout.dbu, 4))

@@ -175,18 +175,16 @@ def read_wells(name, gds, netlist, pins):
     path = Path(gds) / f"{name}.gds"
     if not path.is_file():
         raise LibertyError(f"{path}: layout of {name} is missing")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LibertyError(f"{path}: not readable as GDS: {error}") from None
-    tops = layout.top_cells()
-    if [top.name for top in tops] != [name]:
-        raise LibertyError(f"{path}: top cells {' '.join(top.name for top in tops) or 'none'}, expected {name} alone")
+        layout, top = pfal.read_layout(path)
+    except pfal.CharacterisationError as error:
+        raise LibertyError(str(error)) from None
+    if top.name != name:
+        raise LibertyError(f"{path}: top cell {top.name}, expected {name}")
 
     def region(layer):
         index = layout.find_layer(*LAYERS[layer])
-        return db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index)).merged()
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
 
     nwell = region("NWell")
     if nwell.is_empty():
