@@ -56,10 +56,15 @@ class CharacterisationError(RuntimeError):
 
 @dataclass(frozen=True)
 class Well:
-    """The drawn NWell of a cell, in um2 and um."""
+    """A drawn NWell of a cell, in um2 and um, and the net of its tie where one is known."""
 
     area: float
     perimeter: float
+    net: str | None = None
+
+    @classmethod
+    def of(cls, region, dbu, net=None):
+        return cls(round(region.area() * dbu ** 2, 4), round(region.perimeter() * dbu, 4), net)
 
 
 def read_layout(path):
@@ -91,7 +96,7 @@ def read_well(path):
     region = db.Region(top.begin_shapes_rec(layer)).merged()
     if region.is_empty():
         raise CharacterisationError(f"{path}: no NWell")
-    return Well(round(region.area() * layout.dbu ** 2, 4), round(region.perimeter() * layout.dbu, 4))
+    return Well.of(region, layout.dbu)
 
 
 @dataclass(frozen=True)

@@ -7,12 +7,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from edtile.tile.taps import TapError, read_placement
+from edtile.tile.taps import NAME_PROPERTY, TapError, read_placement
 
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
 BOUNDARY = (189, 4)
-NAME_PROPERTY = "name"
 
 
 class MergeError(RuntimeError):

@@ -66,15 +66,6 @@ class LibertyError(ValueError):
 
 
 @dataclass(frozen=True)
-class Well:
-    """One merged NWell region of a cell's layout, in um2 and um, and the supply pin of its tie."""
-
-    area: float
-    perimeter: float
-    net: str | None
-
-
-@dataclass(frozen=True)
 class Pin:
     name: str
     use: str
@@ -209,8 +200,7 @@ def read_wells(name, gds, netlist, pins):
     wells = []
     for polygon in sorted(nwell.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):
         tied = not db.Region(polygon).interacting(ties).is_empty()
-        wells.append(Well(round(polygon.area() * layout.dbu ** 2, 4), round(polygon.perimeter() * layout.dbu, 4),
-                          net if tied else None))
+        wells.append(pfal.Well.of(polygon, layout.dbu, net if tied else None))
     return tuple(wells)
 
 
