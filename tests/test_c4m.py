@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from edtile.layout import c4m
+from edtile.layout import c4m, canvas
 from edtile.template import DEVICE_WIDTHS, LAYERS, PAL3V3
 
 CASES = Path(__file__).parent / "cases"
@@ -155,7 +155,7 @@ def test_series_pair_of_unequal_widths_folds_alike(tmp_path, near, far):
 
 @pytest.mark.parametrize("one,two", [("XF1", "XF2"), ("XF2", "XF1")])
 def test_function_nmos_folds_just_past_one_finger(tmp_path, one, two):
-    most = c4m.FINGER_MAX / 1000
+    most = canvas.FINGER_MAX / 1000
     print(f"{one} at {most:g} um, {two} at {most + 0.005:g} um")
     plan = c4m.plan_for("pfal_buf", variant(tmp_path, "pfal_buf", **{one: most, two: round(most + 0.005, 3)}))
     gates = [gate.device.name for gate, *_ in plan.transistors]
@@ -170,7 +170,7 @@ def test_series_pair_too_unequal_to_fold_fails(tmp_path):
 @pytest.mark.parametrize("p1,p2", [(0.3, 1.2), (1.2, 0.3)])
 def test_shared_column_takes_the_shorter_gate(tmp_path, p1, p2):
     plan = c4m.plan_for("pfal_buf", variant(tmp_path, "pfal_buf", XP1=p1, XP2=p2))
-    strips = [box for net, kind, box in plan.actives if net == "PC" and kind == "p" and box[2] - box[0] == c4m.STRIP]
+    strips = [box for net, kind, box in plan.actives if net == "PC" and kind == "p" and box[2] - box[0] == canvas.STRIP]
     assert len(strips) == 1 and strips[0][3] - strips[0][1] == nm(min(p1, p2))
 
 
