@@ -11,6 +11,8 @@ from edtile.template import DEVICE_WIDTHS, LAYERS, PAL3V3
 
 CASES = Path(__file__).parent / "cases"
 SUPPLIES = {"PC", "VDD", "VSS"}
+# the cells whose layouts these tests check; test_c4m_crossing.py and test_c4m_spare.py hold the others
+FIRST = ("pfal_buf", "pfal_and2", "tap", "tie", "fill")
 VIA_X, VIA_Y = 105, 145  # half the Metal1 a Via1 needs, across and along a pad
 
 
@@ -53,7 +55,7 @@ def pins(layout):
 def drawn(tmp_path_factory):
     out = tmp_path_factory.mktemp("c4m")
     cells = {}
-    for cell in c4m.CELLS:
+    for cell in FIRST:
         for case in ("built", "case"):
             schematic = None if case == "built" else CASES / f"c4m_{cell}.spice"
             folder = out / case
@@ -112,7 +114,7 @@ def test_each_signal_pin_crosses_a_metal2_track(drawn):
             assert min(abs(y - track) for track in avoid) >= nm(PAL3V3.track_pitch), f"{cell} ({case}): pin {port} at y = {y} nm"
 
 
-@pytest.mark.parametrize("name", ["pfal_xor2", "decap", "taps"])
+@pytest.mark.parametrize("name", ["dcdb_pfal_buf", "decap", "taps"])
 def test_unknown_cell_fails(tmp_path, name):
     with pytest.raises(c4m.C4mError, match=f"not '{name}'"):
         c4m.draw(name, tmp_path)

@@ -11,6 +11,7 @@ from edtile import schematic as schematics
 from edtile.layout.canvas import BOUNDARY, NAME, TEMPLATE, C4mError, PlanCell, canvas, flexcell_factory, kit
 from edtile.layout.pfal import Cell
 from edtile.layout.physical import PLANNERS
+from edtile.layout.spare import SPARE_WHY, spare_plan
 from edtile.template import LAYERS
 
 PFAL_WHY = ("PDKMaster's circuit layouter with hand placement on edtile's own pal3v3 canvas, written to GDS by "
@@ -20,6 +21,9 @@ PFAL_WHY = ("PDKMaster's circuit layouter with hand placement on edtile's own pa
 WHY = {
     "pfal_buf": PFAL_WHY,
     "pfal_and2": PFAL_WHY,
+    "pfal_xor2": PFAL_WHY,
+    "pfal_mux2": PFAL_WHY,
+    "spare_pfal_and2": SPARE_WHY,
     "tap": ("PDKMaster's circuit layouter draws its NWell tie, PC pad and substrate tie as wires on edtile's own pal3v3 "
             "canvas. There is no transistor for c4m-flexcell to compose."),
     "tie": ("PDKMaster's circuit layouter with hand placement draws its two transistors, the VDD well island and the "
@@ -28,8 +32,8 @@ WHY = {
     "fill": ("PDKMaster's circuit layouter draws its rails, PC NWell band and oxide on edtile's own pal3v3 canvas. "
              "There is no transistor for c4m-flexcell to compose."),
 }
-PFAL = ("pfal_buf", "pfal_and2")
-CELLS = PFAL + ("tap", "tie", "fill")
+PFAL = ("pfal_buf", "pfal_and2", "pfal_xor2", "pfal_mux2")
+CELLS = PFAL + ("spare_pfal_and2", "tap", "tie", "fill")
 SPICE = Path(__file__).resolve().parents[2] / "cells" / "spice"
 
 
@@ -42,6 +46,8 @@ def plan_for(name, spice_path=None):
         schematic = schematics.read(path, name)
     except schematics.SchematicError as error:
         raise C4mError(str(error)) from error
+    if name == "spare_pfal_and2":
+        return spare_plan(name, schematic)
     if name in PLANNERS:
         return PLANNERS[name](name, schematic)
     return Cell(name, schematic).plan()
