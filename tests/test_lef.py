@@ -215,3 +215,22 @@ def test_copy_to_views(tmp_path):
     assert sorted(path.name for path in (tmp_path / "views").iterdir()) == ["demo.lef", "pal3v3_site.lef"]
     with pytest.raises(lef.LefError, match="holds no LEF"):
         lef.copy_views(tmp_path / "empty", tmp_path / "views")
+
+
+@pytest.mark.parametrize("name, pc", [
+    ("spare_pfal_and2", ("INPUT", "SIGNAL")),
+    ("pfal_buf", ("INOUT", "POWER")),
+    ("pfal_and2", ("INOUT", "POWER")),
+    ("pfal_xor2", ("INOUT", "POWER")),
+    ("pfal_mux2", ("INOUT", "POWER")),
+    ("dcdb_pfal_buf", ("INOUT", "POWER")),
+    ("tap", ("INOUT", "POWER")),
+])
+def test_pc_is_a_signal_of_the_spare_only(tmp_path, name, pc):
+    print(f"writing the LEF of the demo stage as {name}")
+    make_case(tmp_path, name=name, schematic=SCHEMATIC.replace("demo", name))
+    assert lef.write([name], tmp_path / "gds", tmp_path / "lef", tmp_path / "spice") == []
+    found = parse((tmp_path / "lef" / f"{name}.lef").read_text())
+    assert (found["PC"]["direction"], found["PC"]["use"]) == pc
+    assert (found["A"]["direction"], found["A"]["use"]) == ("INPUT", "SIGNAL")
+    assert (found["VDD"]["use"], found["VSS"]["use"]) == ("POWER", "GROUND")

@@ -213,10 +213,105 @@ def test_pairs_take_the_widest_cell_first(tmp_path, macros):
     lines.append("  pfal_and2 g (.A(w0), .A_N(w0_n), .B(w1), .B_N(w1_n), .PC(PC0), .Y(z), .Y_N(z_n), "
                  ".VDD(VDD), .VSS(VSS));")
     module = write_module(tmp_path, module_text(lines, declarations=wires + "  wire z, z_n;\n"))
-    rows, phases = tiler.assign_rows(module)
+    rows, phases = tiler.assign_rows(module, macros)
     tiler.fill_pairs(module, macros, rows, phases)
     assert [i.name for i in rows[0].cells] == ["g"]
     assert [i.name for i in rows[1].cells] == ["b0", "b1"]
+
+
+# an idle spare, its PC on the tie's LO
+
+SPARE_LEF = CASES / "spare_pfal_and2.lef"
+SPARE_POWER_LEF = CASES / "spare_power_pc.lef"
+
+
+def spare_module(folder, spare_after="b1", spare_pc="l"):
+    """b0 on PC0, b1 on PC1, a tie, and a spare with its PC on spare_pc listed after spare_after."""
+    lines = [
+        "  pfal_buf b0 (.A(A), .A_N(A_N), .PC(PC0), .Y(w0), .Y_N(w0_n), .VDD(VDD), .VSS(VSS));",
+        "  pfal_buf b1 (.A(w0), .A_N(w0_n), .PC(PC1), .Y(w1), .Y_N(w1_n), .VDD(VDD), .VSS(VSS));",
+        "  tie t (.HI(h), .LO(l), .VDD(VDD), .VSS(VSS));",
+    ]
+    spare = (f"  spare_pfal_and2 xs (.A(l), .A_N(l), .B(l), .B_N(l), .PC({spare_pc}), .Y(sy), .Y_N(sy_n), "
+             ".VDD(VDD), .VSS(VSS));")
+    if spare_after is None:
+        lines.insert(0, spare)
+    else:
+        lines.insert([n for n, line in enumerate(lines) if f" {spare_after} (" in line][0] + 1, spare)
+    text = ("module demo (A, A_N, PC0, PC1, VDD, VSS);\n  input A, A_N, PC0, PC1;\n  inout VDD, VSS;\n"
+            "  wire w0, w0_n, w1, w1_n, h, l, sy, sy_n;\n" + "\n".join(lines) + "\nendmodule\n")
+    return write_module(folder, text)
+
+
+@pytest.fixture(scope="module")
+def spare_macros():
+    return read_macros([*LEFS, SPARE_LEF])
+
+
+def test_lef_reader_takes_the_use_of_pc(spare_macros):
+    assert (spare_macros["spare_pfal_and2"].pins["PC"].direction, spare_macros["spare_pfal_and2"].pins["PC"].use) == \
+        ("INPUT", "SIGNAL")
+    assert tiler.pc_is_signal(spare_macros["spare_pfal_and2"])
+    for cell in ("pfal_buf", "pfal_and2", "tap"):
+        assert spare_macros[cell].pins["PC"].use == "POWER" and not tiler.pc_is_signal(spare_macros[cell]), cell
+    assert not tiler.pc_is_signal(spare_macros["tie"])
+
+
+@pytest.mark.parametrize("after, pair", [("b0", 0), ("b1", 1)])
+def test_spare_takes_the_stage_listed_before_it(tmp_path, spare_macros, after, pair):
+    module = spare_module(tmp_path, spare_after=after)
+    floorplan = tiler.plan(module, spare_macros)
+    rows = {placed.name: row for row in floorplan.rows for placed in row.placed}
+    print(f"spare listed after {after}: row {rows['xs'].index}, tie in row {rows['t'].index}")
+    assert rows["xs"].index // 2 == pair
+
+    # the spare is the tie's only load, so the tie joins it
+    assert rows["t"].index // 2 == pair
+
+
+def test_spare_stays_off_the_pc_net_and_the_via_list(tmp_path, spare_macros):
+    module = spare_module(tmp_path)
+    floorplan = tiler.plan(module, spare_macros)
+    [spare] = [placed for row in floorplan.rows for placed in row.placed if placed.name == "xs"]
+    assert spare.pc_net == ""
+
+    # no connection and no via stack on the spare's PC pad
+    wiring = tiler.pc_wiring(floorplan)
+    assert all("xs" not in net["connections"] for net in wiring.values())
+    left = floorplan.core_x + spare.x
+    stacks = [x for net in wiring.values() for x, _ in net["stacks"] if left <= x < left + spare.width]
+    print(f"spare from x = {left} to {left + spare.width} nm, stacks there: {stacks}")
+    assert stacks == []
+    clocked = sum(placed.pc_net != "" for row in floorplan.rows for placed in row.placed)
+    assert sum(len(net["stacks"]) for net in wiring.values()) == clocked
+
+    # the router wires the spare's PC with the tie's LO
+    path = tmp_path / "placed.def"
+    tiler.write_def(floorplan, path)
+    text = path.read_text()
+    assert "- l ( xs A ) ( xs A_N ) ( xs B ) ( xs B_N ) ( xs PC ) ( t LO ) ;" in text
+    specials = text[text.index("SPECIALNETS"):text.index("END SPECIALNETS")]
+    assert "xs" not in specials
+    assert "( tap_r2_0 PC )" in specials
+
+
+def test_pc_on_a_signal_net_fails_when_the_lef_gives_power(tmp_path):
+    print("tiling a spare whose LEF gives PC as a power pin")
+    module = spare_module(tmp_path)
+    with pytest.raises(tiler.TileError, match="^xs: PC is on l, not on one of PC0 to PC3$"):
+        tiler.plan(module, read_macros([*LEFS, SPARE_POWER_LEF]))
+
+
+def test_spare_on_a_clock_fails(tmp_path, spare_macros):
+    module = spare_module(tmp_path, spare_pc="PC1")
+    with pytest.raises(tiler.TileError, match="^xs: the LEF of spare_pfal_and2 gives PC as a signal, and it is on clock PC1$"):
+        tiler.plan(module, spare_macros)
+
+
+def test_spare_before_every_clocked_cell_fails(tmp_path, spare_macros):
+    module = spare_module(tmp_path, spare_after=None)
+    with pytest.raises(tiler.TileError, match=r"^xs \(spare_pfal_and2\) has its PC on signal l and no clocked cell before it"):
+        tiler.plan(module, spare_macros)
 
 
 # PC wiring

@@ -89,21 +89,54 @@ class Floorplan:
         return self.row_y(row) + track
 
 
-def _phase_of(instance):
+def _clock_phase(net):
+    if net.startswith("PC") and net[2:].isdigit() and int(net[2:]) < PHASES:
+        return int(net[2:])
+    return None
+
+
+def pc_is_signal(macro):
+    """True for a cell whose LEF gives its PC pin as a signal, such as an idle spare."""
+    pin = macro.pins.get("PC")
+    return pin is not None and pin.use == "SIGNAL"
+
+
+def _phase_of(instance, macros):
     pc = instance.pins.get("PC")
     if pc is None:
         return None
-    if not (pc.startswith("PC") and pc[2:].isdigit() and int(pc[2:]) < PHASES):
+    if instance.cell not in macros:
+        raise TileError(f"no LEF for cell {instance.cell}")
+    phase = _clock_phase(pc)
+    if pc_is_signal(macros[instance.cell]):
+        if phase is not None:
+            raise TileError(f"{instance.name}: the LEF of {instance.cell} gives PC as a signal, "
+                            f"and it is on clock {pc}")
+        return None
+    if phase is None:
         raise TileError(f"{instance.name}: PC is on {pc}, not on one of PC0 to PC{PHASES - 1}")
-    return int(pc[2:])
+    return phase
 
 
-def assign_rows(module):
+def assign_rows(module, macros):
     """Rows 2k and 2k+1 take the cells on PCk; a cell without a PC pin joins its first load's pair."""
     rows = [Row(index, index // 2) for index in range(2 * PHASES)]
-    phases = {instance.name: _phase_of(instance) for instance in module.instances}
+    phases = {instance.name: _phase_of(instance, macros) for instance in module.instances}
 
-    # static cells follow the first clocked cell that reads one of their nets
+    # A cell with its PC on a signal net is an idle spare: it has no clock and drives nothing, so no
+    # net ties it to a stage. It takes the stage of the clocked cell listed before it, so the source
+    # puts a spare into a stage by listing it among that stage's cells.
+    stage = None
+    for instance in module.instances:
+        if phases[instance.name] is not None:
+            stage = phases[instance.name]
+        elif "PC" in instance.pins:
+            if stage is None:
+                raise TileError(f"{instance.name} ({instance.cell}) has its PC on signal {instance.pins['PC']} "
+                                f"and no clocked cell before it in the source, so it has no stage")
+            phases[instance.name] = stage
+
+    # static cells follow the first clocked cell or spare that reads one of their nets
     for instance in module.instances:
         if phases[instance.name] is not None:
             continue
@@ -111,7 +144,7 @@ def assign_rows(module):
         loads = [other for other in module.instances
                  if phases[other.name] is not None and outputs & set(other.pins.values())]
         if not loads:
-            raise TileError(f"{instance.name} ({instance.cell}) has no PC pin and drives no clocked cell")
+            raise TileError(f"{instance.name} ({instance.cell}) has no PC pin and drives no clocked cell or spare")
         phases[instance.name] = phases[loads[0].name]
     return rows, phases
 
@@ -204,7 +237,7 @@ def plan(module, macros, template=PAL3V3):
     for cell in (TAP, FILL):
         if cell not in macros:
             raise TileError(f"no LEF for the {cell} cell")
-    rows, phases = assign_rows(module)
+    rows, phases = assign_rows(module, macros)
     fill_pairs(module, macros, rows, phases)
 
     site = nm(template.site_width)
@@ -213,10 +246,10 @@ def plan(module, macros, template=PAL3V3):
     for row in rows:
         lay_row(row, macros, total, template)
 
-    # PC nets of the placed cells
+    # PC nets of the placed cells; a PC pin that the LEF gives as a signal is routed on its own net
     for row in rows:
         for placed in row.placed:
-            if "PC" in macros[placed.cell].pins:
+            if "PC" in macros[placed.cell].pins and not pc_is_signal(macros[placed.cell]):
                 placed.pc_net = row.net
 
     height = nm(template.height)

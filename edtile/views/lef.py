@@ -25,6 +25,11 @@ SPECIAL = {
     "VBIAS": ("INOUT", "POWER"),
 }
 
+# An idle spare has its PC on a tie net of the block, so its PC is a signal input that the router wires
+# and the tiler keeps off the row's clock.
+SPARE_PREFIX = "spare_"
+SPARE_PC = ("INPUT", "SIGNAL")
+
 
 class LefError(Exception):
     pass
@@ -61,6 +66,13 @@ def read_ports(spice_path, name):
     # a port on a drain or source drives, one on gates only is driven
     drains = {net for device in cell.devices for net in device.terminals}
     return list(cell.ports), {port: "OUTPUT" if port in drains else "INPUT" for port in cell.ports}
+
+
+def pin_use(cell, port, direction):
+    """(DIRECTION, USE) of a pin, given the direction that the schematic implies."""
+    if port == "PC" and cell.startswith(SPARE_PREFIX):
+        return SPARE_PC
+    return SPECIAL.get(port, (direction, "SIGNAL"))
 
 
 def _region(cell, layout, layer):
@@ -151,7 +163,7 @@ def abstract(gds_path, name, spice_path, template=PAL3V3):
 
     found = []
     for port in ports:
-        direction, use = SPECIAL.get(port, (directions[port], "SIGNAL"))
+        direction, use = pin_use(name, port, directions[port])
         ports_of_pin = [[(k, region) for k, region in enumerate(pieces) if not region.is_empty()] for pieces in pins[port]]
         found.append(Pin(port, direction, use, ports_of_pin))
     obstructions = [(k, (metal - owner[k]).merged()) for k, metal in enumerate(metals)]
