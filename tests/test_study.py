@@ -1,5 +1,6 @@
 """Schematic study tests"""
 
+import math
 import re
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import numpy as np
 import pytest
 
 from edtile.characterise.measure import Waveforms
-from edtile.clocks import FourPhase
+from edtile.clocks import FourPhase, covering_words
 from edtile.studies import schematic
 
 CASES = Path(__file__).parent / "cases" / "schematic"
@@ -26,8 +27,11 @@ def trapezoid(clocks, begin):
             (begin + 3 * ramp, 0.0)]
 
 
-def synthetic_run(case, delays):
-    """Waveforms of an ideal pfal_buf: each output rail is PC1 delayed by delays[n] in the cycles of its word."""
+def synthetic_run(case, delays, wrong=()):
+    """Waveforms of an ideal cell: each output rail is PC1 delayed by delays[n] in the cycles of its word.
+
+    In the cycles listed in wrong the other rail rises.
+    """
     clocks = FourPhase(case.period, case.corner.vdd)
     sequence = schematic.words(case)
     stop = clocks.evaluate_start(schematic.DUT_PHASE, len(sequence))
@@ -36,9 +40,12 @@ def synthetic_run(case, delays):
     rails = {"v(y)": [(0.0, 0.0)], "v(y_n)": [(0.0, 0.0)]}
     for n, word in enumerate(sequence):
         begin = clocks.evaluate_start(schematic.DUT_PHASE, n) + delays[n]
-        rails["v(y)" if schematic.expected(case, word) else "v(y_n)"] += trapezoid(clocks, begin)
+        bit = schematic.expected(case, word) ^ (n in wrong)
+        rails["v(y)" if bit else "v(y_n)"] += trapezoid(clocks, begin)
     rails["v(pc1)"] = clocks.clock(schematic.DUT_PHASE, len(sequence))
-    rails["v(a)"], rails["v(a_n)"] = clocks.rails(schematic.input_words(case), schematic.DUT_PHASE)
+    driven = schematic.input_bits(case, schematic.input_words(case))
+    for node, bits in driven.items():
+        rails[f"v({node})"], rails[f"v({node}_n)"] = clocks.rails(bits, schematic.DUT_PHASE)
 
     # sample every corner, so that the trapezoid rule is exact
     corners = [time for points in rails.values() for time, _ in points]
@@ -46,8 +53,9 @@ def synthetic_run(case, delays):
     time = time[time <= stop]
     vectors = {name: np.interp(time, *zip(*points)) for name, points in rails.items()}
     vectors["v(vdd)"] = np.full(time.shape, case.corner.vdd)
-    currents = {"i(vpc1)": CLOCK_CURRENT, "i(vdd)": SUPPLY_CURRENT, "i(va)": INPUT_CURRENT,
-                "i(va_n)": INPUT_CURRENT, "i(vmy)": OUTPUT_CURRENT, "i(vmy_n)": OUTPUT_CURRENT}
+    currents = {"i(vpc1)": CLOCK_CURRENT, "i(vdd)": SUPPLY_CURRENT, "i(vmy)": OUTPUT_CURRENT,
+                "i(vmy_n)": OUTPUT_CURRENT}
+    currents.update({f"i(v{rail})": INPUT_CURRENT for node in driven for rail in (node, f"{node}_n")})
     vectors.update({name: np.full(time.shape, amps) for name, amps in currents.items()})
     return Waveforms(Path("synthetic"), time, vectors)
 
@@ -135,4 +143,162 @@ def test_study_stops_on_a_case_outside_the_range(tmp_path, monkeypatch, width, o
         with pytest.raises(ValueError, match="outside the generator's range: sweep/typ_3p3V_25C/pfal_buf_r6"):
             study.cases()
     else:
-        assert len(study.cases()) == 28
+        assert len(study.cases()) == 32
+
+
+# the gates beside pfal_and2
+
+TRUTH = {
+    "pfal_and2": {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1},
+    "pfal_xor2": {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0},
+    # (A, B, S): Y = S ? B : A
+    "pfal_mux2": {(0, 0, 0): 0, (0, 0, 1): 0, (0, 1, 0): 0, (0, 1, 1): 1,
+                  (1, 0, 0): 1, (1, 0, 1): 0, (1, 1, 0): 1, (1, 1, 1): 1},
+}
+
+
+def gate_case(cell, corner_name=schematic.TYPICAL):
+    return schematic.Case("main", cell, CORNERS[corner_name], "pc", "vectors")
+
+
+@pytest.mark.parametrize("cell", sorted(TRUTH))
+def test_expected_function_of_every_vector(cell):
+    case = gate_case(cell)
+    sequence = schematic.words(case)
+    print(cell, "words", " ".join("".join(map(str, word)) for word in sequence))
+    assert set(sequence) == set(TRUTH[cell])
+    for word, bit in TRUTH[cell].items():
+        assert schematic.expected(case, word) == bit, word
+
+
+@pytest.mark.parametrize("inputs", [1, 2, 3])
+def test_covering_sequence_has_every_pair_once(inputs):
+    sequence = covering_words(inputs)
+    pairs = list(zip(sequence, sequence[1:]))
+    print(f"{inputs} inputs: {len(sequence)} words, {len(set(pairs))} distinct pairs")
+    assert len(sequence) == 4 ** inputs + 1
+    assert sequence[0] == sequence[-1]
+    assert all(len(word) == inputs for word in sequence)
+    assert len(set(pairs)) == len(pairs) == 4 ** inputs
+
+
+def test_mux2_drives_a_b_and_s_from_the_covering_sequence():
+    case = gate_case("pfal_mux2")
+    sequence = schematic.words(case)
+    driven = schematic.input_bits(case, schematic.input_words(case))
+    print({node: "".join(map(str, bits)) for node, bits in driven.items()})
+    assert sequence == covering_words(3)
+    assert list(driven) == ["a", "b", "s"]
+    assert [tuple(bits) for bits in zip(*driven.values())] == list(sequence) + [sequence[1]]
+
+
+def test_mux2_deck_connects_every_port(tmp_path):
+    case = gate_case("pfal_mux2")
+    dut, load = schematic.prepare_cells(case, tmp_path)
+    deck = schematic.cell_deck(case, dut, load)
+    line = next(line for line in deck.splitlines() if line.startswith("XDUT "))
+    print(line)
+    assert line == "XDUT a a_n b b_n s s_n pc1 y_cell y_n_cell vdd 0 pfal_mux2"
+    for source in ("VA ", "VA_N ", "VB ", "VB_N ", "VS ", "VS_N "):
+        assert any(text.startswith(source) for text in deck.splitlines()), source
+
+
+@pytest.mark.parametrize("cell", schematic.NEW_GATES)
+def test_gate_rows_by_vector_and_pattern(cell):
+    case = gate_case(cell)
+    sequence = schematic.words(case)
+    bits = [schematic.expected(case, word) for word in sequence]
+
+    # one slow cycle in each pattern, the alternating one first for one cell and last for the other
+    alternating = [n for n in range(1, len(sequence)) if bits[n] != bits[n - 1]]
+    constant = [n for n in range(1, len(sequence)) if sequence[n] == sequence[n - 1]]
+    delays = [1e-9] * len(sequence)
+    delays[alternating[0]], delays[constant[-1]] = (3e-9, 2e-9) if cell == "pfal_xor2" else (2e-9, 3e-9)
+    rows = schematic.measure_cell(case, synthetic_run(case, delays))
+    print(cell, {label: round(figures["latency_ns"], 4) for label, figures in rows.items()})
+
+    labels = {"".join(map(str, word)) for word in sequence} | {"alternating", "constant", "all"}
+    assert set(rows) == labels
+    assert rows["alternating"]["latency_ns"] == pytest.approx(delays[alternating[0]] * 1e9, rel=1e-6)
+    assert rows["constant"]["latency_ns"] == pytest.approx(delays[constant[-1]] * 1e9, rel=1e-6)
+    assert rows["all"]["latency_ns"] == pytest.approx(3.0, rel=1e-6)
+    assert all(figures["wrong_words"] == 0 for figures in rows.values())
+
+
+def test_wrong_word_counts_in_its_vector_pattern_and_all():
+    case = gate_case("pfal_mux2")
+    sequence = schematic.words(case)
+    wrong = 20
+    rows = schematic.measure_cell(case, synthetic_run(case, [1e-9] * len(sequence), wrong={wrong}))
+    vector = "".join(map(str, sequence[wrong]))
+    print(f"cycle {wrong} ({vector}) wrong:", {label: figures["wrong_words"] for label, figures in rows.items()})
+    assert rows[vector]["wrong_words"] == 1
+    assert rows["all"]["wrong_words"] == 1
+    assert sum(figures["wrong_words"] for label, figures in rows.items() if len(label) == 3 and
+               label.isdigit()) == 1
+    assert rows[vector]["lowest_high_v"] == pytest.approx(0.0, abs=1e-12)
+
+
+def level_waves(y, y_n):
+    time = np.array([0.0, 1.0])
+    return Waveforms(Path("levels"), time, {"v(y)": np.full(2, y), "v(y_n)": np.full(2, y_n)})
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+@pytest.mark.parametrize("high, low, wrong", [
+    (1.651, 0.0, False), (1.649, 0.0, True), (3.3, 1.649, False), (3.3, 1.651, True)])
+def test_wrong_word_at_half_the_amplitude(bit, high, low, wrong):
+    waves = level_waves(high, low) if bit else level_waves(low, high)
+    result = schematic.wrong_word(waves, 0.5, bit, 3.3)
+    print(f"bit {bit}: raised rail {high} V, other {low} V: wrong {result}")
+    assert result is wrong
+
+
+def test_worst_sums_wrong_words_and_skips_missing_latency():
+    first = {"wrong_words": 1, "latency_ns": math.nan, "lowest_high_v": 3.2, "residue_v": 0.3}
+    second = {"wrong_words": 0, "latency_ns": 0.05, "lowest_high_v": 3.3, "residue_v": 0.4}
+    for order in ([first, second], [second, first]):
+        picked = schematic.worst(order)
+        print(picked)
+        assert picked == {"wrong_words": 1, "latency_ns": 0.05, "lowest_high_v": 3.2, "residue_v": 0.4}
+    assert math.isnan(schematic.worst([first])["latency_ns"])
+
+
+# schematics that the study cannot run
+
+def cells_with(folder, name, text):
+    for cell in ("pfal_buf", "pfal_and2", *schematic.NEW_GATES):
+        (folder / f"{cell}.spice").write_text((schematic.CELLS / f"{cell}.spice").read_text())
+    if text is None:
+        (folder / f"{name}.spice").unlink()
+    else:
+        (folder / f"{name}.spice").write_text(text)
+    return folder
+
+
+MUX2 = (schematic.CELLS / "pfal_mux2.spice").read_text()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "does not exist"),
+    ((CASES / "garbled.spice").read_text(), "holds no .subckt pfal_mux2"),
+    (MUX2.replace(".ends", "R1 Y VSS 1k\n.ends"), "cannot read 'R1 Y VSS 1k'"),
+    (MUX2.replace(" S S_N PC", " PC"), "has no port S, S_N"),
+    (MUX2.replace(" VDD VSS\n", " VDD VSS EN\n", 1), "has ports EN that the bench leaves open"),
+])
+def test_study_stops_on_a_missing_or_garbled_schematic(tmp_path, monkeypatch, text, message):
+    monkeypatch.setattr(schematic, "CELLS", cells_with(tmp_path, "pfal_mux2", text))
+    study = schematic.Study(tmp_path / "out", 1, sweep=False)
+    case = next(case for case in study.cases() if case.cell == "pfal_mux2")
+    with pytest.raises(ValueError, match=re.escape(message)) as error:
+        study.case_run(case)
+    print(error.value)
+
+
+def test_study_reads_the_committed_gates(tmp_path):
+    study = schematic.Study(tmp_path / "out", 1, sweep=False)
+    for case in study.cases():
+        if case.cell in schematic.NEW_GATES:
+            run = study.case_run(case)
+            print(run.label)
+            assert f".include {case.cell}.spice" in run.deck

@@ -115,6 +115,24 @@ def run_vdd_bulk(tmp_path_factory):
     }
 
 
+@pytest.fixture(scope="module")
+def run_xor2(tmp_path_factory):
+    """The study's pfal_xor2 deck at the typical corner, with ngspice's rail levels at every end of hold."""
+    corner = schematic.read_corners()[schematic.TYPICAL]
+    case = schematic.Case("crosscheck", "pfal_xor2", corner, "pc", "vectors")
+    clocks = FourPhase(case.period, corner.vdd)
+    sequence = schematic.words(case)
+
+    # find both rails where hold ends, in every cycle after the first
+    commands = []
+    for n in range(1, len(sequence)):
+        end = clocks.recover_start(1, n)
+        commands += [f"meas tran y{n} find v(y) at={end:.9g}", f"meas tran y_n{n} find v(y_n) at={end:.9g}"]
+
+    waves, spice = simulate(tmp_path_factory, case, commands)
+    return {"case": case, "sequence": sequence, "rows": schematic.measure_cell(case, waves), "ngspice": spice}
+
+
 def test_pc_energy_against_the_ngspice_integral(run):
     clocks, waves, spice = run["clocks"], run["waves"], run["ngspice"]
     for n in run["cycles"]:
@@ -286,3 +304,29 @@ def test_nmos_threshold_against_an_ngspice_operating_point(name, tmp_path):
     assert amps["target"] * 1e9 == pytest.approx(target * 1e9, rel=0.02)
     assert amps["under"] < target < amps["over"]
     assert found == pytest.approx(crossing, abs=1e-3)
+
+
+def test_gate_words_and_levels_against_ngspice_find(run_xor2):
+    case, sequence, rows, spice = run_xor2["case"], run_xor2["sequence"], run_xor2["rows"], run_xor2["ngspice"]
+    half = case.corner.vdd / 2
+
+    # judge each cycle by A ^ B written out here, not by the study's function
+    by_vector = {}
+    for n in range(1, len(sequence)):
+        a, b = sequence[n]
+        y, y_n = spice[f"y{n}"], spice[f"y_n{n}"]
+        high, low = (y, y_n) if a != b else (y_n, y)
+        entry = by_vector.setdefault(f"{a}{b}", {"highs": [], "lows": [], "wrong": 0})
+        entry["highs"].append(high)
+        entry["lows"].append(low)
+        entry["wrong"] += high < half or low > half
+
+    for vector, entry in sorted(by_vector.items()):
+        figures = rows[vector]
+        print(f"{vector}: lowest high {figures['lowest_high_v']:.5f} V (ngspice {min(entry['highs']):.5f}), "
+              f"highest low {figures['highest_low_v'] * 1e6:.2f} uV (ngspice {max(entry['lows']) * 1e6:.2f}), "
+              f"wrong words {figures['wrong_words']} (ngspice {entry['wrong']})")
+        assert figures["wrong_words"] == entry["wrong"]
+        assert figures["lowest_high_v"] == pytest.approx(min(entry["highs"]), abs=1e-3)
+        assert figures["highest_low_v"] * 1e6 == pytest.approx(max(entry["lows"]) * 1e6, abs=1.0)
+    assert rows["all"]["wrong_words"] == sum(entry["wrong"] for entry in by_vector.values())

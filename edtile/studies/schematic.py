@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import shutil
 import sys
 import time
@@ -27,6 +28,17 @@ WIRE_CAPACITANCE = 2e-15
 STEADY_CYCLES = 2
 BUFFER_WORDS = 6
 RATIOS = (1, 2, 3, 4, 5, 6)
+
+# inputs and function of each cell the study drives
+GATES = {
+    "pfal_buf": (("a",), lambda a: a),
+    "pfal_and2": (("a", "b"), lambda a, b: a & b),
+    "pfal_xor2": (("a", "b"), lambda a, b: a ^ b),
+    "pfal_mux2": (("a", "b", "s"), lambda a, b, s: b if s else a),
+}
+
+# the gates beside pfal_and2, run at their committed sizes only
+NEW_GATES = ("pfal_xor2", "pfal_mux2")
 
 # pfal_and2 words (A, B), every vector following every vector once
 AND2_WORDS = covering_words(2)
@@ -129,10 +141,18 @@ def sized(cell, ratio):
     return widths
 
 
+def inputs(cell):
+    if cell not in GATES:
+        raise ValueError(f"the study has no inputs or function for cell {cell}")
+    return GATES[cell][0]
+
+
 def words(case):
     """The words the cell evaluates, one per cycle of its clock."""
-    if case.cell == "pfal_and2":
-        return AND2_WORDS
+    if case.pattern == "vectors":
+        return covering_words(len(inputs(case.cell)))
+    if case.cell != "pfal_buf":
+        raise ValueError(f"{case.cell} runs the vector sequence, not {case.pattern} words")
     if case.pattern == "alternating":
         return tuple((n + 1) % 2 for n in range(BUFFER_WORDS))
     return tuple(1 for _ in range(BUFFER_WORDS))
@@ -146,19 +166,39 @@ def input_words(case):
     opened with.
     """
     sequence = words(case)
-    return sequence + (sequence[1] if case.cell == "pfal_and2" else sequence[-2],)
+    return sequence + (sequence[1] if case.pattern == "vectors" else sequence[-2],)
 
 
 def expected(case, word):
-    if case.cell == "pfal_and2":
-        return word[0] & word[1]
+    if case.pattern == "vectors":
+        return GATES[case.cell][1](*word)
     return word
+
+
+def input_bits(case, sequence):
+    """Bits of each input node over a sequence of words."""
+    if case.pattern == "vectors":
+        return {node: [word[n] for word in sequence] for n, node in enumerate(inputs(case.cell))}
+    return {"a": list(sequence)}
+
+
+def check_ports(cell, name):
+    """Stop on a schematic whose ports are not those that the bench connects."""
+    wanted = [port for node in inputs(name) for port in (node.upper(), f"{node.upper()}_N")]
+    wanted += ["PC", "Y", "Y_N", "VDD", "VSS"]
+    missing = [port for port in wanted if port not in cell.ports]
+    if missing:
+        raise ValueError(f"{cell.path}: {cell.name} has no port {', '.join(missing)}")
+    extra = [port for port in cell.ports if port not in wanted]
+    if extra:
+        raise ValueError(f"{cell.path}: {cell.name} has ports {', '.join(extra)} that the bench leaves open")
+    return cell
 
 
 def prepare_cells(case, folder):
     """Copy or rewrite the cells of one case into its folder; returns (dut, load)."""
-    buffer = read_subckt(CELLS / "pfal_buf.spice")
-    dut = read_subckt(CELLS / f"{case.cell}.spice")
+    buffer = check_ports(read_subckt(CELLS / "pfal_buf.spice"), "pfal_buf")
+    dut = check_ports(read_subckt(CELLS / f"{case.cell}.spice"), case.cell)
     bulk = "VDD" if case.bulk == "vdd" else None
 
     if case.ratio is None and bulk is None:
@@ -198,18 +238,14 @@ def cell_deck(case, dut, load, commands=()):
     lines.append(f"VPC2 pc2 0 {pwl(clocks.clock(LOAD_PHASE, len(sequence)))}")
     lines.append(f"VDD vdd 0 {corner.vdd:g}")
     lines.append(f"VDDL vddl 0 {corner.vdd:g}")
-    driven = input_words(case)
-    if case.cell == "pfal_and2":
-        inputs = {"a": [word[0] for word in driven], "b": [word[1] for word in driven]}
-    else:
-        inputs = {"a": list(driven)}
-    for node, bits in inputs.items():
+    driven = input_bits(case, input_words(case))
+    for node, bits in driven.items():
         lines += clocks.input_sources(node.upper(), bits, DUT_PHASE, node, f"{node}_n")
     lines.append("")
 
     # stage under test, its output ammeters, its load stage and the wiring
     ports = {"PC": "pc1", "Y": "y_cell", "Y_N": "y_n_cell", "VDD": "vdd", "VSS": "0"}
-    for node in inputs:
+    for node in driven:
         ports[node.upper()] = node
         ports[f"{node.upper()}_N"] = f"{node}_n"
     lines.append("XDUT " + " ".join(ports[port] for port in dut.ports) + f" {dut.name}")
@@ -222,7 +258,7 @@ def cell_deck(case, dut, load, commands=()):
     lines.append("")
 
     vectors = ["v(pc1)", "i(vpc1)", "v(vdd)", "i(vdd)", "v(y)", "v(y_n)", "i(vmy)", "i(vmy_n)"]
-    for node in inputs:
+    for node in driven:
         vectors += [f"v({node})", f"i(v{node})", f"v({node}_n)", f"i(v{node}_n)"]
     lines.append(ngspice.control(f"tran {case.period / 1000:.6g} {stop:.6g}", vectors, commands=commands))
     lines.append(".end")
@@ -230,11 +266,11 @@ def cell_deck(case, dut, load, commands=()):
 
 
 def measure_cell(case, waves):
-    """Figures of one cell run, worst over the steady cycles and, for pfal_and2, per vector."""
+    """Figures of one cell run, worst over the steady cycles, or for a gate per vector and pattern."""
     corner = case.corner
     clocks = FourPhase(case.period, corner.vdd)
     sequence = words(case)
-    rails = ["a", "a_n"] + (["b", "b_n"] if case.cell == "pfal_and2" else [])
+    rails = [rail for node in input_bits(case, sequence) for rail in (node, f"{node}_n")]
 
     def cycle_figures(cycles):
         start = clocks.evaluate_start(DUT_PHASE, cycles[0])
@@ -253,11 +289,16 @@ def measure_cell(case, waves):
         bits = [expected(case, sequence[n]) for n in cycles]
         lowest_high, highest_low = measure.swing(
             waves, "v(y)", "v(y_n)", [clocks.recover_start(DUT_PHASE, n) for n in cycles], bits)
+        wrong = [wrong_word(waves, clocks.recover_start(DUT_PHASE, n), bit, corner.vdd)
+                 for n, bit in zip(cycles, bits)]
+
+        # a wrong word never raises the rail its latency would be timed on
         latencies = [measure.latency(waves, "v(pc1)", "v(y)" if bit else "v(y_n)", corner.vdd,
                                      clocks.evaluate_start(DUT_PHASE, n),
                                      clocks.recover_start(DUT_PHASE, n))
-                     for n, bit in zip(cycles, bits)]
+                     for n, bit, miss in zip(cycles, bits, wrong) if not miss]
         return {
+            "wrong_words": sum(wrong),
             "residue_v": measure.residue(waves, ["v(y)", "v(y_n)"],
                                          [clocks.wait_start(DUT_PHASE, n) for n in cycles]),
             "lowest_high_v": lowest_high,
@@ -269,10 +310,10 @@ def measure_cell(case, waves):
             "dissipated_fj": port_energy * 1e15,
             "peak_pc_ua": measure.peak_current(waves, "i(vpc1)", start,
                                                start + len(cycles) * case.period) * 1e6,
-            "latency_ns": max(latencies) * 1e9,
+            "latency_ns": max(latencies) * 1e9 if latencies else math.nan,
         }
 
-    if case.cell != "pfal_and2":
+    if case.pattern != "vectors":
         steady = list(range(len(sequence) - STEADY_CYCLES, len(sequence)))
         return {"-": cycle_figures(steady)}
 
@@ -283,6 +324,17 @@ def measure_cell(case, waves):
         figures = [per_cycle[n] for n in per_cycle if sequence[n] == vector]
         results["".join(map(str, vector))] = worst(figures)
 
+    # Both data patterns sit inside the sequence. A cycle whose output differs from the cycle before
+    # is one of alternating words, and a cycle that repeats the word before is one of a constant word.
+    bits = [expected(case, word) for word in sequence]
+    patterns = {
+        "alternating": [per_cycle[n] for n in per_cycle if bits[n] != bits[n - 1]],
+        "constant": [per_cycle[n] for n in per_cycle if sequence[n] == sequence[n - 1]],
+    }
+    for pattern, figures in patterns.items():
+        if figures:
+            results[pattern] = worst(figures)
+
     # the sequence returns to its first word, so its mean energy is a steady-state figure
     results["all"] = worst(list(per_cycle.values()))
     mean = cycle_figures(list(per_cycle))
@@ -290,12 +342,24 @@ def measure_cell(case, waves):
     return results
 
 
+def wrong_word(waves, time, bit, amplitude):
+    """True when, at the end of hold, the raised rail is below half the amplitude or the other above it."""
+    high, low = ("v(y)", "v(y_n)") if bit else ("v(y_n)", "v(y)")
+    return waves.at(high, time) < amplitude / 2 or waves.at(low, time) > amplitude / 2
+
+
+def greatest(values):
+    """Greatest of the values that are numbers; NaN when none is."""
+    return max((value for value in values if not math.isnan(value)), default=math.nan)
+
+
 ENERGIES = ("energy_fj", "energy_pc_fj", "energy_vdd_fj", "energy_inputs_fj", "dissipated_fj")
 
 
 def worst(figures):
-    """Worst of each figure over several cycles: the least high level, the greatest of the rest."""
-    picks = {"lowest_high_v": min}
+    """Worst of each figure over several cycles: the least high level, the sum of wrong words, the
+    greatest of the rest."""
+    picks = {"lowest_high_v": min, "wrong_words": sum, "latency_ns": greatest}
     return {key: picks.get(key, max)(entry[key] for entry in figures) for key in figures[0]}
 
 
@@ -332,6 +396,8 @@ class Study:
                 for pattern in ("alternating", "constant"):
                     cases.append(Case("main", "pfal_buf", corner, bulk, pattern))
             cases.append(Case("main", "pfal_and2", corner, "pc", "vectors"))
+            for cell in NEW_GATES:
+                cases.append(Case("main", cell, corner, "pc", "vectors"))
 
         # the ratio sweep at the typical corner, and with --sweep at every corner and short ramps
         typical = self.corners[TYPICAL]
@@ -392,7 +458,14 @@ class Study:
         cases = self.cases()
         corners = list(self.corners.values())
         runs = [self.threshold_run(corner) for corner in corners] + [self.case_run(case) for case in cases]
-        results = run_all(runs, self.jobs, title="schematic study")
+
+        # start the longest runs first, so that no long run is left alone at the end
+        lengths = [0] * len(corners) + [len(words(case)) for case in cases]
+        order = sorted(range(len(runs)), key=lambda n: -lengths[n])
+        finished = run_all([runs[n] for n in order], self.jobs, title="schematic study")
+        results = [None] * len(runs)
+        for n, result in zip(order, finished):
+            results[n] = result
         self.thresholds = {corner.name: value for corner, value in zip(corners, results)}
         rows = [row for case_rows in results[len(corners):] for row in case_rows]
 
@@ -400,6 +473,8 @@ class Study:
             row["nmos_threshold_v"] = self.thresholds[row["corner"]]
             misses = measure.swing_misses(row["amplitude_v"], row["residue_v"], row["lowest_high_v"],
                                           row["highest_low_v"], threshold=row["nmos_threshold_v"])
+            if row["wrong_words"]:
+                misses.append(f"{row['wrong_words']} wrong words")
             row["meets_swing"] = "yes" if not misses else "no: " + "; ".join(misses)
         return rows
 
@@ -407,7 +482,7 @@ class Study:
 # results and report
 
 COLUMNS = ["study", "cell", "corner", "period_ns", "bulk", "pattern", "vector", "ratio", "w_function_um",
-           "w_latch_um", "w_pmos_um", "amplitude_v", "nmos_threshold_v", "residue_v",
+           "w_latch_um", "w_pmos_um", "amplitude_v", "nmos_threshold_v", "wrong_words", "residue_v",
            "lowest_high_v", "highest_low_v", "energy_fj", "energy_pc_fj", "energy_vdd_fj",
            "energy_inputs_fj", "dissipated_fj", "peak_pc_ua", "latency_ns", "meets_swing", "deck"]
 
@@ -441,13 +516,14 @@ def write_report(rows, corners, thresholds, path):
 
     # one table per corner for the committed sizes
     for corner in corners.values():
-        body = [[row["cell"], row["bulk"], row["pattern"], row["vector"], f"{row['residue_v']:.3f}",
+        body = [[row["cell"], row["bulk"], row["pattern"], row["vector"], row["wrong_words"],
+                 f"{row['residue_v']:.3f}",
                  f"{row['lowest_high_v']:.3f}", f"{row['highest_low_v']:.3f}",
                  f"{row['energy_fj']:.1f}", f"{row['energy_pc_fj']:.1f}", f"{row['energy_vdd_fj']:.1f}",
                  f"{row['energy_inputs_fj']:.1f}", f"{row['dissipated_fj']:.1f}",
                  f"{row['peak_pc_ua']:.2f}", "yes" if row["meets_swing"] == "yes" else "no"]
                 for row in rows if row["study"] == "main" and row["corner"] == corner.name]
-        header = ["cell", "bulk", "pattern", "vector", "residue (V)", "lowest high (V)",
+        header = ["cell", "bulk", "pattern", "vector", "wrong words", "residue (V)", "lowest high (V)",
                   "highest low (V)", "energy (fJ)", "PC (fJ)", "VDD (fJ)", "inputs (fJ)",
                   "heat (fJ)", "peak (uA)", "swing met"]
         out.append(table(f"{corner.name}, NMOS threshold {thresholds[corner.name]:.3f} V", header, body))
@@ -471,7 +547,7 @@ def write_report(rows, corners, thresholds, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m edtile.studies.schematic",
-                                     description="pfal_buf and pfal_and2 as schematics at both corners")
+                                     description="the PFAL gates as schematics at both corners")
     parser.add_argument("--out", default="build/studies/schematic", help="run folder")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--sweep", action="store_true",
