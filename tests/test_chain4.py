@@ -1,5 +1,6 @@
 """pal_chain4 netlist, function bench and logic vectors"""
 
+import itertools
 import re
 import tomllib
 from pathlib import Path
@@ -22,6 +23,9 @@ FLAT = 2e-9
 CELL_FUNCTIONS = {
     "pfal_buf": lambda pins: {"Y": pins["A"]},
     "pfal_and2": lambda pins: {"Y": pins["A"] & pins["B"]},
+    "pfal_xor2": lambda pins: {"Y": pins["A"] ^ pins["B"]},
+    "pfal_mux2": lambda pins: {"Y": pins["B"] if pins["S"] else pins["A"]},
+    "spare_pfal_and2": lambda pins: {"Y": pins["A"] & pins["B"]},
     "tie": lambda pins: {"HI": 1, "LO": 0},
 }
 
@@ -173,34 +177,68 @@ def evaluate(module, word):
     return inputs, nets
 
 
-def test_words_cover_every_and2_vector_and_output_transition():
+def cell_inputs(instance):
+    return tuple(pin for pin in instance.pins if pin not in ("PC", "VDD", "VSS") and not pin.startswith("Y")
+                 and not pin.endswith("_N"))
+
+
+def test_words_cover_every_vector_and_output_transition():
     module = verilog.read_module(SOURCE)
     words = benches.chain_words()
     judged = words[benches.CHAIN_FIRST_WORD:]
     assert len(words) <= 16
     assert any(a == b for a, b in zip(judged, judged[1:])) and any(a != b for a, b in zip(judged, judged[1:]))
+    clocked = [instance for instance in module.instances if instance.pins.get("PC", "").startswith("PC")]
+    assert {instance.cell for instance in clocked} == {"pfal_buf", "pfal_and2", "pfal_xor2", "pfal_mux2"}
 
-    seen, outputs = {}, []
-    for word in judged:
-        inputs, nets = evaluate(module, word)
+    def vectors(sequence):
+        seen, levels = {}, []
+        for word in sequence:
+            inputs, nets = evaluate(module, word)
+            levels.append(nets)
+            for instance in clocked:
+                seen.setdefault(instance.name, set()).add(tuple(inputs[instance.name][pin]
+                                                                for pin in cell_inputs(instance)))
+        return seen, levels
+
+    # every vector that a cell's inputs can take over all 16 words, in the judged words
+    possible, _ = vectors(itertools.product((0, 1), repeat=len(benches.CHAIN_INPUTS)))
+    seen, levels = vectors(judged)
+    for instance in clocked:
+        name = instance.name
+        print(f"{name} ({instance.cell}, {' '.join(cell_inputs(instance))}): {sorted(seen[name])}")
+        assert seen[name] == possible[name], name
+    for name in ("s1_xnor", "s1_and", "s3_and"):
+        assert len(possible[name]) == 4, name
+    assert len(possible["s2_mux"]) == 8
+
+    # the outputs give the bench's bits, and every PFAL output takes each transition
+    for word, nets in zip(judged, levels):
         assert (nets["Y"], nets["Z"]) == benches.chain_bits(word)
-        outputs.append((nets["Y"], nets["Z"]))
-        for instance in module.instances:
-            if instance.cell == "pfal_and2":
-                seen.setdefault(instance.name, set()).add((inputs[instance.name]["A"], inputs[instance.name]["B"]))
-    for name, vectors in sorted(seen.items()):
-        print(f"{name}: {sorted(vectors)}")
+    for instance in clocked:
+        net = instance.pins["Y"]
+        transitions = {(a[net], b[net]) for a, b in zip(levels, levels[1:])}
+        print(f"{instance.name}.Y on {net}: transitions {sorted(transitions)}")
+        assert transitions == {(0, 0), (0, 1), (1, 0), (1, 1)}, instance.name
+    assert {instance.pins["Y"] for instance in clocked} >= set(benches.CHAIN_OUTPUTS)
 
-    # s4_and's B is on the tie's HI, so it can only see A = 0 and A = 1 with B = 1
-    tied = {instance.name for instance in module.instances if instance.pins.get("B") == "hi"}
-    assert tied == {"s4_and"}
-    for name, vectors in seen.items():
-        assert vectors == ({(0, 1), (1, 1)} if name in tied else {(0, 0), (0, 1), (1, 0), (1, 1)}), name
 
-    for index, output in enumerate(benches.CHAIN_OUTPUTS):
-        transitions = {(a[index], b[index]) for a, b in zip(outputs, outputs[1:])}
-        print(f"{output} transitions: {sorted(transitions)}")
-        assert transitions == {(0, 0), (0, 1), (1, 0), (1, 1)}
+def test_chain_uses_the_xor_as_xnor_and_keeps_the_spare_idle():
+    module = verilog.read_module(SOURCE)
+    cells = {instance.name: instance for instance in module.instances}
+    xnor = cells["s1_xnor"]
+    assert (xnor.cell, xnor.pins["Y"], xnor.pins["Y_N"]) == ("pfal_xor2", "e1_n", "e1")
+    for word in itertools.product((0, 1), repeat=4):
+        _, nets = evaluate(module, word)
+        assert nets["e1"] == 1 - (word[0] ^ word[1])
+
+    # the spare's PC and every input are on the tie's LO, and nothing reads its outputs
+    [spare] = [instance for instance in module.instances if instance.cell == "spare_pfal_and2"]
+    [tie] = [instance for instance in module.instances if instance.cell == "tie"]
+    assert {spare.pins[pin] for pin in ("A", "A_N", "B", "B_N", "PC")} == {tie.pins["LO"]}
+    readers = [(name, pin) for name, pin in module.nets()[spare.pins["Y"]] + module.nets()[spare.pins["Y_N"]]
+               if name != spare.name]
+    assert readers == []
 
 
 def test_bench_lists_its_words():
@@ -258,7 +296,8 @@ def test_configuration_names_the_block_views():
     assert cell["ports"].split() == verilog.read_module(SOURCE).ports
     assert cell["schematic"] == "build/pal_chain4/pal_chain4.spice"
     assert cell["verilog"][0] == "macro/pal_chain4.v"
-    assert {Path(path).stem for path in cell["verilog"][1:]} == {"pfal_buf", "pfal_and2", "tie"}
+    assert {Path(path).stem for path in cell["verilog"][1:]} == {instance.cell for instance in
+                                                                 verilog.read_module(SOURCE).instances}
     assert cell["levels"] == {pin: [0.5, "0.9 * vdd"] for pin in ("Y", "Y_N", "Z", "Z_N")}
     assert cell["legal"] == " & ".join(f"!({name} & {name}_N)" for name in benches.CHAIN_INPUTS)
     assert cell["step_ns"] == 3000
@@ -315,7 +354,7 @@ def test_judgement_of_correct_rails(tmp_path):
 
 @pytest.mark.parametrize("changes, errors", [
     ({(0, "Y", "raised"): 1.0}, 1),
-    ({(14, "Z", "kept"): 2.5}, 1),
+    ({(9, "Z", "kept"): 2.5}, 1),
     ({(3, "Y", "raised"): 0.0, (3, "Z", "kept"): AMPLITUDE}, 1),
     ({(3, "Y", "kept"): 2.0, (7, "Z", "raised"): 0.3}, 2),
 ])

@@ -1,6 +1,7 @@
 """Tiler tests"""
 
 import os
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -17,6 +18,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "tile"
 LEFS = [ROOT / "views" / "lef" / f"{cell}.lef" for cell in ("pfal_buf", "pfal_and2", "tap", "tie", "fill")]
 SITE_LEF = ROOT / "views" / "lef" / "pal3v3_site.lef"
+
+# the three new cells of the chain are not in the views yet, so their LEFs are hand-made stand-ins
+CHAIN_LEFS = [*LEFS, *(CASES / f"{cell}.lef" for cell in ("pfal_xor2", "pfal_mux2", "spare_pfal_and2"))]
 CHAIN = ROOT / "macro" / "pal_chain4.v"
 DOUBLE_PIN = Path(__file__).parent / "cases" / "chain4" / "double_pin.v"
 HEIGHT = tiler.nm(PAL3V3.height)
@@ -35,8 +39,13 @@ def macros():
 
 
 @pytest.fixture(scope="module")
-def chain(macros):
-    return tiler.plan(read_module(CHAIN), macros)
+def chain_macros():
+    return read_macros(CHAIN_LEFS)
+
+
+@pytest.fixture(scope="module")
+def chain(chain_macros):
+    return tiler.plan(read_module(CHAIN), chain_macros)
 
 
 @pytest.fixture(scope="module")
@@ -70,7 +79,7 @@ def read_block(path):
     """A placed DEF as KLayout reads it, with the kit's tech LEF and layer map and the cells' LEF geometry."""
     config = db.LEFDEFReaderConfiguration()
     config.map_file = kit_file("libs.tech/klayout/tech/sg13g2.map")
-    config.lef_files = [kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"), str(SITE_LEF), *map(str, LEFS)]
+    config.lef_files = [kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"), str(SITE_LEF), *map(str, CHAIN_LEFS)]
     config.macro_resolution_mode = 1
     config.instance_property_name = "name"
     config.net_property_name = "net"
@@ -136,11 +145,14 @@ def test_every_cell_sits_in_its_phase_pair(chain):
     rows = {placed.name: row for row in chain.rows for placed in row.placed}
     for instance in module.instances:
         row = rows[instance.name]
-        pc = instance.pins.get("PC")
-        if pc:
+        pc = instance.pins.get("PC", "")
+        if pc.startswith("PC"):
             assert row.index // 2 == int(pc[2:]), f"{instance.name} on {pc} sits in row {row.index}"
-    # the tie joins the pair of the cell that it feeds
-    assert rows["tie0"].index // 2 == 3
+        print(f"{instance.name} ({instance.cell}) on {pc or '-'}: row {row.index}")
+
+    # the spare follows the stage 3 cells listed before it, and the tie joins the spare that it feeds
+    assert rows["s3_spare"].index // 2 == 2
+    assert rows["tie0"].index // 2 == 2
 
 
 def test_rows_alternate_and_pairs_share_vdd(chain):
@@ -316,7 +328,7 @@ def test_spare_before_every_clocked_cell_fails(tmp_path, spare_macros):
 
 # PC wiring
 
-def test_pc_vias_land_on_pc_pads_on_metal2_tracks(chain, macros):
+def test_pc_vias_land_on_pc_pads_on_metal2_tracks(chain, chain_macros):
     for row in chain.rows:
         y = chain.pc_track_y(row)
         for placed in row.placed:
@@ -325,7 +337,7 @@ def test_pc_vias_land_on_pc_pads_on_metal2_tracks(chain, macros):
             x = tiler.pc_via_x(chain, placed)
             assert x % tiler.METAL2_PITCH == 0
             local_x = (x - chain.core_x - placed.x) / 1000
-            pads = macros[placed.cell].pins["PC"].on_layer("Metal1")
+            pads = chain_macros[placed.cell].pins["PC"].on_layer("Metal1")
             half = tiler.VIA1_METAL1_HALF_WIDTH / 1000
             assert any(low <= local_x - half and local_x + half <= high and bottom < PAL3V3.pc_track < top
                        for low, bottom, high, top in pads), f"{placed.name}: via at {x} misses its PC pad"
@@ -370,6 +382,7 @@ def test_stacks_cover_every_clocked_cell(chain):
     assert sum(len(net["stacks"]) for net in wiring.values()) == len(clocked)
     taps = sum(p.cell == "tap" for row in chain.rows for p in row.placed)
     assert len(clocked) == taps + 9
+    assert "s3_spare" not in clocked
 
 
 # PC wiring as KLayout reads the DEF
@@ -403,7 +416,7 @@ def test_def_straps_run_from_their_join_to_the_row_end(chain_block):
     assert sorted((shape.property("net"), edges(shape.bbox())) for shape in straps) == sorted(expected)
 
 
-def test_def_patches_sit_on_metal2_tracks_over_pc_pads(chain_block):
+def test_def_patches_sit_on_metal2_tracks_over_pc_pads(chain_block, chain_macros):
     top = chain_block.top_cell()
     rows = block_rows(chain_block)
     west = min(outline.left for outline, _, _ in rows)
@@ -421,7 +434,8 @@ def test_def_patches_sit_on_metal2_tracks_over_pc_pads(chain_block):
         return region.transformed(instance.trans)
 
     clocked = sorted(instance.property("name") for _, _, cells in rows for instance in cells
-                     if not pc_pads(instance).is_empty())
+                     if not pc_pads(instance).is_empty() and not tiler.pc_is_signal(chain_macros[instance.cell.name]))
+    assert "s3_spare" not in clocked
     covered = []
     for shape in paths(chain_block, "Metal2"):
         box = shape.bbox()
@@ -439,7 +453,7 @@ def test_def_patches_sit_on_metal2_tracks_over_pc_pads(chain_block):
         assert {("VIA_Via1_YX", centre.x, centre.y), ("VIA_Via2_YX", centre.x, centre.y)} <= vias
         via = db.Region(landing.moved(centre.x, centre.y))
         [pad] = [instance for instance in cells
-                 if not pc_pads(instance).is_empty() and (via - pc_pads(instance)).is_empty()]
+                 if instance.property("name") in clocked and (via - pc_pads(instance)).is_empty()]
         covered.append(pad.property("name"))
     print(f"{len(covered)} patches of {PATCH[0]} x {PATCH[1]} nm on {len(clocked)} clocked cells")
     assert sorted(covered) == clocked
@@ -454,7 +468,9 @@ def test_def_holds_rows_cells_and_nets(chain, tmp_path):
     assert "- s1_and pfal_and2 + FIXED ( " in text
     assert "- PC0 + NET PC0 + SPECIAL + DIRECTION INPUT + USE POWER" in text
     assert "- A + NET A + DIRECTION INPUT + USE SIGNAL ;" in text
-    assert "- p1 ( s1_and Y ) ( s2_and A ) ;" in text
+    assert "- p1 ( s1_and Y ) ( s2_mux B ) ;" in text
+    assert "- e1 ( s1_xnor Y_N ) ( s2_mux A ) ;" in text
+    assert "- lo ( s3_spare A ) ( s3_spare A_N ) ( s3_spare B ) ( s3_spare B_N ) ( s3_spare PC ) ( tie0 LO ) ;" in text
     assert "- Y ( PIN Y ) ( s4_buf Y ) ;" in text
 
 
@@ -497,10 +513,10 @@ def test_clock_port_without_a_row_fails(tmp_path, macros):
 def swapped_lefs(case):
     """The cell LEFs with the one of the case's cell swapped for the case."""
     cell = case.split("_")[0]
-    return [path for path in LEFS if path.stem != cell] + [CASES / case]
+    return [path for path in CHAIN_LEFS if path.stem != cell] + [CASES / case]
 
 
-def test_fill_of_no_width_fails_in_the_lef_reader_and_in_the_tiler(macros):
+def test_fill_of_no_width_fails_in_the_lef_reader_and_in_the_tiler(chain_macros):
     print("reading a fill LEF of SIZE 0 BY 6.72")
     with pytest.raises(LefError, match="MACRO fill has no SIZE"):
         read_macros(swapped_lefs("fill_zero.lef"))
@@ -508,20 +524,33 @@ def test_fill_of_no_width_fails_in_the_lef_reader_and_in_the_tiler(macros):
     # give the tiler the fill that the LEF reader refuses
     print("tiling pal_chain4 with a fill of no width")
     with pytest.raises(tiler.TileError, match=r"^row0: fill_r0_0 \(fill\) is 0 nm wide, so placing it does not advance"):
-        tiler.plan(read_module(CHAIN), macros | {"fill": replace(macros["fill"], width=0.0)})
+        tiler.plan(read_module(CHAIN), chain_macros | {"fill": replace(chain_macros["fill"], width=0.0)})
 
 
 @pytest.mark.parametrize("case, words", [
     ("fill_below_1nm.lef", "row0: fill_r0_0 (fill) is 0 nm wide, so placing it does not advance the row"),
     ("tap_below_1nm.lef", "row0: tap_r0_0 (tap) is 0 nm wide, so placing it does not advance the row"),
-    ("fill_1nm.lef", "row0: the fill stops at 9154 nm after 34 steps, one for each site of the row, "
-                     "short of the end tap at 14400 nm"),
 ])
 def test_cell_that_does_not_advance_its_row_fails_with_the_row(tmp_path, capsys, case, words):
     print(f"tiling pal_chain4 with {case}")
     out = tmp_path / "placed.def"
     assert tile_main([str(CHAIN), "--lef", *map(str, swapped_lefs(case)), "--out", str(out)]) == 2
     assert f"tile error: {words}" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_fill_of_1nm_stops_short_after_one_step_a_site(tmp_path, capsys, chain, chain_macros):
+    print("tiling pal_chain4 with fill_1nm.lef")
+    out = tmp_path / "placed.def"
+    assert tile_main([str(CHAIN), "--lef", *map(str, swapped_lefs("fill_1nm.lef")), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+
+    # the rows are as long as with the drawn fill, since fill does not set their length
+    end = chain.row_sites * tiler.nm(PAL3V3.site_width) - tiler.nm(chain_macros["tap"].width)
+    match = re.fullmatch(rf"tile error: row0: the fill stops at (\d+) nm after {chain.row_sites} steps, one for each "
+                         rf"site of the row, short of the end tap at {end} nm\n", error)
+    assert match and int(match[1]) < end
     assert not out.exists()
 
 

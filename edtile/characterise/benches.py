@@ -200,13 +200,11 @@ CLOCK_RESISTANCE = 10
 # the first word starts from the operating point, with no residue on any rail, so it is not judged
 CHAIN_FIRST_WORD = 1
 
-# The judged words give every free pfal_and2 each of its vectors, and Y and Z each transition, with
-# repeated and changed words. Keep words with ABC = 111 among them, because those are the words that
-# stage 3 or 4 on a wrong power clock gets wrong in the schematic.
+# The judged words give s1_xnor, s1_and, s3_and and s2_mux each vector that their inputs can take, and
+# the output of every PFAL cell, Y and Z among them, each transition, with repeated and changed words.
 CHAIN_WORDS = (
-    (0, 0, 0, 0), (1, 1, 1, 1), (1, 1, 1, 1), (1, 1, 1, 0), (0, 1, 1, 0), (1, 0, 1, 1), (1, 1, 0, 1),
-    (1, 1, 1, 1), (0, 0, 0, 0), (1, 1, 1, 0), (1, 1, 1, 0), (1, 1, 1, 1), (0, 1, 0, 1), (0, 0, 1, 0),
-    (1, 1, 1, 1), (0, 0, 0, 0),
+    (0, 0, 0, 0), (0, 0, 1, 1), (0, 0, 1, 1), (1, 1, 0, 1), (1, 1, 1, 0), (1, 0, 1, 1), (0, 1, 1, 0),
+    (1, 0, 0, 0), (1, 1, 1, 1), (0, 1, 1, 1), (0, 0, 1, 0),
 )
 
 
@@ -216,9 +214,9 @@ def chain_words():
 
 
 def chain_bits(word):
-    """Y = A & B & C & D and Z = A & B & C."""
+    """Y = D ? B & C : A XNOR B and Z = B & C & D."""
     a, b, c, d = word
-    return a & b & c & d, a & b & c
+    return (b & c) if d else 1 - (a ^ b), b & c & d
 
 
 def chain_clocks(amplitude=1.0):
@@ -294,7 +292,8 @@ def chain_bench(words=None):
     clocks = chain_clocks()
     cycles = len(words)
     lines = [
-        "pal chain4 function: Y = A & B & C & D and Z = A & B & C of pal_chain4 on four-phase clocks at T = 100 ns",
+        "pal chain4 function: Y = D ? B & C : A XNOR B and Z = B & C & D of pal_chain4 on four-phase clocks "
+        "at T = 100 ns",
         f"* written by {PROGRAM} --out benches",
         "",
         "* power clocks, 25 ns ramps, each through the clock generator's output resistance",
