@@ -1,7 +1,7 @@
 Schematic study of the PFAL cells
 =================================
 
-The schematic study runs the hand-written schematics of ``pfal_buf`` and ``pfal_and2`` in ngspice at both locked corners, before any layout exists. It shows what the PMOS bulk on the power clock is worth against a bulk on VDD (Design review of the edtile plan, finding R1), and it is where the width ratio of the function NMOS to the latch NMOS was chosen. The study reads the device sizes from the X lines of ``cells/spice/pfal_buf.spice`` and ``cells/spice/pfal_and2.spice`` on every run, so it always runs the committed schematics.
+The schematic study runs the hand-written schematics of ``pfal_buf`` and ``pfal_and2`` in ngspice at both locked corners, before any layout exists. It shows what the PMOS bulk on the power clock is worth against a bulk on VDD (Design review of the edtile plan, finding R1), and it is where the width ratio of the function NMOS to the latch NMOS was chosen. It also runs ``pfal_xor2`` and ``pfal_mux2`` at their committed sizes with the bulk on PC. The study reads the device sizes from the X lines of the schematics in ``cells/spice/`` on every run, so it always runs the committed schematics.
 
 The committed sizes are the outcome of the study. Every device has L = 0.45 um and one finger.
 
@@ -37,13 +37,13 @@ Running the study
      - Runs
      - Tables
    * - ``build/venv/bin/python -m edtile.studies.schematic --out build/studies/schematic --jobs N`` (``make studies``)
-     - 30 ngspice runs, 70 s of wall time with ``--jobs 2`` on the project machine
+     - 34 ngspice runs, 49 s of wall time with ``--jobs 2`` on two cores (``taskset -c 0,1``)
      - both corner tables, the ratio sweep at ``typ_3p3V_25C`` and T = 100 ns, the NMOS thresholds
    * - the same with ``--sweep``
-     - 90 ngspice runs, about 3 minutes with ``--jobs 3``
+     - 94 ngspice runs, 75 s with ``--jobs 3`` on three cores (``taskset -c 2,3,4``)
      - in addition the ratio sweep at ``slow_3p0V_125C`` and at T = 10 ns and 2 ns at both corners
 
-The study writes ``results.csv`` (one row per case, and for ``pfal_and2`` one per input vector) and ``report.rst`` into its ``--out`` folder, and each deck with its waveforms into a folder of its own below it. It prints a line per finished run. It exits with status 1 when a committed cell with its bulk on PC misses the stated swing at either corner, that is when its residue is above 0.5 V or not below the measured NMOS threshold, its highest low is above 0.5 V, or its lowest high is below 90 % of the PC amplitude. The study reads these limits from the rows ``pfal_residue``, ``pfal_highest_low`` and ``pfal_lowest_high`` of the sign-off configuration. A case whose sizes lie outside the layout generator's range stops the study before any run. The rows with the bulk on VDD are reported and not judged. A failed ngspice run or an output that cannot be read stops the study with the path of the deck.
+The study writes ``results.csv`` (one row per case of ``pfal_buf``, and for each gate one per input vector and data pattern) and ``report.rst`` into its ``--out`` folder, and each deck with its waveforms into a folder of its own below it. It prints a line per finished run, and it starts the longest runs first. It exits with status 1 when a committed cell with its bulk on PC evaluates a wrong word or misses the stated swing at either corner, that is when its residue is above 0.5 V or not below the measured NMOS threshold, its highest low is above 0.5 V, or its lowest high is below 90 % of the PC amplitude. The study reads these limits from the rows ``pfal_residue``, ``pfal_highest_low`` and ``pfal_lowest_high`` of the sign-off configuration. A case whose sizes lie outside the layout generator's range stops the study before any run, and so does a schematic that is missing, cannot be read, or whose ports are not those that the testbench connects. The rows with the bulk on VDD are reported and not judged. A failed ngspice run or an output that cannot be read stops the study with the path of the deck.
 
 Testbench
 ---------
@@ -52,7 +52,9 @@ The stage under test sits on PC1. The power clocks are trapezoids of period T = 
 
 The load of Y and Y_N is one ``pfal_buf`` on PC2 with the same sizes and the same bulk choice as the stage under test, plus 2 fF of wiring capacitance from each of Y and Y_N to VSS. For ``pfal_and2`` the load is a ``pfal_buf`` at the same ratio. The load's outputs carry 2 fF each, and its VDD pin is on a source of its own. For the bulk-on-VDD runs the study rewrites the PMOS bulk node of a copy of the schematic in the run folder.
 
-``pfal_buf`` runs six alternating words (1, 0, 1, ...) and six constant words (1), and its figures come from the last two cycles. ``pfal_and2`` runs 17 words that form a de Bruijn sequence over the vectors AB = 00, 01, 10, 11, so that every vector follows every vector exactly once. A vector's row gives the worst of its four cycles, each measured alone, so its energy includes the charge that the node between XFA and XFB carries from one cycle to the next. The row ``all`` gives the worst levels, residue and peak over the 16 cycles and the energies averaged over them. Because the sequence ends on its first word, that average is a steady-state figure.
+``pfal_buf`` runs six alternating words (1, 0, 1, ...) and six constant words (1), and its figures come from the last two cycles. ``pfal_and2`` and ``pfal_xor2`` run 17 words that form a de Bruijn sequence over the vectors AB = 00, 01, 10, 11, so that every vector follows every vector exactly once. ``pfal_mux2`` runs the 65 words of the same kind of sequence over the eight vectors ABS = 000 to 111. A vector's row gives the worst of its cycles, each measured alone, so its energy includes the charge that the nodes between series NMOS carry from one cycle to the next. The row ``all`` gives the worst levels, residue and peak over all cycles after the first and the energies averaged over them. Because the sequence ends on its first word, that average is a steady-state figure.
+
+Both data patterns of ``pfal_buf`` are found inside a gate's sequence. The row ``alternating`` gives the worst of the cycles whose output differs from that of the cycle before, and the row ``constant`` gives the worst of the cycles that repeat the word before. Note that a constant cycle follows a single repeat of its word, not the several cycles from which the figures of ``pfal_buf`` come.
 
 The NMOS threshold is the gate voltage at which ``sg13_hv_nmos`` with the latch NMOS's W and L draws 100 nA times W/L at V_DS = 0.1 V, with source and bulk on VSS. The latch NMOS is the device whose gate the residue drives.
 
@@ -61,6 +63,8 @@ The NMOS threshold is the gate voltage at which ``sg13_hv_nmos`` with the latch 
 
    * - Figure
      - Definition
+   * - wrong words
+     - cycles at whose end of hold the rail that the word raises is below half the PC amplitude, or the other rail is above it
    * - residue
      - higher of Y and Y_N at the end of recover, which is the level the falling rail kept
    * - lowest high, highest low
@@ -147,6 +151,49 @@ Residue and the NMOS threshold
 
 With the bulk on PC the residue stays well below the threshold at both corners, so the latch NMOS on the opposite rail is off when the next evaluate begins. With the bulk on VDD the residue lies 0.55 V to 0.62 V above the threshold. On alternating words that residue holds the opposite latch NMOS on while the function NMOS drives the same rail from PC, so the energy per cycle rises from 1.1 fJ to 43.0 fJ at tt and the peak from 1.56 uA to 13.88 uA. The VDD source alone delivers 10 fJ to 12 fJ per cycle, the charge that the junctions of the VDD well take as PC and the outputs swing, and a DC supply never gets it back. On constant words the residue sits on the rail that rises again, so there is no fight, but the residue is dumped into PC through the function NMOS when the input rises in the wait, which sets the 4.84 uA peak. The review's peak of 21 to 38 uA was measured at other device sizes.
 
+The gates pfal_xor2 and pfal_mux2
+---------------------------------
+
+``pfal_xor2`` (Y = A ^ B) and ``pfal_mux2`` (Y = S ? B : A) have the widths of ``pfal_and2`` (function and latch NMOS 0.5 um, PMOS 0.6 um) and two series pairs in each function network. In ``pfal_mux2`` the select device is the one next to PC. The study runs each gate at both corners with the bulk on PC over its sequence of words, which gives 16 measured cycles for ``pfal_xor2`` and 64 for ``pfal_mux2``. Both tables come from the default command, run with ``taskset -c 0,1`` and ``--jobs 2``, and give the ``pfal_and2`` rows of the same run for comparison. The energy, inputs and heat columns are the means per cycle of the ``all`` row, and the peak is the largest PC1 current over all cycles.
+
+==================  =========  ===========  =======  ========  ======  ======  ====  =====
+corner              cell       wrong words  residue  lowest    energy  inputs  heat  peak
+                                            (V)      high (V)  (fJ)    (fJ)    (fJ)  (uA)
+==================  =========  ===========  =======  ========  ======  ======  ====  =====
+``typ_3p3V_25C``    pfal_and2  0 of 16      0.367    3.300     5.4     -10.1   1.5   2.69
+``typ_3p3V_25C``    pfal_xor2  0 of 16      0.370    3.300     12.2    -14.8   3.4   2.51
+``typ_3p3V_25C``    pfal_mux2  0 of 64      0.370    3.300     15.1    -17.8   3.4   3.14
+``slow_3p0V_125C``  pfal_and2  0 of 16      0.320    3.000     4.4     -7.8    1.5   1.94
+``slow_3p0V_125C``  pfal_xor2  0 of 16      0.322    3.000     9.8     -11.4   3.1   1.99
+``slow_3p0V_125C``  pfal_mux2  0 of 64      0.322    3.000     12.1    -13.7   3.2   2.43
+==================  =========  ===========  =======  ========  ======  ======  ====  =====
+
+Both gates evaluate every word correctly and meet the stated swing at both corners, for every vector and both patterns. The highest low is below 0.1 mV in every row and the latency is at most 0.056 ns (``pfal_xor2``) and 0.068 ns (``pfal_mux2``) at ``typ_3p3V_25C``, and 0.097 ns and 0.117 ns at ``slow_3p0V_125C``. The residue is 0.370 V at tt and 0.322 V at ss, 2 mV above that of ``pfal_and2`` and 0.241 V and 0.276 V below the NMOS threshold. The committed sizes therefore need no change for either gate.
+
+Against ``pfal_and2`` the energy per cycle is 2.27 times (``pfal_xor2``) and 2.81 times (``pfal_mux2``) as large at tt, and 2.22 and 2.74 times at ss. The heat is 2.2 to 2.3 times that of ``pfal_and2`` for both gates at both corners. Every vector of either gate holds four function NMOS gates high, against two in ``pfal_and2``, so more of the PC1 energy goes to the input sources through those gates (the inputs column). The peak of ``pfal_xor2`` is 0.93 times that of ``pfal_and2`` at tt and 1.03 times at ss. That of ``pfal_mux2`` is 1.17 and 1.25 times. ``pfal_xor2`` gives the same energy per cycle (12.2 fJ at tt) and the same peak (2.51 uA) for all four vectors. ``pfal_mux2`` takes 18.2 fJ at tt for the vectors with A = B (ABS = 000, 001, 110, 111) and 12.2 fJ for the others. With A = B the lower NMOS of the unselected branch of the rising rail's network is on as well, so that rail also charges the branch's middle node.
+
+The two data patterns, from the same run:
+
+==================  =========  ===========  =======  ======  ====  =====
+corner              cell       pattern      residue  energy  heat  peak
+                                            (V)      (fJ)    (fJ)  (uA)
+==================  =========  ===========  =======  ======  ====  =====
+``typ_3p3V_25C``    pfal_and2  alternating  0.367    7.5     2.4   2.69
+``typ_3p3V_25C``    pfal_and2  constant     0.367    7.2     2.6   1.83
+``typ_3p3V_25C``    pfal_xor2  alternating  0.370    12.2    4.1   2.51
+``typ_3p3V_25C``    pfal_xor2  constant     0.370    12.1    2.9   2.26
+``typ_3p3V_25C``    pfal_mux2  alternating  0.370    18.2    5.1   3.09
+``typ_3p3V_25C``    pfal_mux2  constant     0.370    17.9    3.6   3.14
+``slow_3p0V_125C``  pfal_and2  alternating  0.320    6.1     2.2   1.94
+``slow_3p0V_125C``  pfal_and2  constant     0.320    5.8     2.1   1.45
+``slow_3p0V_125C``  pfal_xor2  alternating  0.322    9.9     3.7   1.99
+``slow_3p0V_125C``  pfal_xor2  constant     0.322    9.7     2.7   1.86
+``slow_3p0V_125C``  pfal_mux2  alternating  0.322    14.5    4.5   2.41
+``slow_3p0V_125C``  pfal_mux2  constant     0.322    14.2    3.3   2.43
+==================  =========  ===========  =======  ======  ====  =====
+
+These rows give the worst cycle of each pattern, so their energies lie above the means of the first table. The heat of an alternating cycle is higher than that of a constant one for both new gates at both corners. The residue does not depend on the pattern.
+
 Choice of the ratio
 -------------------
 
@@ -205,7 +252,7 @@ Ratio 1 was chosen for both cells for these reasons:
 Second measurements
 -------------------
 
-The study's figures come from numpy on the sampled waveforms, and ``signoff`` does not simulate them again. Each kind of measured figure in the tables above was compared once with a second figure, on ``pfal_buf`` at ``typ_3p3V_25C`` with alternating words. The test ``tests/test_study_crosscheck.py`` runs the study's own deck for that case with the bulk on PC, and a second time with the bulk on VDD for the VDD energy, with ngspice ``meas`` commands added after the transient, and compares the study's figures for the two steady cycles with them. The second figures are the ngspice integrals of -v i of each source, the ngspice maximum of the PC1 current, ngspice ``trig``/``targ`` from PC1 at 50 % to the rising output at 50 %, ngspice ``find ... at=`` at the ends of hold and recover, and the hand figure C V / T_ramp for the peak, with C the charge that PC1 delivers during evaluate divided by V (Design review of the edtile plan, finding R3). The NMOS threshold is compared at both corners with an ngspice ``when`` on the same sweep and with a separate operating-point run of the same device at the found gate voltage, where the drain current must equal the threshold current, and 50 mV below and above it, where it must lie below and above. The table comes from ``build/venv/bin/python -m pytest -q -s tests/test_study_crosscheck.py``, which took about 6 s. The figures in fJ are compared in fJ, because ``pytest.approx`` adds an absolute margin of 1e-12 that would swallow any difference of energies given in joules.
+The study's figures come from numpy on the sampled waveforms, and ``signoff`` does not simulate them again. Each kind of measured figure in the tables above was compared once with a second figure, on ``pfal_buf`` at ``typ_3p3V_25C`` with alternating words, and the wrong words on ``pfal_xor2`` at ``typ_3p3V_25C``. The test ``tests/test_study_crosscheck.py`` runs the study's own deck for that case with the bulk on PC, and a second time with the bulk on VDD for the VDD energy, with ngspice ``meas`` commands added after the transient, and compares the study's figures for the two steady cycles with them. It runs the study's deck of ``pfal_xor2`` once more with ngspice ``find ... at=`` of both rails at the end of every hold, judges each cycle by A ^ B written out in the test, and compares the wrong words, the lowest high and the highest low of each vector with the study's. The second figures are the ngspice integrals of -v i of each source, the ngspice maximum of the PC1 current, ngspice ``trig``/``targ`` from PC1 at 50 % to the rising output at 50 %, ngspice ``find ... at=`` at the ends of hold and recover, and the hand figure C V / T_ramp for the peak, with C the charge that PC1 delivers during evaluate divided by V (Design review of the edtile plan, finding R3). The NMOS threshold is compared at both corners with an ngspice ``when`` on the same sweep and with a separate operating-point run of the same device at the found gate voltage, where the drain current must equal the threshold current, and 50 mV below and above it, where it must lie below and above. The table comes from ``build/venv/bin/python -m pytest -q -s tests/test_study_crosscheck.py``, which took about 7 s. The figures in fJ are compared in fJ, because ``pytest.approx`` adds an absolute margin of 1e-12 that would swallow any difference of energies given in joules.
 
 .. list-table::
    :header-rows: 1
@@ -275,6 +322,11 @@ The study's figures come from numpy on the sampled waveforms, and ``signoff`` do
      - 0.902 fJ (ngspice integral over every port of the cell)
      - 2 % and positive
      - ``test_heat_against_the_ngspice_integral``
+   * - Wrong words, lowest high and highest low of each vector of ``pfal_xor2``
+     - 0 wrong words, 3.30023 V and -17.58 uV for each of AB = 00, 01, 10, 11
+     - the same from ngspice ``find``
+     - equal counts, 1 mV and 1 uV
+     - ``test_gate_words_and_levels_against_ngspice_find``
    * - NMOS threshold
      - 0.6108 V (tt), 0.5976 V (ss)
      - 0.6108 V and 0.5976 V (ngspice ``when``), and 111.22 nA (tt) and 111.17 nA (ss) at that gate voltage in an operating point, against 111.11 nA
@@ -288,4 +340,4 @@ The peak is 1.503 times C V / T_ramp, just outside the factor of 1.5, so ``test_
 What was not run
 ----------------
 
-The study runs schematics only, with ideal PWL inputs and a stated wiring capacitance. Extracted netlists, the well capacitance of a PC row, real PFAL stages as input drivers, the ``fast_3p6V_m40C`` corner, the skewed corners and device mismatch are not part of it. The PMOS (0.6 um) and latch NMOS (0.5 um) widths were not swept.
+The study runs schematics only, with ideal PWL inputs and a stated wiring capacitance. Extracted netlists, the well capacitance of a PC row, real PFAL stages as input drivers, the ``fast_3p6V_m40C`` corner, the skewed corners and device mismatch are not part of it. The PMOS (0.6 um) and latch NMOS (0.5 um) widths were not swept. ``pfal_xor2`` and ``pfal_mux2`` were run at their committed sizes with the bulk on PC and T = 100 ns only, with no ratio sweep, no bulk on VDD and no short ramps.
