@@ -28,7 +28,8 @@ RESIDUE = 0.12
 
 # capacitances in F that a synthetic port charges on a rising slope and gives back on a falling one
 PC_CAPACITANCE = (20e-15, 16e-15)
-INPUT_CAPACITANCE = {"a": (3e-15, 5e-15), "a_n": (4e-15, 5e-15), "b": (2e-15, 2e-15), "b_n": (2.5e-15, 2.5e-15)}
+INPUT_CAPACITANCE = {"a": (3e-15, 5e-15), "a_n": (4e-15, 5e-15), "b": (2e-15, 2e-15), "b_n": (2.5e-15, 2.5e-15),
+                     "s": (3.5e-15, 3.5e-15), "s_n": (1.5e-15, 1.5e-15)}
 LOAD_CAPACITANCE = (2.5e-15, 2e-15)
 
 # energy in J of each VDD lobe before half the cycle's net is added to one and taken from the other
@@ -90,7 +91,7 @@ def synthetic(case, delays=None, highs=None, sags=None, kept=None, tails=None, f
     for n in range(len(sequence)):
         begin = clocks.evaluate_start(pfal.DUT_PHASE, n)
         delay, high = delays.get(n, 0.0), highs.get(n, HIGH_FRACTION * amplitude)
-        raised, other = ("y", "y_n") if all(sequence[n]) != (n in flipped) else ("y_n", "y")
+        raised, other = ("y", "y_n") if pfal.function(case.cell, sequence[n]) != (n in flipped) else ("y_n", "y")
         points[raised] += [(begin + delay, RESIDUE), (begin + ramp + delay, high),
                            (begin + 2 * ramp, sags.get(n, high)), (begin + 3 * ramp, tails.get(n, RESIDUE)),
                            (begin + 3.5 * ramp, RESIDUE)]
@@ -153,6 +154,81 @@ def test_alternating_words_and_their_windows():
         pfal.words(pfal.Case("pfal_buf", CORNER, "random"))
 
 
+# the functions and word sequences of the new cells
+
+TRUTH = {
+    "pfal_xor2": {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0},
+    "pfal_mux2": {(0, 0, 0): 0, (0, 0, 1): 0, (0, 1, 0): 0, (0, 1, 1): 1,
+                  (1, 0, 0): 1, (1, 0, 1): 0, (1, 1, 0): 1, (1, 1, 1): 1},
+    "spare_pfal_and2": {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1},
+}
+
+
+@pytest.mark.parametrize("cell, word", [(cell, word) for cell, table in TRUTH.items() for word in table])
+def test_function_of_every_vector(cell, word):
+    inputs = dict(zip(pfal.INPUTS[cell], word))
+    print(f"{cell} {inputs}: Y = {pfal.function(cell, word)}")
+    assert pfal.function(cell, word) == TRUTH[cell][word]
+
+
+def test_new_cells_have_their_ports_and_patterns():
+    assert pfal.INPUTS["pfal_mux2"] == ("A", "B", "S")
+    assert pfal.INPUTS["pfal_xor2"] == pfal.INPUTS["spare_pfal_and2"] == ("A", "B")
+    patterns = {cell: (pfal.switching_pattern(cell), pfal.rate_pattern(cell)) for cell in pfal.CELLS}
+    print(patterns)
+    assert patterns == {"pfal_buf": ("alternating", "alternating"), "pfal_and2": ("vectors", "vectors"),
+                        "pfal_xor2": ("vectors", "vectors"), "pfal_mux2": ("vectors", "transitions"),
+                        "spare_pfal_and2": ("vectors", "vectors")}
+    with pytest.raises(ValueError, match="no function known"):
+        pfal.function("pfal_nand3", (1, 1, 1))
+
+
+@pytest.mark.parametrize("cell, count", [("pfal_xor2", 17), ("pfal_mux2", 65), ("spare_pfal_and2", 17)])
+def test_vectors_of_a_new_cell_follow_every_word_by_every_word(cell, count):
+    case = pfal.Case(cell, CORNER, "vectors")
+    sequence = pfal.words(case)
+    pairs = {(sequence[n - 1], sequence[n]) for n in pfal.judged_cycles(case)}
+    print(f"{cell}: {len(sequence)} words, {len(pairs)} distinct pairs over the judged cycles")
+    assert len(sequence) == count and len(pairs) == (count - 1) == 4 ** len(case.inputs)
+    assert sequence[0] == sequence[-1]
+    assert pfal.input_words(case) == sequence + (sequence[1],)
+    assert pfal.energy_cycles(case) == pfal.judged_cycles(case) == list(range(1, count))
+
+
+def test_transitions_of_the_mux_hold_every_word_after_each_output_level():
+    case = pfal.Case("pfal_mux2", CORNER, "transitions")
+    sequence = pfal.words(case)
+    judged = pfal.judged_cycles(case)
+    after = [(pfal.function("pfal_mux2", sequence[n - 1]), sequence[n]) for n in judged]
+    transitions = {(pfal.function("pfal_mux2", sequence[n - 1]), pfal.function("pfal_mux2", sequence[n]))
+                   for n in judged}
+    print(f"{len(sequence)} words: {sequence}")
+    print(f"output transitions {sorted(transitions)}")
+    assert len(sequence) == 17 and sequence[0] == sequence[-1]
+    assert sorted(after) == sorted((level, word) for level in (0, 1) for word in TRUTH["pfal_mux2"])
+    assert {sequence[n] for n in judged} == set(TRUTH["pfal_mux2"])
+    assert transitions == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert pfal.input_words(case) == sequence + (sequence[1],)
+    assert pfal.energy_cycles(case) == judged
+    assert len(sequence) < len(pfal.words(pfal.Case("pfal_mux2", CORNER, "vectors"))) / 3
+
+
+def test_rate_cases_of_the_mux_run_the_transitions_below_the_main_period():
+    main = pfal.rate_case("pfal_mux2", CORNER, pfal.PERIOD * 1e9)
+    short = pfal.rate_case("pfal_mux2", CORNER, 20)
+    print(main.label, short.label)
+    assert main == pfal.Case("pfal_mux2", CORNER, "vectors")
+    assert short.label == "typ_3p3V_25C/pfal_mux2/transitions_t20ns"
+    assert pfal.rate_case("pfal_xor2", CORNER, 20).label == "typ_3p3V_25C/pfal_xor2/vectors_t20ns"
+
+
+def test_transitions_of_a_function_that_has_none_fail():
+    # pfal_and2 raises Y on one word only, so the 1 level cannot be left by four words and closed again
+    with pytest.raises(pfal.CharacterisationError, match="no closed sequence") as failure:
+        pfal.transition_words("pfal_and2")
+    print(failure.value)
+
+
 # figures of a synthetic run
 
 @pytest.mark.parametrize("corner", [CORNER, SLOW], ids=lambda corner: corner.name)
@@ -201,8 +277,36 @@ def test_figures_of_a_capacitive_and2():
     assert figures["highest_low_v"] == pytest.approx(RESIDUE, rel=1e-9)
     assert figures["pc_charge_fc"] == pytest.approx(PC_CAPACITANCE[0] * VDD * 1e15, rel=1e-9)
     assert figures["latency_ns"] == pytest.approx(ramp_latency(case, 0.0) * 1e9, rel=1e-9)
-    for rail, (rise, _) in INPUT_CAPACITANCE.items():
-        assert figures[f"cin_{rail}_ff"] == pytest.approx(rise * 1e15, rel=CORNER_ERROR), rail
+    for rail in ("a", "a_n", "b", "b_n"):
+        assert figures[f"cin_{rail}_ff"] == pytest.approx(INPUT_CAPACITANCE[rail][0] * 1e15, rel=CORNER_ERROR), rail
+    assert "cin_s_ff" not in figures
+
+
+@pytest.mark.parametrize("cell, pattern", [("pfal_xor2", "vectors"), ("pfal_mux2", "vectors"),
+                                           ("pfal_mux2", "transitions"), ("spare_pfal_and2", "vectors")])
+def test_figures_of_a_capacitive_new_cell(cell, pattern):
+    case = pfal.Case(cell, CORNER, pattern)
+    figures = pfal.measure_run(case, synthetic(case))
+    print(f"{case.label}: {figures['wrong_words']} wrong words, "
+          + ", ".join(f"{key} {value:.4f}" for key, value in figures.items() if key.startswith("cin_")))
+    assert figures["wrong_words"] == 0
+    assert figures["lowest_high_fraction"] == pytest.approx(0.95, rel=1e-9)
+    assert figures["pc_charge_fc"] == pytest.approx(PC_CAPACITANCE[0] * VDD * 1e15, rel=1e-9)
+    rails = [rail for name in case.inputs for rail in (name.lower(), f"{name.lower()}_n")]
+    assert sorted(key for key in figures if key.startswith("cin_")) == sorted(f"cin_{rail}_ff" for rail in rails)
+    for rail in rails:
+        assert figures[f"cin_{rail}_ff"] == pytest.approx(INPUT_CAPACITANCE[rail][0] * 1e15, rel=CORNER_ERROR), rail
+
+
+@pytest.mark.parametrize("cell", ["pfal_xor2", "pfal_mux2"])
+def test_a_word_judged_by_the_and_function_is_wrong_for_the_new_cells(cell):
+    # raise the rails as an AND gate would: every word on which the cell's function differs is wrong
+    case = pfal.Case(cell, CORNER, "vectors")
+    sequence = pfal.words(case)
+    differing = [n for n in pfal.judged_cycles(case) if pfal.function(cell, sequence[n]) != all(sequence[n])]
+    figures = pfal.measure_run(case, synthetic(case, flipped=differing))
+    print(f"{cell}: {len(differing)} words differ from AND, {figures['wrong_words']} wrong words")
+    assert differing and figures["wrong_words"] == len(differing)
 
 
 @pytest.mark.parametrize("delays", [(1e-9, 2.5e-9), (2.5e-9, 1e-9)])
@@ -633,7 +737,8 @@ def test_junction_charge_is_the_integral_of_its_capacitance(grading, voltage):
 
 # the drawn well
 
-def write_layout(path, boxes, layer=LAYERS["NWell"], tops=1):
+def write_layout(path, boxes, layer=LAYERS["NWell"], tops=1, shapes=()):
+    """A layout of boxes on one layer, and of (layer name, box) pairs on others."""
     layout = db.Layout()
     layout.dbu = 0.001
     index = layout.layer(*layer)
@@ -641,14 +746,56 @@ def write_layout(path, boxes, layer=LAYERS["NWell"], tops=1):
         cell = layout.create_cell(f"cell{k}")
         for box in boxes:
             cell.shapes(index).insert(db.DBox(*box))
+        for name, box in shapes:
+            cell.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(*box))
     layout.write(str(path))
     return path
 
 
+# a well tie and a PMOS active inside the island (4, 1) to (9, 3) of the spare's layout below
+TIE = ("Activ", (4.5, 1.5, 5.0, 2.0))
+PMOS = [("Activ", (6.0, 1.5, 8.0, 2.5)), ("pSD", (5.8, 1.3, 8.2, 2.7))]
+
+
 def test_well_of_two_overlapping_boxes(tmp_path):
-    well = pfal.read_well(write_layout(tmp_path / "cell.gds", [(0, 0, 10, 5), (8, 0, 12, 5)]))
+    well = pfal.read_well(write_layout(tmp_path / "cell.gds", [(0, 0, 10, 5), (8, 0, 12, 5)],
+                                       shapes=[("Activ", (1, 1, 2, 2))]))
     print(well)
     assert well == pfal.Well(60.0, 34.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_well_of_a_tied_island_leaves_out_the_untied_band(tmp_path, order):
+    # the row's band along the top and a side strip, no tie in either, and the island with its tie and PMOS
+    boxes = [(0, 5, 12, 7), (0, 3, 1, 5), (4, 1, 9, 3)][::order]
+    path = write_layout(tmp_path / "spare.gds", boxes, shapes=[TIE, *PMOS])
+    well, untied = pfal.split_well(path)
+    print(f"boxes {boxes}: PC well {well}, {untied} um2 without a tie")
+    assert well == pfal.Well(10.0, 14.0)
+    assert untied == pytest.approx(26.0, abs=1e-9)
+    assert pfal.read_well(path) == well
+
+
+def test_a_tie_in_the_band_puts_the_band_on_pc(tmp_path):
+    path = write_layout(tmp_path / "cell.gds", [(0, 5, 12, 7), (4, 1, 9, 3)],
+                        shapes=[TIE, ("Activ", (2, 5.5, 3, 6.5))])
+    well, untied = pfal.split_well(path)
+    print(f"ties in both: {well}, {untied} um2 without a tie")
+    assert well == pfal.Well(34.0, 42.0) and untied == 0
+
+
+@pytest.mark.parametrize("shapes", [
+    [],
+    PMOS,
+    [("Activ", (4.5, 1.5, 5.0, 2.0)), ("pSD", (4.0, 1.0, 5.5, 2.5))],
+    [("Activ", (10.0, 1.0, 11.0, 2.0))],
+], ids=["no active", "p+ active only", "tie under pSD", "tie outside the NWell"])
+def test_a_cell_with_no_tied_nwell_fails(tmp_path, shapes):
+    path = write_layout(tmp_path / "cell.gds", [(0, 5, 12, 7), (4, 1, 9, 3)], shapes=shapes)
+    with pytest.raises(pfal.CharacterisationError, match="no NWell holds a well tie") as failure:
+        pfal.read_well(path)
+    print(failure.value)
+    assert str(path) in str(failure.value)
 
 
 @pytest.mark.parametrize("kind, message", [
@@ -776,3 +923,77 @@ def test_library_rate_of_equal_rates_names_the_first_corner():
 def test_library_rate_of_missing_or_garbled_rows_fails(rows):
     with pytest.raises(pfal.CharacterisationError):
         pfal.library_rate(rows)
+
+
+# the comparison with pfal_and2
+
+CORNERS = ["typ_3p3V_25C", "slow_3p0V_125C"]
+
+
+def comparison_rows(energy, peak, garble=None):
+    """Rows of the reference and the compared cells at both corners, energy and peak of the mux as given."""
+    rows = []
+    for corner in CORNERS:
+        for cell in ("pfal_and2", *pfal.COMPARED_CELLS):
+            row = {"cell": cell, "corner": corner, "pattern": "vectors", "energy_pc_fj": 6.16, "peak_pc_ua": 2.57}
+            if cell == "pfal_mux2":
+                row.update(energy_pc_fj=energy, peak_pc_ua=peak)
+            rows.append(row)
+    if garble:
+        cell, corner, column, value = garble
+        next(row for row in rows if row["cell"] == cell and row["corner"] == corner)[column] = value
+    return rows
+
+
+@pytest.mark.parametrize("energy, peak, ratios", [
+    (9.1, 3.1, ("1.48", "1.21")),
+    (3.08, 1.5, ("0.500", "0.584")),
+])
+def test_comparison_notes_set_each_cell_beside_the_reference(energy, peak, ratios):
+    notes = pfal.comparison_notes(comparison_rows(energy, peak), CORNERS)
+    for note in notes:
+        print(note)
+    assert len(notes) == len(CORNERS) * len(pfal.COMPARED_CELLS)
+    assert all(pfal.COMPARISON_NOTE.fullmatch(note) for note in notes)
+    mux = [note for note in notes if note.startswith("pfal_mux2 ")]
+    assert mux[1] == (f"pfal_mux2 against pfal_and2 at slow_3p0V_125C: energy_pc_fj {pfal.significant(energy)} fJ "
+                      f"against 6.16 fJ ({ratios[0]} times), peak_pc_ua {pfal.significant(peak)} uA against 2.57 uA "
+                      f"({ratios[1]} times), from the runs slow_3p0V_125C/pfal_mux2/vectors and "
+                      "slow_3p0V_125C/pfal_and2/vectors")
+    assert "energy_pc_fj 6.16 fJ against 6.16 fJ (1.00 times)" in notes[0]
+
+
+def test_comparison_uses_the_figures_as_the_table_writes_them():
+    # 9.2468 is written as 9.25, and the ratio is taken of the written figures
+    note = pfal.comparison_notes(comparison_rows(9.2468, 2.57), CORNERS)[1]
+    print(note)
+    assert "energy_pc_fj 9.25 fJ against 6.16 fJ (1.50 times)" in note
+    rows = comparison_rows("9.25", "2.57")
+    assert pfal.comparison_notes(rows, CORNERS)[1] == note
+
+
+@pytest.mark.parametrize("change, message", [
+    (("drop", "pfal_and2", "slow_3p0V_125C"), "0 rows of pfal_and2 at slow_3p0V_125C"),
+    (("drop", "pfal_xor2", "typ_3p3V_25C"), "0 rows of pfal_xor2 at typ_3p3V_25C"),
+    (("twice", "spare_pfal_and2", "slow_3p0V_125C"), "2 rows of spare_pfal_and2 at slow_3p0V_125C"),
+    (("garble", "pfal_mux2", "typ_3p3V_25C", "energy_pc_fj", "lots"), "energy_pc_fj is not a number: 'lots'"),
+    (("garble", "pfal_and2", "slow_3p0V_125C", "peak_pc_ua", ""), "peak_pc_ua is not a number: ''"),
+    (("garble", "pfal_and2", "typ_3p3V_25C", "peak_pc_ua", float("nan")), "not finite"),
+    (("garble", "pfal_and2", "typ_3p3V_25C", "energy_pc_fj", 0.0004), "energy_pc_fj is 0, so no ratio"),
+    (("remove", "pfal_and2", "typ_3p3V_25C", "peak_pc_ua"), "no peak_pc_ua"),
+])
+def test_comparison_of_a_missing_or_garbled_row_fails(change, message):
+    kind, cell, corner, *rest = change
+    rows = comparison_rows(9.2, 3.1)
+    row = next(row for row in rows if row["cell"] == cell and row["corner"] == corner)
+    if kind == "drop":
+        rows.remove(row)
+    elif kind == "twice":
+        rows.append(dict(row))
+    elif kind == "garble":
+        row[rest[0]] = rest[1]
+    elif kind == "remove":
+        del row[rest[0]]
+    with pytest.raises(pfal.CharacterisationError, match=re.escape(message)) as failure:
+        pfal.comparison_notes(rows, CORNERS)
+    print(failure.value)

@@ -129,8 +129,8 @@ class Figures:
         offset = 0.1 * pfal.CELLS.index(case.cell) + 0.01 * (case.corner.process == "ss")
         scale = self.scale.get(case.cell, 1.0)
         figures = {
-            "amplitude_v": case.corner.vdd, "wrong_words": 0, "highest_low_v": 0.1 + offset,
-            "lowest_high_fraction": 0.99, "residue_v": 0.6 if period < shortest - 1e-9 else 0.3 + offset,
+            "amplitude_v": case.corner.vdd, "wrong_words": 0, "highest_low_v": 0.1 + offset / 4,
+            "lowest_high_fraction": 0.99, "residue_v": 0.6 if period < shortest - 1e-9 else 0.3 + offset / 4,
             "peak_pc_ua": 2.1 + offset, "rms_pc_ua": 0.9 + offset, "energy_pc_fj": (1.6 + offset) * scale,
             "energy_vdd_fj": 0.0, "energy_vdd_instant_fj": 3.1 + offset, "energy_inputs_fj": -6.8 - offset,
             "energy_outputs_fj": 6.5 + offset, "heat_fj": 1.3 + offset, "pc_charge_fc": 35.3 + offset,
@@ -194,8 +194,15 @@ def test_rate_search_stops_at_the_first_miss(faked, inputs):
     for (corner, cell), run_periods in periods.items():
         first_miss = 15 if corner.startswith("typ") else 10
         assert run_periods == [period for period in ALL_PERIODS if period >= first_miss], (corner, cell)
-    assert len(periods) == 4
-    assert len(labels) == 8 + 2 * 5 + 2 * 6 == len(figures.labels)
+    cells = len(pfal.CELLS)
+    assert len(periods) == 2 * cells
+    assert len(labels) == 4 * cells + 5 * cells + 6 * cells == len(figures.labels)
+
+    # the mux runs its shorter sequence below the main period, and the main run at it
+    mux = [label for label in labels if "/pfal_mux2/" in label]
+    print(mux)
+    assert all(label.endswith(("/vectors", "/constant")) or "/transitions_t" in label for label in mux)
+    assert not [label for label in labels if "/transitions" in label and "/pfal_mux2/" not in label]
 
     rows, _ = table_rows(text, inputs)
     for row in rows:
@@ -217,7 +224,7 @@ def test_a_miss_at_the_longest_period_fails(faked, inputs, capsys):
     # no rate search went on past the first round
     periods, labels = decks_run(inputs / "char")
     print(labels)
-    assert len(labels) == 8 and all(values == [100.0] for values in periods.values())
+    assert len(labels) == 4 * len(pfal.CELLS) and all(values == [100.0] for values in periods.values())
 
 
 def test_rate_note_lists_the_periods_the_search_runs(faked, inputs):
@@ -232,17 +239,22 @@ def test_rate_note_lists_the_periods_the_search_runs(faked, inputs):
     print(note)
     listed = [float(period) for period in re.search(r"shortest period of ([\d. ]+) ns", note)[1].split()]
     assert "stops at the first that misses" in note
-    assert all(values == listed for values in periods.values()) and len(periods) == 4
+    assert all(values == listed for values in periods.values()) and len(periods) == 2 * len(pfal.CELLS)
     assert listed == list(ALL_PERIODS)
     assert [float(period) for period in pfal.search_periods()] == listed
     assert {(row["max_rate_mhz"], row["rate_period_ns"], row["first_miss_ns"], row["rate_limit"])
             for row in rows} == {("500", "2.00", "", "none in the search")}
 
 
+def every_cell(rate, corner, **others):
+    return {cell: others.get(cell, (rate, corner)) for cell in pfal.CELLS}
+
+
 @pytest.mark.parametrize("shortest, rates", [
-    ({"tt": 20, "ss": 15}, {"pfal_buf": ("50.0", "typ_3p3V_25C"), "pfal_and2": ("50.0", "typ_3p3V_25C")}),
-    ({"tt": 15, "ss": 20}, {"pfal_buf": ("50.0", "slow_3p0V_125C"), "pfal_and2": ("50.0", "slow_3p0V_125C")}),
-    ({("pfal_and2", "ss"): 30}, {"pfal_buf": ("50.0", "typ_3p3V_25C"), "pfal_and2": ("33.3", "slow_3p0V_125C")}),
+    ({"tt": 20, "ss": 15}, every_cell("50.0", "typ_3p3V_25C")),
+    ({"tt": 15, "ss": 20}, every_cell("50.0", "slow_3p0V_125C")),
+    ({("pfal_and2", "ss"): 30, ("pfal_mux2", "tt"): 40},
+     every_cell("50.0", "typ_3p3V_25C", pfal_and2=("33.3", "slow_3p0V_125C"), pfal_mux2=("25.0", "typ_3p3V_25C"))),
 ])
 def test_library_rate_notes_follow_the_rows(faked, inputs, shortest, rates):
     faked(Figures(shortest))
@@ -287,6 +299,53 @@ def test_one_cell_run_changes_only_that_cells_rows(faked, inputs):
         print(f"- {before}\n+ {after}")
     assert len(full.splitlines()) == len(one.splitlines())
     assert len(changed) == 2 and all(before.startswith("pfal_buf,") for before, _ in changed)
+
+
+def comparisons(notes):
+    """The comparison notes by cell and corner."""
+    found = {}
+    for note in notes:
+        match = pfal.COMPARISON_NOTE.fullmatch(note)
+        if match:
+            found[match[1], match[2]] = note
+    return found
+
+
+def test_comparison_notes_follow_the_rows(faked, inputs):
+    faked(Figures(scale={"pfal_xor2": 2.0, "spare_pfal_and2": 0.5}))
+    status, text = run(inputs)
+    assert status == 0
+    rows, notes = table_rows(text, inputs)
+    found = comparisons(notes)
+    for note in found.values():
+        print(note)
+    assert sorted(found) == sorted((cell, corner) for cell in pfal.COMPARED_CELLS
+                                   for corner in ("typ_3p3V_25C", "slow_3p0V_125C"))
+
+    # each note gives the table's own figures of both rows and their ratio
+    for (cell, corner), note in found.items():
+        row = next(row for row in rows if row["cell"] == cell and row["corner"] == corner)
+        reference = next(row for row in rows if row["cell"] == "pfal_and2" and row["corner"] == corner)
+        for column, unit in pfal.COMPARED_COLUMNS:
+            ratio = pfal.significant(float(row[column]) / float(reference[column]))
+            assert f"{column} {row[column]} {unit} against {reference[column]} {unit} ({ratio} times)" in note
+        assert note.endswith(f"from the runs {corner}/{cell}/{row['pattern']} and {corner}/pfal_and2/vectors")
+    assert "energy_pc_fj 3.60 fJ against 1.70 fJ (2.12 times)" in found["pfal_xor2", "typ_3p3V_25C"]
+    assert "energy_pc_fj 1.00 fJ against 1.70 fJ (0.588 times)" in found["spare_pfal_and2", "typ_3p3V_25C"]
+
+
+def test_one_cell_run_of_the_reference_renews_the_comparison_notes(faked, inputs):
+    faked(Figures())
+    status, full = run(inputs)
+    assert status == 0
+    faked(Figures(scale={"pfal_and2": 2.0}))
+    status, one = run(inputs, out="one", cells=["pfal_and2"])
+    assert status == 0
+    before, after = (comparisons(table_rows(text, inputs)[1]) for text in (full, one))
+    print(before["pfal_mux2", "typ_3p3V_25C"])
+    print(after["pfal_mux2", "typ_3p3V_25C"])
+    assert "energy_pc_fj 1.90 fJ against 1.70 fJ (1.12 times)" in before["pfal_mux2", "typ_3p3V_25C"]
+    assert "energy_pc_fj 1.90 fJ against 3.40 fJ (0.559 times)" in after["pfal_mux2", "typ_3p3V_25C"]
 
 
 def corrupt(text, kind):

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import functools
 import io
 import math
 import re
@@ -23,9 +24,15 @@ ROOT = Path(__file__).resolve().parents[2]
 COMMAND = ("build/venv/bin/python -m edtile.characterise.pfal --extracted build/extracted --gds build/gds "
            "--out build/char --table build/tables/pfal_cells.csv")
 
-CELLS = ("pfal_buf", "pfal_and2")
-INPUTS = {"pfal_buf": ("A",), "pfal_and2": ("A", "B")}
+CELLS = ("pfal_buf", "pfal_and2", "pfal_xor2", "pfal_mux2", "spare_pfal_and2")
+INPUTS = {"pfal_buf": ("A",), "pfal_and2": ("A", "B"), "pfal_xor2": ("A", "B"), "pfal_mux2": ("A", "B", "S"),
+          "spare_pfal_and2": ("A", "B")}
 LOAD_CELL = "pfal_buf"
+
+# cells whose energy and peak PC current the table's notes set beside those of the reference
+REFERENCE_CELL = "pfal_and2"
+COMPARED_CELLS = ("pfal_xor2", "pfal_mux2", "spare_pfal_and2")
+COMPARED_COLUMNS = (("energy_pc_fj", "fJ"), ("peak_pc_ua", "uA"))
 
 PERIOD = 100e-9
 DUT_PHASE = 1
@@ -38,8 +45,17 @@ STEADY_CYCLES = 2
 # clock periods of the rate search, longest first, in ns
 RATE_PERIODS_NS = (100, 50, 40, 30, 20, 15, 10, 7, 5, 3, 2)
 
-# the table's note of the library rate of one cell
+# A rate search below the main period runs the switching sequence up to this many words, and the shorter
+# transitions sequence for a longer one: the 65 words of pfal_mux2 would take about four times the
+# run time of a two-input cell at every period.
+RATE_WORDS = 17
+
+# word sequences that end on the word they start with, and are judged and measured whole
+CLOSED_PATTERNS = ("vectors", "transitions")
+
+# the table's notes of the library rate of one cell and of a cell set beside the reference
 LIBRARY_RATE_NOTE = re.compile(r"(\w+): maximum PC rate of the library (\S+) MHz, set by (\S+)")
+COMPARISON_NOTE = re.compile(rf"(\w+) against {REFERENCE_CELL} at (\w+): .*")
 
 # The plain NWell to substrate junction is the substrate diode of the kit's ESD diodes (model
 # dsub_2kv_mod, whose NWell sits on VDD). Its model has no sidewall capacitance, so the
@@ -85,18 +101,41 @@ def read_layout(path):
     return layout, tops[0]
 
 
-def read_well(path):
-    """Area and perimeter of the merged NWell in a cell's GDS."""
+def nwell_ties(layout, top):
+    """The merged NWell of a cell and the well ties inside it: n+ Activ, that is Activ outside pSD."""
+    import klayout.db as db
+
+    def region(layer):
+        index = layout.find_layer(*LAYERS[layer])
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    nwell = region("NWell")
+    return nwell, (region("Activ") - region("pSD")) & nwell
+
+
+def split_well(path):
+    """The NWell regions of a cell's GDS that hold a well tie, as one Well, and the area of the others in um2.
+
+    A region without a tie reaches no port of the cell, such as the row's band in the outline of the
+    spare or the tie cell, which the taps hold on the row's clock. A cell without a tied region fails.
+    """
     import klayout.db as db
 
     layout, top = read_layout(path)
-    layer = layout.find_layer(*LAYERS["NWell"])
-    if layer is None:
+    nwell, ties = nwell_ties(layout, top)
+    if nwell.is_empty():
         raise CharacterisationError(f"{path}: no NWell")
-    region = db.Region(top.begin_shapes_rec(layer)).merged()
-    if region.is_empty():
-        raise CharacterisationError(f"{path}: no NWell")
-    return Well.of(region, layout.dbu)
+    tied = nwell.interacting(ties)
+    if tied.is_empty():
+        raise CharacterisationError(f"{path}: no NWell holds a well tie (n+ Activ outside pSD), "
+                                    "so none is known to be on PC")
+    untied = nwell - tied
+    return Well.of(tied, layout.dbu), round(untied.area() * layout.dbu ** 2, 4)
+
+
+def read_well(path):
+    """Area and perimeter of the NWell regions of a cell's GDS that hold a well tie: the well on PC."""
+    return split_well(path)[0]
 
 
 @dataclass(frozen=True)
@@ -179,6 +218,8 @@ def words(case):
     """Words the cell evaluates, one per cycle of PC1."""
     if case.pattern == "vectors":
         return covering_words(len(case.inputs))
+    if case.pattern == "transitions":
+        return transition_words(case.cell)
     if case.pattern == "alternating":
         return tuple(((n + 1) % 2,) * len(case.inputs) for n in range(BUFFER_WORDS))
     if case.pattern == "constant":
@@ -189,19 +230,69 @@ def words(case):
 def input_words(case):
     """The words on the inputs: one more than the cell evaluates, so that a window closes on the state it opened in."""
     sequence = words(case)
-    return sequence + (sequence[1] if case.pattern == "vectors" else sequence[-2],)
+    return sequence + (sequence[1] if case.pattern in CLOSED_PATTERNS else sequence[-2],)
 
 
 def switching_pattern(cell):
     return "vectors" if len(INPUTS[cell]) > 1 else "alternating"
 
 
+def rate_pattern(cell):
+    """The pattern of the rate search below the main period: the switching one unless it is too long."""
+    pattern = switching_pattern(cell)
+    if pattern == "vectors" and len(covering_words(len(INPUTS[cell]))) > RATE_WORDS:
+        return "transitions"
+    return pattern
+
+
 def function(cell, word):
     if cell == "pfal_buf":
         return word[0]
-    if cell == "pfal_and2":
+    if cell in ("pfal_and2", "spare_pfal_and2"):
         return word[0] & word[1]
+    if cell == "pfal_xor2":
+        return word[0] ^ word[1]
+    if cell == "pfal_mux2":
+        return word[1] if word[2] else word[0]
     raise ValueError(f"no function known for {cell}")
+
+
+@functools.lru_cache(maxsize=None)
+def transition_words(cell):
+    """A closed word sequence in which every input word follows a word of each output level exactly once.
+
+    It holds every input word and every output transition, in fewer words than covering_words for three
+    inputs or more. Each step of the sequence is an edge from the level of the word before to the level of
+    the word after, named by that word, so the sequence is an Euler circuit of the two levels with one edge
+    from each level for every word. The circuit exists when both levels are reached by equally many words,
+    a balanced function. It is walked by Hierholzer's method, the lowest word first, and turned to start on
+    the all-zero word.
+    """
+    count = len(INPUTS[cell])
+    every = [tuple((value >> (count - 1 - bit)) & 1 for bit in range(count)) for value in range(2 ** count)]
+    if sum(function(cell, word) for word in every) * 2 != len(every):
+        raise CharacterisationError(f"{cell}: no closed sequence follows each output level by every word, "
+                                    "because its function is not balanced")
+
+    # walk the circuit over the levels
+    unused = {level: list(reversed(every)) for level in (0, 1)}
+    stack, circuit = [(0, None)], []
+    while stack:
+        level = stack[-1][0]
+        if unused[level]:
+            word = unused[level].pop()
+            stack.append((function(cell, word), word))
+        else:
+            circuit.append(stack.pop()[1])
+    steps = circuit[-2::-1]
+
+    # end on the all-zero word and start from it
+    last = steps.index(every[0])
+    sequence = (every[0], *steps[last + 1:], *steps[:last + 1])
+    pairs = {(function(cell, before), after) for before, after in zip(sequence, sequence[1:])}
+    if len(sequence) != 2 * len(every) + 1 or len(pairs) != 2 * len(every):
+        raise CharacterisationError(f"{cell}: the sequence does not follow each level by every word once")
+    return sequence
 
 
 def judged_cycles(case):
@@ -211,7 +302,7 @@ def judged_cycles(case):
 
 def energy_cycles(case):
     """Cycles of the steady-state window: the whole closed sequence, or the last cycles of a repeated one."""
-    if case.pattern == "vectors":
+    if case.pattern in CLOSED_PATTERNS:
         return judged_cycles(case)
     return list(range(len(words(case)) - STEADY_CYCLES, len(words(case))))
 
@@ -385,10 +476,10 @@ def search_periods():
 
 
 def rate_case(cell, corner, period):
-    """The switching case of a cell at a period of the rate search in ns; the main period is the main run."""
+    """The case of a cell at a period of the rate search in ns; the main period is the main run."""
     if math.isclose(period * 1e-9, PERIOD):
         return Case(cell, corner, switching_pattern(cell))
-    return Case(cell, corner, switching_pattern(cell), period * 1e-9)
+    return Case(cell, corner, rate_pattern(cell), period * 1e-9)
 
 
 def max_rate_period(results):
@@ -443,14 +534,14 @@ COLUMNS = [
     "highest_low_v", "lowest_high_fraction", "residue_v",
     "peak_pc_ua", "rms_pc_ua",
     "energy_pc_fj", "energy_vdd_fj", "energy_vdd_instant_fj", "energy_inputs_fj", "energy_outputs_fj", "heat_fj",
-    "latency_ns", "cin_a_ff", "cin_a_n_ff", "cin_b_ff", "cin_b_n_ff",
-    "max_rate_mhz", "rate_period_ns", "first_miss_ns", "rate_limit",
+    "latency_ns", "cin_a_ff", "cin_a_n_ff", "cin_b_ff", "cin_b_n_ff", "cin_s_ff", "cin_s_n_ff",
+    "rate_pattern", "max_rate_mhz", "rate_period_ns", "first_miss_ns", "rate_limit",
     "peak_pc_constant_ua", "energy_pc_constant_fj", "heat_constant_fj",
     "pc_charge_fc", "pc_charge_constant_fc", "pc_wiring_ff", "pc_well_ff",
 ]
 
 # columns of text, which a kept row need not give as numbers
-TEXT_COLUMNS = ("cell", "corner", "process", "pattern", "rate_limit")
+TEXT_COLUMNS = ("cell", "corner", "process", "pattern", "rate_pattern", "rate_limit")
 
 
 def significant(value, digits=3, floor=0.0):
@@ -517,7 +608,9 @@ class Characterisation:
         self.corners = corners or list(read_corners().values())
         self.netlists = {cell: read_netlist(Path(extracted) / f"{cell}.spice", cell)
                          for cell in (*CELLS, LOAD_CELL)}
-        self.wells = {cell: read_well(Path(gds) / f"{cell}.gds") for cell in (*CELLS, LOAD_CELL)}
+        split = {cell: split_well(Path(gds) / f"{cell}.gds") for cell in (*CELLS, LOAD_CELL)}
+        self.wells = {cell: well for cell, (well, _) in split.items()}
+        self.untied = {cell: area for cell, (_, area) in split.items()}
         self.junction = read_junction()
 
     def run_of(self, case, read=True, commands=(), outputs=("waves.txt",), folder=None):
@@ -549,6 +642,8 @@ class Characterisation:
             if not figures:
                 wanted += [case for corner, cell in searches
                            for case in (Case(cell, corner, switching_pattern(cell)), Case(cell, corner, "constant"))]
+            # start the longest sequences first, so that no long run is left alone at the end of the round
+            wanted.sort(key=lambda case: len(input_words(case)) * len(case.inputs), reverse=True)
             runs = {case.label: self.run_of(case) for case in wanted if case.label not in figures}
             if runs:
                 title = f"characterisation round {rounds + 1} ({period:g} ns)"
@@ -579,7 +674,7 @@ class Characterisation:
                 "cell": cell, "corner": corner.name, "process": corner.process, "vdd_v": corner.vdd,
                 "temp_c": corner.temp, "period_ns": PERIOD * 1e9, "pattern": switching.pattern,
                 **{key: row.get(key, "") for key in COLUMNS if key in row or key.startswith("cin_")},
-                "max_rate_mhz": 1e3 / found, "rate_period_ns": found,
+                "rate_pattern": rate_pattern(cell), "max_rate_mhz": 1e3 / found, "rate_period_ns": found,
                 "first_miss_ns": "" if first_miss is None else first_miss,
                 "rate_limit": "none in the search" if first_miss is None else by_period[first_miss][0],
                 "peak_pc_constant_ua": figures[constant.label]["peak_pc_ua"],
@@ -607,7 +702,8 @@ class Characterisation:
             if (row["corner"], row["cell"]) in kept:
                 raise CharacterisationError(f"{where}: a second row of that cell and corner")
             fixed = {"process": corner.process, "vdd_v": significant(corner.vdd), "temp_c": significant(corner.temp),
-                     "period_ns": significant(PERIOD * 1e9), "pattern": switching_pattern(row["cell"])}
+                     "period_ns": significant(PERIOD * 1e9), "pattern": switching_pattern(row["cell"]),
+                     "rate_pattern": rate_pattern(row["cell"])}
             wrong = [key for key, value in fixed.items() if row[key] != value]
             if wrong:
                 raise CharacterisationError(f"{where}: this run's corner gives another {', '.join(wrong)}")
@@ -629,7 +725,7 @@ class Characterisation:
 
         # rows written by another bench or from other inputs would not match the notes
         expected = [f"written by {COMMAND}", *self.method_notes()]
-        found = [note for note in notes if not LIBRARY_RATE_NOTE.fullmatch(note)]
+        found = [note for note in notes if not (LIBRARY_RATE_NOTE.fullmatch(note) or COMPARISON_NOTE.fullmatch(note))]
         if found != expected:
             differing = next((note for note, want in zip(found, expected) if note != want),
                              "a note too many or too few")
@@ -645,12 +741,15 @@ class Characterisation:
             "netlists: build/extracted/CELL.spice from signoff extract; figures rounded to three significant digits",
             f"NWell junction: the kit's {WELL_MODEL} ({WELL_MODEL_FILE}), the substrate diode of its ESD diodes, "
             f"cj = {self.junction.cj * 1e18:g} aF/um2, vj = {self.junction.vj:g} V, m = {self.junction.m:g}, "
-            "no sidewall term; one diode on each PC net per cell, sized by the cell's drawn NWell",
+            "no sidewall term; one diode on each PC net per cell, sized by the cell's drawn NWell regions that hold "
+            "a well tie (n+ Activ outside pSD); a region without a tie reaches no port and is left out",
         ]
-        for cell in (*CELLS,):
+        for cell in CELLS:
             well = self.wells[cell]
+            untied = f", {self.untied[cell]:g} um2 of NWell without a tie left out" if self.untied[cell] else ""
             notes.append(f"{cell}: NWell {well.area:g} um2 and {well.perimeter:g} um, "
-                         f"PC to VDD {self.netlists[cell].capacitance('PC', 'VDD') * 1e15:.3g} fF in the extracted netlist")
+                         f"PC to VDD {self.netlists[cell].capacitance('PC', 'VDD') * 1e15:.3g} fF in the extracted "
+                         f"netlist{untied}")
         notes += [
             "swing: highest_low_v and lowest_high_fraction at the ends of hold, residue_v at the ends of recover, "
             "over every judged word",
@@ -667,7 +766,18 @@ class Characterisation:
             + " ns at which it and every longer period meet the stated swing; the search runs the periods "
             "longest first and stops at the first that misses, first_miss_ns, and rate_limit is the first way "
             "in which that period misses",
+            f"rate_pattern: the word sequence of the rate runs below T = {PERIOD * 1e9:g} ns (at {PERIOD * 1e9:g} ns "
+            f"the search takes the main run); the switching sequence where it has at most {RATE_WORDS} words, and "
+            "transitions where it has more, a closed sequence in which every input word follows a word of each output "
+            "level once, so that it holds every input word and every output transition ("
+            + ", ".join(f"{len(transition_words(cell))} words for {cell}" for cell in CELLS
+                        if rate_pattern(cell) == "transitions")
+            + ")",
             f"energies of less than {ENERGY_FLOOR_FJ:g} fJ per cycle are written as 0",
+            f"{REFERENCE_CELL} comparison: for each of {', '.join(COMPARED_CELLS)} at each corner, "
+            + " and ".join(column for column, _ in COMPARED_COLUMNS)
+            + " of this table beside those of the reference, with their ratio and the main runs "
+            "(CORNER/CELL/PATTERN under --out) that made them",
         ]
         return notes
 
@@ -677,7 +787,52 @@ class Characterisation:
         for cell in CELLS:
             rate, corner = library_rate([row for row in rows if row["cell"] == cell])
             notes.append(f"{cell}: maximum PC rate of the library {significant(rate)} MHz, set by {corner}")
-        return notes
+        return notes + comparison_notes(rows, [corner.name for corner in self.corners])
+
+
+def table_figure(row, column):
+    """A figure of a row as the table writes it, as a number; fails on a figure that is missing or no number."""
+    where = f"{row.get('cell')} at {row.get('corner')}"
+    if column not in row:
+        raise CharacterisationError(f"{where}: no {column}")
+    text = significant(row[column], floor=ENERGY_FLOOR_FJ if column.startswith("energy_") else 0.0)
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise CharacterisationError(f"{where}: {column} is not a number: {row[column]!r}")
+    return text, value
+
+
+def comparison_notes(rows, corners):
+    """Notes setting the energy and peak PC current of each compared cell beside the reference's, corner by corner.
+
+    The figures are the table's own, rounded as it writes them, and each note names the two main runs.
+    """
+    by_key = {}
+    for row in rows:
+        by_key.setdefault((row.get("corner"), row.get("cell")), []).append(row)
+    notes = []
+    for corner in corners:
+        for cell in COMPARED_CELLS:
+            pair = []
+            for name in (cell, REFERENCE_CELL):
+                found = by_key.get((corner, name), [])
+                if len(found) != 1:
+                    raise CharacterisationError(f"{len(found)} rows of {name} at {corner}, so no comparison of "
+                                                f"{cell} with {REFERENCE_CELL} there")
+                pair.append(found[0])
+            parts = []
+            for column, unit in COMPARED_COLUMNS:
+                (text, value), (reference_text, reference) = (table_figure(row, column) for row in pair)
+                if reference == 0:
+                    raise CharacterisationError(f"{REFERENCE_CELL} at {corner}: {column} is 0, so no ratio")
+                parts.append(f"{column} {text} {unit} against {reference_text} {unit} "
+                             f"({significant(value / reference)} times)")
+            runs = " and ".join(f"{corner}/{row['cell']}/{row['pattern']}" for row in pair)
+            notes.append(f"{cell} against {REFERENCE_CELL} at {corner}: {', '.join(parts)}, from the runs {runs}")
+    return notes
 
 
 def searched_rate(cell, corner, results):
