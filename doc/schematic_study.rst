@@ -37,7 +37,7 @@ Running the study
      - Runs
      - Tables
    * - ``build/venv/bin/python -m edtile.studies.schematic --out build/studies/schematic --jobs N`` (``make studies``)
-     - 34 ngspice runs, 49 s of wall time with ``--jobs 2`` on two cores (``taskset -c 0,1``)
+     - 34 ngspice runs, 44 s to 49 s of wall time in two runs with ``--jobs 2`` on two cores (``taskset -c 0,1``)
      - both corner tables, the ratio sweep at ``typ_3p3V_25C`` and T = 100 ns, the NMOS thresholds
    * - the same with ``--sweep``
      - 94 ngspice runs, 75 s with ``--jobs 3`` on three cores (``taskset -c 2,3,4``)
