@@ -3,21 +3,30 @@
 import math
 from dataclasses import dataclass
 
-from edtile.layout.canvas import (C4mError, CUT, Column, EDGE, END, GATE_L, GRID, Gap, Gate, HEIGHT, LEVEL, MARGIN,
-                                   NAME, PAD, PC_PAD, PC_Y, PITCH, POLY_PAD, P_BOTTOM, P_TOP, Plan, RULES_NM, SITE,
-                                   STRIP, SUPPLIES, TEMPLATE, UNDER, WELL, WIDEN_LIMIT, WIDEN_STEP, ceil_to,
-                                   check_pins, draw_chain, draw_rails, finger_count, fingers, nm, place_chain,
-                                   span_columns, substrate_tie, track_in, um)
+from edtile.layout.canvas import (C4mError, CUT, Column, EDGE, END, FINGER_MAX, GATE_L, GRID, Gap, Gate, HEIGHT,
+                                   INNER, LEVEL, MARGIN, NAME, N_TOP, PAD, PC_PAD, PC_Y, PITCH, POLY_PAD, P_BOTTOM,
+                                   P_TOP, Plan, RULES_NM, SITE, STRIP, SUPPLIES, TEMPLATE, UNDER, WELL, WIDEN_LIMIT,
+                                   WIDEN_STEP, ceil_to, centred, check_pins, draw_chain, draw_rails, finger_count,
+                                   fingers, nm, place_chain, span_columns, substrate_tie, track_in, um)
 from edtile.template import DEVICE_WIDTHS
+
+# crossings of the latch
+# A jumper column keeps Gat.b between its poly and the gate lines beside it.
+JUMPER_END = POLY_PAD // 2 + RULES_NM["Gat.b"] - (END - STRIP // 2)
+JUMPER_INNER = POLY_PAD + 2 * RULES_NM["Gat.b"] - INNER
+WIRE_PITCH = PAD + RULES_NM["M1.b"]
+# highest PMOS bottom whose drain contacts stay below the PC pad
+P_HIGHEST = PC_PAD[0] - RULES_NM["M1.b"] - RULES_NM["M1.c1"] - CUT - RULES_NM["Cnt.c"]
 
 # read the schematic's roles
 
 @dataclass
 class Network:
     out: str
-    topology: str  # single, series or parallel
-    devices: list  # a series pair from PC to out
+    topology: str  # single, series, parallel or pairs
+    devices: list  # a series pair from PC to out; for pairs both pairs, each from PC to out
     inner: str = ""
+    inners: tuple = ()  # the inner nets of pairs, in the order of devices
 
 
 def roles(schematic):
@@ -71,8 +80,22 @@ def network(schematic, function, out):
         last = next((device for device in side if set(device.terminals) == {net, out}), None)
         if first and last:
             return Network(out, "series", [first, last], net)
+    if len(side) == 4 and len(inner) == 2:
+        pairs = [series_pair(side, net, out) for net in dict.fromkeys(net for device in side for net in device.terminals
+                                                                      if net in inner)]
+        if all(pairs) and len({device for pair in pairs for device in pair}) == 4:
+            return Network(out, "pairs", [device for pair in pairs for device in pair],
+                           inners=tuple(pair[0].drain if pair[0].drain != "PC" else pair[0].source for pair in pairs))
     names = ", ".join(device.name for device in side) or "no device"
-    raise C4mError(f"{schematic.path}: the function network to {out} is none of one NMOS, a series pair or a parallel pair ({names})")
+    raise C4mError(f"{schematic.path}: the function network to {out} is none of one NMOS, a series pair, a parallel pair "
+                   f"or two series pairs in parallel ({names})")
+
+
+def series_pair(side, net, out):
+    """(first, last) of the one series pair through net, or None."""
+    first = [device for device in side if set(device.terminals) == {"PC", net}]
+    last = [device for device in side if set(device.terminals) == {net, out}]
+    return (first[0], last[0]) if len(first) == len(last) == 1 else None
 
 
 def check_sizes(schematic, devices):
@@ -96,6 +119,9 @@ class Island:
         self.out = net.out
         if net.topology == "series":
             self.series(net)
+            return
+        if net.topology == "pairs":
+            self.pairs(net)
             return
 
         # fold each device on its own; the columns alternate between PC and the output, which ends next to the latch
@@ -129,6 +155,19 @@ class Island:
                           near[1], Column("PC", "up")]
             self.levels = [("gate", last.gate, far), ("wire", net.inner, inner), ("gate", first.gate, near)]
 
+    def pairs(self, net):
+        """PC at both ends and the output in the middle, each pair's inner column uncontacted."""
+        for device in net.devices:
+            count = finger_count(device)
+            if count > 1:
+                raise C4mError(f"{device.name}: w = {device.w:g} um needs {count} fingers, and two series pairs in "
+                               f"parallel are drawn with one finger a device (w up to {um(FINGER_MAX):g} um)")
+        first, last, other_first, other_last = (fingers(device, 1)[0] for device in net.devices)
+        inner, other_inner = net.inners
+        self.chain = [Column("PC", "up"), first, Column(inner, contacted=False), last, Column(net.out, "down"),
+                      other_last, Column(other_inner, contacted=False), other_first, Column("PC", "up")]
+        self.levels = [("gate", gate.net, [gate]) for gate in (last, other_last, first, other_first)]
+
     def mirrored(self):
         self.chain = self.chain[::-1]
         return self
@@ -155,6 +194,40 @@ class Cell:
         self.nmos = [Column("Y", "latch"), n_gates["N1"], Column("VSS", "rail"), n_gates["N2"], Column("Y_N", "latch")]
         self.pmos = [Column("Y", "drain"), p_gates["P1"], Column("PC", "up"), p_gates["P2"], Column("Y_N", "drain")]
         self.gaps = [Gap(), Gap(), Gap()]
+        self.p_bottom = P_BOTTOM
+        self.crossing, self.jumpers = self.find_crossings(schematic)
+        self.low = {}  # y of each jumper's lower contact
+
+    def find_crossings(self, schematic):
+        """The inputs that cross the latch, in port order, and the columns between their gates that rise in poly.
+
+        A crossing input is one Metal1 wire in a band above the latch's cross-coupling wires, from its leftmost to its
+        rightmost gate, and each of its gates rises in poly to a contact on the wire. Every column that would rise in
+        Metal1 through the band becomes a jumper: contact, poly through the band, contact. An input with gates of two
+        devices in one island takes a band wire too, so that no poly bar joins them across other gate lines.
+        """
+        order = self.left.chain + self.nmos + self.right.chain
+        sides = {}
+        for side, island in enumerate((self.left, self.right)):
+            for gate in island.gates:
+                sides.setdefault(gate.net, []).append((side, gate.device))
+        crossing = []
+        for net in schematic.ports:
+            found = sides.get(net, [])
+            islands = {side for side, _ in found}
+            if len(islands) > 1 or len({device for _, device in found}) > len(islands):
+                crossing.append(net)
+        jumpers = []
+        for net in crossing:
+            at = [index for index, item in enumerate(order) if isinstance(item, Gate) and item.net == net]
+            for index in range(min(at) + 1, max(at)):
+                column = order[index]
+                if isinstance(column, Column) and column.route in ("up", "latch") and column not in jumpers:
+                    jumpers.append(column)
+        for column in jumpers:
+            chain = next(chain for chain in (self.left.chain, self.nmos, self.right.chain) if column in chain)
+            column.extra += JUMPER_END if column in (chain[0], chain[-1]) else JUMPER_INNER
+        return crossing, jumpers
 
     def plan(self):
         spacers = [item for chain in (self.left.chain, self.nmos, self.right.chain) for item in chain[0::2]] + self.gaps
@@ -181,6 +254,12 @@ class Cell:
             short = self.draw_levels(plan, island)
             if short is not None:
                 return None, short
+        if self.crossing:
+            needed = self.draw_band(plan)
+            if needed > self.p_bottom:
+                self.p_bottom = needed
+                return self.draw()
+            check_poly(plan)
         return self.check_pins(plan)
 
     def place(self, plan):
@@ -197,11 +276,13 @@ class Cell:
         for n_item, p_item in zip(self.nmos, self.pmos):
             if isinstance(n_item, Gate):
                 p_item.left = n_item.left
+                p_item.bottom = self.p_bottom
             else:
                 p_item.x = n_item.x
         span_columns(self.pmos)
         if max(gate.top for gate in self.pmos[1::2]) > P_TOP:
-            raise C4mError(f"{self.name}: the PMOS rise above y = {TEMPLATE.pmos_band[1]:g} um")
+            raise C4mError(f"{self.name}: the PMOS rise above y = {TEMPLATE.pmos_band[1]:g} um (from y = "
+                           f"{um(self.p_bottom):g} um they hold at most w = {um(P_TOP - self.p_bottom):g} um)")
 
     def draw_devices(self, plan):
         for chain, kind in ((self.left.chain, "n"), (self.nmos, "n"), (self.right.chain, "n"), (self.pmos, "p")):
@@ -225,6 +306,8 @@ class Cell:
         # wire the latch: VSS to the rail, Y and Y_N from the channel to the PMOS drains, PC to the pad
         for n_column, p_column in zip(self.nmos[0::2], self.pmos[0::2]):
             left, right = n_column.x - CUT // 2, n_column.x + CUT // 2
+            if n_column in self.jumpers:
+                continue
             if n_column.net == "VSS":
                 plan.metal("VSS", (left, 0, right, n_column.metal[1]))
             else:
@@ -236,7 +319,12 @@ class Cell:
         for island, latch_column in ((self.left, self.nmos[0]), (self.right, self.nmos[-1])):
             for column in island.columns:
                 left, right = column.x - CUT // 2, column.x + CUT // 2
-                if column.route == "up":
+                if column in self.jumpers:
+                    # the jumper's lower contact, as low as Cnt.e leaves it above the Activ
+                    low = self.low[column] = ceil_to(column.top + RULES_NM["Cnt.e"] + CUT // 2, GRID)
+                    plan.contacts.append((column.net, "poly", column.x, low, 1, 1))
+                    plan.metal(column.net, (left, column.metal[0], right, low + CUT // 2 + RULES_NM["M1.c1"]))
+                elif column.route == "up":
                     plan.metal("PC", (left, column.metal[0], right, PC_PAD[1]))
                 elif column.route == "down":
                     plan.metal(column.net, (left, UNDER[0], right, column.metal[1]))
@@ -265,11 +353,21 @@ class Cell:
         plan.metal("Y", y_box, pin=True)
         plan.metal("Y_N", yn_box, pin=True)
 
+        # jumper latch columns end on their own cross-coupling wire
+        for column, y in ((self.nmos[0], y_wire), (self.nmos[-1], yn_wire)):
+            if column in self.jumpers:
+                self.low[column] = y
+                plan.contacts.append((column.net, "poly", column.x, y, 1, 1))
+                plan.metal(column.net, (column.x - CUT // 2, UNDER[0], column.x + CUT // 2, y))
+
     def draw_well_tie(self, plan):
         """pSD over the PMOS, and left of it an NWell tie under the PC pad, which joins every PC column."""
         p1, p2 = self.pmos[1], self.pmos[3]
-        psd_left = p1.left - END - RULES_NM["pSD.c"]
-        plan.psd.append((psd_left, WELL, p2.right + END + RULES_NM["pSD.c"], max(p1.top, p2.top) + RULES_NM["pSD.i1"]))
+
+        # a jumper's spacing moves a drain column out from its gate
+        psd_left = min(p1.left - END, self.pmos[0].x - STRIP // 2) - RULES_NM["pSD.c"]
+        psd_right = max(p2.right + END, self.pmos[-1].x + STRIP // 2) + RULES_NM["pSD.c"]
+        plan.psd.append((psd_left, WELL, psd_right, max(p1.top, p2.top) + RULES_NM["pSD.i1"]))
         tie_left = RULES_NM["NW.e1"]
         count = (psd_left - RULES_NM["pSD.d1"] - tie_left - STRIP) // PITCH + 1
         if count < 1:
@@ -290,7 +388,10 @@ class Cell:
             if column.route == "down":
                 lowest = max(lowest, column.metal[1] + RULES_NM["M1.b"] + PAD // 2)
         base = ceil_to(lowest, GRID)
-        levels = [(base + index * LEVEL, kind, net, members) for index, (kind, net, members) in enumerate(island.levels)]
+        stack = [(kind, net, members) for kind, net, members in island.levels if kind != "gate" or net not in self.crossing]
+        if not stack:
+            return None
+        levels = [(base + index * LEVEL, kind, net, members) for index, (kind, net, members) in enumerate(stack)]
         if levels[-1][0] + PAD // 2 + RULES_NM["M1.b"] > PC_PAD[0]:
             raise C4mError(f"{self.name}: the pins of the {island.out} network rise into the PC pad")
         for y, kind, net, members in levels:
@@ -307,7 +408,7 @@ class Cell:
             if len(members) > 1:
                 plan.polys.append((net, (min(gate.left for gate in members), y - POLY_PAD // 2,
                                          max(gate.right for gate in members), y + POLY_PAD // 2)))
-            found = pad_room(plan, y, members)
+            found = pad_room(plan, y, members, self.pad_limits(island))
             if not isinstance(found, tuple):
                 return found
             gate, low, high = found
@@ -315,18 +416,95 @@ class Cell:
             plan.metal(net, (low, y - PAD // 2, high, y + PAD // 2), pin=True)
         return None
 
+    def draw_band(self, plan):
+        """The crossing wires, the gate lines up to them and the jumpers; returns the PMOS bottom they need.
+
+        The wires are pin pads (PAD high, so that a Via1 has its endcaps along y) at WIRE_PITCH, above all Metal1 that
+        lies under their span. Above the top wire come M1.b, the jumpers' upper contacts and Cnt.e to the PMOS, so the
+        PMOS bottom rises with the number of wires. It can rise to P_HIGHEST, where the drain contacts still fit below
+        the PC pad, and the PMOS then hold at most P_TOP - P_BOTTOM of the cell.
+
+        With the committed sizes the four wires of pfal_xor2 put the PMOS bottom at y = 4.845 um, so its PMOS can be
+        up to w = 1.255 um, and the two wires of pfal_mux2 leave it at 4.40 um (up to 1.70 um). Both are above the
+        1.2 um of the pmos range, which therefore sets the limit. The NMOS are held by the band instead. In pfal_xor2
+        the band is 10 nm short of P_HIGHEST, so its latch NMOS can be at most 0.51 um, its function NMOS on PC at most
+        1.005 um (the jumper beside them rises with them) and those on the output at most 1.435 um. In pfal_mux2 the
+        latch and function NMOS can each be up to 1.415 um.
+        """
+        gates = [gate for island in (self.left, self.right) for gate in island.gates]
+        end = CUT // 2 + RULES_NM["M1.c1"]
+        spans = {}
+        for net in self.crossing:
+            centres = [gate.centre for gate in gates if gate.net == net]
+            spans[net] = (min(centres) - end, max(centres) + end)
+        left = min(span[0] for span in spans.values()) - RULES_NM["M1.b"]
+        right = max(span[1] for span in spans.values()) + RULES_NM["M1.b"]
+
+        # stack the wires above the Metal1 under their span
+        floor = max(box[3] for net, box in plan.metals if box[1] < N_TOP and box[0] < right and box[2] > left)
+        lowest = max(floor + RULES_NM["M1.b"] + PAD // 2,
+                     max(gate.top for gate in gates if gate.net in spans) + RULES_NM["Cnt.e"] + CUT // 2)
+        lowest = ceil_to(lowest, GRID)
+        ys = {net: lowest + index * WIRE_PITCH for index, net in enumerate(self.crossing)}
+        upper = lowest + (len(ys) - 1) * WIRE_PITCH + PAD // 2 + RULES_NM["M1.b"] + CUT // 2 + RULES_NM["M1.c1"]
+        needed = ceil_to(upper + max(CUT // 2 + RULES_NM["Cnt.e"], POLY_PAD // 2 + RULES_NM["Gat.d"]), GRID)
+        if needed > P_HIGHEST:
+            raise C4mError(f"{self.name}: the {len(ys)} crossing wires need the PMOS at y = {um(needed):g} um, and their "
+                           f"drain contacts stay below the PC pad only up to y = {um(P_HIGHEST):g} um")
+        if needed > self.p_bottom:
+            return needed
+
+        # draw each wire, which is its input's pin, and the gate lines up to it
+        for net, y in ys.items():
+            plan.metal(net, centred((spans[net][0], y - PAD // 2, spans[net][1], y + PAD // 2)), pin=True)
+            for gate in gates:
+                if gate.net == net:
+                    plan.polys.append((net, (gate.left, gate.top, gate.right, y + POLY_PAD // 2)))
+                    plan.contacts.append((net, "poly", gate.centre, y, 1, 1))
+
+        # carry every jumper through the band in poly
+        for column in self.jumpers:
+            left, right = column.x - CUT // 2, column.x + CUT // 2
+            plan.polys.append((column.net, (column.x - POLY_PAD // 2, self.low[column] - POLY_PAD // 2,
+                                            column.x + POLY_PAD // 2, upper + POLY_PAD // 2)))
+            plan.contacts.append((column.net, "poly", column.x, upper, 1, 1))
+            bottom = upper - CUT // 2 - RULES_NM["M1.c1"]
+            if column.route == "latch":
+                drain = next(item for item in self.pmos[0::2] if item.x == column.x)
+                plan.metal(column.net, (left, bottom, right, drain.metal[1]))
+            else:
+                plan.metal(column.net, (left, bottom, right, PC_PAD[1]))
+        return self.p_bottom
+
+    def pad_limits(self, island):
+        """How far an island's pads may reach: never past the latch's outer columns, which a jumper leaves open."""
+        if island is self.left:
+            return EDGE, self.nmos[0].x + CUT // 2
+        return self.nmos[-1].x - CUT // 2, math.inf
+
     def check_pins(self, plan):
         short = check_pins(plan)
         return (None, short) if short is not None else (plan, None)
 
 
-def pad_room(plan, y, members):
+def check_poly(plan):
+    """Refuse poly of two nets closer than Gat.b, such as a gate line to the band that meets a level's bar."""
+    spacing = RULES_NM["Gat.b"]
+    for at, (net, box) in enumerate(plan.polys):
+        for other, other_box in plan.polys[at + 1:]:
+            if other != net and box[0] < other_box[2] + spacing and other_box[0] < box[2] + spacing \
+                    and box[1] < other_box[3] + spacing and other_box[1] < box[3] + spacing:
+                raise C4mError(f"{plan.name}: the poly of {net} at {box} nm comes within Gat.b of the poly of {other} "
+                               f"at {other_box} nm")
+
+
+def pad_room(plan, y, members, limits=(EDGE, math.inf)):
     """(gate, low, high) of a pad at height y over one of the gates, crossing a Metal2 track; else the x right of which room is short."""
     band = (y - PAD // 2 - RULES_NM["M1.b"], y + PAD // 2 + RULES_NM["M1.b"])
     blocking = [box for net, box in plan.metals if box[1] < band[1] and box[3] > band[0]]
     short = None
     for gate in members:
-        low, high, inside = EDGE, plan.width - EDGE, False
+        low, high, inside = max(EDGE, limits[0]), min(plan.width - EDGE, limits[1]), False
         for box in blocking:
             if box[2] <= gate.centre:
                 low = max(low, box[2] + RULES_NM["M1.b"])
