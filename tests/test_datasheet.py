@@ -48,8 +48,8 @@ def set_figure(table_text, corner, column, value):
     return "\n".join(lines) + "\n"
 
 
-def table_rows(text, section):
-    """Rows of the first list table of a section of the page, by their first cell."""
+def list_rows(text, section):
+    """Rows of the first list table of a section of the page, the header first."""
     lines = text.split(f"\n{section}\n", 1)[1].splitlines()
     rows = []
     for line in lines[lines.index(".. list-table::") + 1:]:
@@ -59,7 +59,12 @@ def table_rows(text, section):
             rows[-1].append(line[6:].strip())
         elif rows and not line:
             break
-    return {row[0]: row[1:] for row in rows}
+    return rows
+
+
+def table_rows(text, section):
+    """Rows of the first list table of a section of the page, by their first cell."""
+    return {row[0]: row[1:] for row in list_rows(text, section)}
 
 
 def written_page(tmp_path, table=TABLE):
@@ -324,3 +329,175 @@ def test_copy_to_is_left_alone_on_failure(tmp_path):
     assert run(table, traces, out=tmp_path / "out", copy_to=copies) == 1
     assert sorted(path.name for path in copies.iterdir()) == ["kept.csv"]
     print("a failed run copied nothing")
+
+
+# the three newer cells
+
+NEW_TABLE = CASES / "new_cells.csv"
+NEW_TABLE_TEXT = NEW_TABLE.read_text()
+NEW_CELLS = ("pfal_xor2", "pfal_mux2", "spare_pfal_and2")
+
+# Y of every input word, written out by hand in the order of the inputs
+TRUTH = {
+    "pfal_xor2": {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0},
+    "pfal_mux2": {(0, 0, 0): 0, (0, 0, 1): 0, (0, 1, 0): 0, (0, 1, 1): 1,
+                  (1, 0, 0): 1, (1, 0, 1): 0, (1, 1, 0): 1, (1, 1, 1): 1},
+    "spare_pfal_and2": {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1},
+}
+
+
+def pin_block(lef, pin):
+    start = lef.index(f"  PIN {pin}\n")
+    return lef[start:lef.index(f"  END {pin}\n", start) + len(f"  END {pin}\n")]
+
+
+def stand_in_lef(cell):
+    """The LEF of pfal_and2 renamed, with S and S_N for the mux and PC as USE SIGNAL for the spare.
+
+    The pages of these tests take only pins, directions, uses and size from it.
+    """
+    lef = (ROOT / "views" / "lef" / "pfal_and2.lef").read_text().replace("pfal_and2", cell)
+    if cell == "pfal_mux2":
+        extra = pin_block(lef, "B").replace(" B\n", " S\n") + pin_block(lef, "B_N").replace(" B_N\n", " S_N\n")
+        lef = lef.replace("  PIN PC\n", extra + "  PIN PC\n")
+    if cell.startswith("spare_"):
+        pc = pin_block(lef, "PC")
+        lef = lef.replace(pc, pc.replace("DIRECTION INOUT", "DIRECTION INPUT").replace("USE POWER", "USE SIGNAL"))
+    return lef
+
+
+def new_inputs(folder, table_text=NEW_TABLE_TEXT):
+    """The newer cells' table, a trace for each from the pfal_buf case, and their stand-in LEFs."""
+    for name in ("traces", "lef"):
+        (folder / name).mkdir(parents=True)
+    (folder / "cells.csv").write_text(table_text)
+    for cell in NEW_CELLS:
+        word = {"pfal_mux2": "011"}.get(cell, "11" if cell != "pfal_xor2" else "10")
+        (folder / "traces" / f"{cell}_cycle.csv").write_text(replace_line(
+            TRACE_TEXT, "# typ_", f"# typ_3p3V_25C/{cell}/vectors, cycle 4, word {word}"))
+        (folder / "lef" / f"{cell}.lef").write_text(stand_in_lef(cell))
+    return folder
+
+
+def run_new(folder, out):
+    argv = ["--table", str(folder / "cells.csv"), "--traces", str(folder / "traces"), "--out", str(out),
+            "--spice", str(ROOT / "cells" / "spice"), "--lef", str(folder / "lef")]
+    print(f"running the datasheet writer on {folder / 'cells.csv'}", flush=True)
+    return datasheet.main(argv)
+
+
+@pytest.fixture(scope="module")
+def new_pages(tmp_path_factory):
+    folder = new_inputs(tmp_path_factory.mktemp("new"))
+    out = folder / "out"
+    assert run_new(folder, out) == 0
+    return {cell: (out / f"{cell}.rst").read_text() for cell in NEW_CELLS}
+
+
+@pytest.mark.parametrize("cell", NEW_CELLS)
+def test_function_table_of_a_new_cell_gives_every_vector(new_pages, cell):
+    header, *rows = list_rows(new_pages[cell], "Function")
+    inputs = pfal.INPUTS[cell]
+    assert header == [rail for name in inputs for rail in (name, f"{name}_N")] + ["Y", "Y_N"]
+    assert len(rows) == 2 ** len(inputs)
+    found = {}
+    for row in rows:
+        levels = [int(level) for level in row]
+        word = tuple(levels[0:2 * len(inputs):2])
+        assert levels[1:2 * len(inputs):2] == [1 - bit for bit in word], word
+        assert levels[-1] == 1 - levels[-2], word
+        found[word] = levels[-2]
+    print(f"{cell}: {found}")
+    assert found == TRUTH[cell]
+
+
+@pytest.mark.parametrize("cell, fragments", [
+    ("pfal_xor2", ["is a PFAL XOR gate", "It evaluates Y = A ^ B in dual rail",
+                   "the series pairs A, B_N and A_N, B from PC to Y", "gives XNOR"]),
+    ("pfal_mux2", ["is a PFAL multiplexer", "It evaluates Y = S ? B : A in dual rail",
+                   "the select next to PC in every pair", "true rail of input S"]),
+    ("spare_pfal_and2", ["is a PFAL spare AND gate", "It evaluates Y = A & B in dual rail",
+                         "spare for metal-only changes", "sits idle, with its inputs and its PC pin on the LO net",
+                         "NWell island of their own", "USE SIGNAL", "no load on the spare's PC",
+                         "and the LO net of a tie cell while it sits idle"]),
+])
+def test_page_of_a_new_cell_names_its_kind_network_and_use(new_pages, cell, fragments):
+    text = new_pages[cell]
+    for fragment in fragments:
+        assert fragment in text, fragment
+    print(f"{cell}: {len(fragments)} fragments found")
+    assert ("sits idle" in text) == cell.startswith("spare_")
+
+
+def test_spare_gives_pc_as_a_signal_pin(new_pages):
+    ports = table_rows(new_pages["spare_pfal_and2"], "Ports")
+    print(ports["PC"])
+    assert ports["PC"][:2] == ["INPUT", "SIGNAL"]
+    assert table_rows(new_pages["pfal_xor2"], "Ports")["PC"][:2] == ["INOUT", "POWER"]
+
+
+@pytest.mark.parametrize("cell", NEW_CELLS)
+def test_page_of_a_new_cell_holds_every_figure_of_its_rows(new_pages, cell):
+    text = new_pages[cell]
+    rows = [row for row in pfal.read_table(NEW_TABLE)[0] if row["cell"] == cell]
+    assert len(rows) == 2
+    for row in rows:
+        for column in pfal.COLUMNS:
+            if row[column] and column not in ("cell", "pattern"):
+                assert f"- {row[column]}\n" in text, f"{row['corner']} {column} = {row[column]} is not on the page"
+    capacitance = table_rows(text, "Input capacitance")
+    print(f"{cell}: input capacitance {capacitance}")
+    assert sorted(set(capacitance) - {"Pin"}) == sorted(rail for name in pfal.INPUTS[cell] for rail in (name, f"{name}_N"))
+
+
+def test_mux_page_names_its_rate_sequence_and_runs(new_pages):
+    text = new_pages["pfal_mux2"]
+    assert "``build/char/typ_3p3V_25C/pfal_mux2/transitions_t20ns``" in text
+    assert "every input word follows a word of each output level once" in text
+    assert table_rows(text, "Maximum rate")["Word sequence below T"] == ["", "transitions", "transitions"]
+    assert "``build/char/typ_3p3V_25C/pfal_xor2/vectors_t20ns``" in new_pages["pfal_xor2"]
+    print("the mux names its transitions runs, the xor its vectors runs")
+
+
+def set_new_figure(text, cell, corner, column, value):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(f"{cell},{corner},"):
+            fields = line.split(",")
+            fields[pfal.COLUMNS.index(column)] = value
+            line = ",".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+NEW_FAULTS = {
+    "mux at one corner only": (replace_line(NEW_TABLE_TEXT, "pfal_mux2,slow", ""), "pfal_mux2 has no row at slow"),
+    "spare twice at one corner": (NEW_TABLE_TEXT.replace("spare_pfal_and2,slow_3p0V_125C,ss,3.00,125,",
+                                                         "spare_pfal_and2,typ_3p3V_25C,tt,3.30,25.0,"),
+                                  "spare_pfal_and2 has two rows at typ_3p3V_25C"),
+    "mux with a word for cin_s_ff": (set_new_figure(NEW_TABLE_TEXT, "pfal_mux2", "typ_3p3V_25C", "cin_s_ff", "big"),
+                                     "cin_s_ff: 'big' is not a number"),
+    "mux without cin_s_n_ff": (set_new_figure(NEW_TABLE_TEXT, "pfal_mux2", "slow_3p0V_125C", "cin_s_n_ff", ""),
+                               "cin_s_n_ff: '' is not a number"),
+    "xor with a select pin": (set_new_figure(NEW_TABLE_TEXT, "pfal_xor2", "typ_3p3V_25C", "cin_s_ff", "1.00"),
+                              "cin_s_ff is given, but pfal_xor2 has no such pin"),
+    "unknown rate sequence": (set_new_figure(NEW_TABLE_TEXT, "pfal_mux2", "typ_3p3V_25C", "rate_pattern", "random"),
+                              "unknown input pattern 'random' in rate_pattern"),
+    "short spare row": (replace_line(NEW_TABLE_TEXT, "spare_pfal_and2,slow", "spare_pfal_and2,slow_3p0V_125C,ss"),
+                        "does not have the table's"),
+    "no well note of the spare": (replace_line(NEW_TABLE_TEXT, "# spare_pfal_and2: NWell", "# no well"),
+                                  "spare_pfal_and2: no note gives its NWell"),
+}
+
+
+@pytest.mark.parametrize("fault", NEW_FAULTS)
+def test_a_missing_or_garbled_new_row_stops_and_writes_nothing(tmp_path, fault, capsys):
+    table_text, message = NEW_FAULTS[fault]
+    folder = new_inputs(tmp_path / "in", table_text)
+    out = tmp_path / "out"
+    assert run_new(folder, out) == 1
+    error = capsys.readouterr().err
+    with capsys.disabled():
+        print(f"\n{fault}: {error.strip()}")
+    assert error.startswith("error: ") and message in error
+    assert not out.exists()

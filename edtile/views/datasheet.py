@@ -28,21 +28,50 @@ DEFAULT_LEF = Path("views/lef")
 # folder of the characterisation runs when a note does not give its --out
 DEFAULT_RUNS = "build/char"
 
-FUNCTIONS = {"pfal_buf": "Y = A", "pfal_and2": "Y = A & B"}
-KINDS = {"pfal_buf": "buffer", "pfal_and2": "AND gate"}
+FUNCTIONS = {"pfal_buf": "Y = A", "pfal_and2": "Y = A & B", "pfal_xor2": "Y = A ^ B", "pfal_mux2": "Y = S ? B : A",
+             "spare_pfal_and2": "Y = A & B"}
+KINDS = {"pfal_buf": "buffer", "pfal_and2": "AND gate", "pfal_xor2": "XOR gate", "pfal_mux2": "multiplexer",
+         "spare_pfal_and2": "spare AND gate"}
 NETWORKS = {
     "pfal_buf": "one NMOS from PC to Y with A on its gate, and one from PC to Y_N with A_N",
     "pfal_and2": "NMOS A and B in series from PC to Y, and NMOS A_N and B_N in parallel from PC to Y_N",
+    "pfal_xor2": "the series pairs A, B_N and A_N, B from PC to Y, and the series pairs A, B and A_N, B_N from PC "
+                 "to Y_N",
+    "pfal_mux2": "the series pairs S, B and S_N, A from PC to Y, and the series pairs S, B_N and S_N, A_N from PC "
+                 "to Y_N, the select next to PC in every pair",
+    "spare_pfal_and2": "NMOS A and B in series from PC to Y, and NMOS A_N and B_N in parallel from PC to Y_N",
+}
+
+# what a cell is for beyond its function, as paragraphs after the design
+USES = {
+    "pfal_xor2": [
+        "Taking Y_N as the true rail and Y as the complement gives XNOR, so no XNOR cell is needed.",
+    ],
+    "spare_pfal_and2": [
+        "The cell is a spare for metal-only changes. It has the ports, the function and the devices of "
+        "``pfal_and2``, and a change in the metal layers alone can connect it to a power clock and to inputs in "
+        "place of a gate that must be added.",
+        "In a block the spare sits idle, with its inputs and its PC pin on the LO net of a ``tie`` cell, so it "
+        "draws no power and does not resolve a random state. Its PMOS therefore sit in an NWell island of their own, "
+        "tied to the cell's own PC pin and at least 1.8 um from the row's wells. In the row's shared well its PC, "
+        "and with it LO, would join the row's power clock through the taps. Its LEF gives PC as USE SIGNAL, so that "
+        "the router wires it to LO, and the tiler leaves it out of the row's PC power net.",
+        "The outline also carries the row's NWell band, which no port of the cell reaches and which the taps hold "
+        "on the row's clock. That band is no load on the spare's PC. The figures below are those of the spare put "
+        "to use, with its PC driven as a power clock in the same way as that of ``pfal_and2``.",
+    ],
 }
 PATTERNS = {
     "alternating": "the input word alternating between 1 and 0 from cycle to cycle",
     "vectors": "a word sequence in which every input word follows every other",
+    "transitions": "a shorter word sequence in which every input word follows a word of each output level once, "
+                   "so that it holds every input word and every output transition",
 }
 
 TRACE_COLUMNS = ["time_ns", "pc_v", "y_v", "y_n_v", "i_pc_ua"]
 TRACE_RUN = re.compile(r"^# (?P<run>[\w.]+/(?P<cell>\w+)/\w+), (?P<detail>cycle \d+, word [01]+)$")
 MINIMUM_SAMPLES = 9
-TEXT_COLUMNS = ("cell", "corner", "process", "pattern", "rate_limit")
+TEXT_COLUMNS = pfal.TEXT_COLUMNS
 PHASE_NAMES = ("evaluate", "hold", "recover", "wait")
 
 
@@ -123,8 +152,9 @@ def check_row(path, line, row, corners):
         raise DatasheetError(f"{where}: no datasheet is known for cell {cell!r}")
     if corner not in corners:
         raise DatasheetError(f"{where}: {corner!r} is not a corner of the sign-off")
-    if row["pattern"] not in PATTERNS:
-        raise DatasheetError(f"{where}: unknown input pattern {row['pattern']!r}")
+    for column in ("pattern", "rate_pattern"):
+        if row[column] not in PATTERNS:
+            raise DatasheetError(f"{where}: unknown input pattern {row[column]!r} in {column}")
 
     # check every figure
     rails = {f"cin_{rail.lower()}_ff" for rail in input_rails(cell)}
@@ -343,6 +373,9 @@ def figure(row, column, blank="none"):
 
 
 def port_description(port, cell, uses_vdd):
+    if port == "PC" and cell.startswith("spare_"):
+        return ("power clock once the spare is put to use, which supplies the cell and biases its own NWell island, "
+                "and the LO net of a tie cell while it sits idle")
     if port == "PC":
         return "power clock of the cell's phase, which supplies the cell and biases its NWell and PMOS bulks"
     if port == "VDD":
@@ -388,6 +421,14 @@ def read_cell(name, spice, lef):
     return Cell(name, ports, drawn.devices, macro.width, macro.height)
 
 
+def rate_folder(row, name):
+    """The folder name of the rate run at the shortest period met, or of the main run when that is the main period."""
+    period = number(row["rate_period_ns"], name)
+    if math.isclose(period, number(row["period_ns"], name)):
+        return row["pattern"]
+    return f"{row['rate_pattern']}_t{period:g}ns"
+
+
 def page(cell, rows, bench, stated, trace, command):
     name = cell.name
     corners = list(rows)
@@ -411,6 +452,8 @@ def page(cell, rows, bench, stated, trace, command):
         f"{PAL3V3.sites(cell.width)} sites of ``{PAL3V3.name}`` wide ({cell.width:g} x {cell.height:g} um).",
         "",
     ]
+    for paragraph in USES.get(name, []):
+        lines += [paragraph, ""]
 
     # tabulate the function
     lines += heading("Function", "-")
@@ -537,8 +580,8 @@ def page(cell, rows, bench, stated, trace, command):
         "charges and both effective capacitances and must not be added to them. The wiring is the extracted "
         f"capacitance on PC, which includes {pc_vdd} fF from PC to VDD. The junction is the kit's "
         f"``{bench.well_model}`` diode (cj = {bench.cj} aF/um2, vj = {bench.vj} V, m = {bench.m}, no sidewall term) "
-        f"over the cell's NWell of {area} um2, and its figure is its charge from 0 V to the amplitude, divided by "
-        "the amplitude.",
+        f"over the cell's NWell that holds a well tie ({area} um2), and its figure is its charge from 0 V to the "
+        "amplitude, divided by the amplitude.",
         "",
     ]
 
@@ -586,8 +629,10 @@ def page(cell, rows, bench, stated, trace, command):
         f"({', '.join(bench.rate_periods)} ns) at which the cell gives the right word and meets the stated swing, "
         "at that period and at every longer one. The search runs the periods longest first and stops at the "
         "first missed period, and the table gives the first way in which the cell misses there. "
+        f"At T = {first['period_ns']} ns the search takes the runs above, and at every shorter period it runs "
+        f"{PATTERNS[first['rate_pattern']]}. "
         f"The rate runs sit beside the runs above, with the period in the folder name (such as "
-        f"``{bench.runs}/{corners[0]}/{name}/{first['pattern']}_t{number(first['rate_period_ns'], name):g}ns``). "
+        f"``{bench.runs}/{corners[0]}/{name}/{rate_folder(first, name)}``). "
         f"Every other figure of this datasheet is taken at T = {first['period_ns']} ns.",
         "",
     ]
@@ -595,7 +640,8 @@ def page(cell, rows, bench, stated, trace, command):
                         [["Maximum PC rate", "MHz", *(rows[corner]["max_rate_mhz"] for corner in corners)],
                          ["Shortest period met", "ns", *(rows[corner]["rate_period_ns"] for corner in corners)],
                          ["First period missed", "ns", *(figure(rows[corner], "first_miss_ns") for corner in corners)],
-                         ["Miss at that period", "", *(rows[corner]["rate_limit"] for corner in corners)]])
+                         ["Miss at that period", "", *(rows[corner]["rate_limit"] for corner in corners)],
+                         ["Word sequence below T", "", *(rows[corner]["rate_pattern"] for corner in corners)]])
 
     # place the cycle plot
     lines += heading("One cycle", "-")
