@@ -17,10 +17,10 @@ SPARE_WHY = ("PDKMaster's circuit layouter with hand placement on edtile's own p
 PORTS = ("A", "A_N", "B", "B_N", "PC", "Y", "Y_N", "VDD", "VSS")
 
 # The island keeps NW.b1 from the row's band, from a neighbour's well and from the island of a spare mirrored across
-# VSS. Its bottom is set by the substrate tie, which it keeps 0.62 um away (NW.f1, which the template's RULES lack).
+# VSS. Its bottom is set by the substrate tie, which it keeps NW.f1 away.
 BAND = HEIGHT - TIE_BAND
 ISLAND_TOP = BAND - WELL_SPACE
-ISLAND_BOTTOM = max(WELL_SPACE // 2, TIE[1] + nm(0.62))
+ISLAND_BOTTOM = max(WELL_SPACE // 2, TIE[1] + RULES_NM["NW.f1"])
 ISLAND_SIDE = EDGE_WELL + WELL_SPACE
 ENCLOSURE = RULES_NM["NW.c1"]
 P_LOW = ISLAND_BOTTOM + ENCLOSURE
