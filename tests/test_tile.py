@@ -284,16 +284,17 @@ def test_spare_takes_the_stage_listed_before_it(tmp_path, spare_macros, after, p
 def test_spare_stays_off_the_pc_net_and_the_via_list(tmp_path, spare_macros):
     module = spare_module(tmp_path)
     floorplan = tiler.plan(module, spare_macros)
-    [spare] = [placed for row in floorplan.rows for placed in row.placed if placed.name == "xs"]
+    [(row, spare)] = [(row, placed) for row in floorplan.rows for placed in row.placed if placed.name == "xs"]
     assert spare.pc_net == ""
 
     # no connection and no via stack on the spare's PC pad
     wiring = tiler.pc_wiring(floorplan)
     assert all("xs" not in net["connections"] for net in wiring.values())
-    left = floorplan.core_x + spare.x
-    stacks = [x for net in wiring.values() for x, _ in net["stacks"] if left <= x < left + spare.width]
-    print(f"spare from x = {left} to {left + spare.width} nm, stacks there: {stacks}")
-    assert stacks == []
+    left, y = floorplan.core_x + spare.x, floorplan.pc_track_y(row)
+    in_row = [x for net in wiring.values() for x, stack_y in net["stacks"] if stack_y == y]
+    stacks = [x for x in in_row if left <= x < left + spare.width]
+    print(f"spare in row {row.index} from x = {left} to {left + spare.width} nm, stacks of its row {in_row}")
+    assert in_row and stacks == []
     clocked = sum(placed.pc_net != "" for row in floorplan.rows for placed in row.placed)
     assert sum(len(net["stacks"]) for net in wiring.values()) == clocked
 
