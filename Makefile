@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PDK_ROOT
 
-CELLS := pfal_buf pfal_and2 tap tie fill
+CELLS := pfal_buf pfal_and2 pfal_xor2 pfal_mux2 spare_pfal_and2 tap tie fill
 CELL_LEFS := build/lef/pal3v3_site.lef $(CELLS:%=build/lef/%.lef)
 TECH_LEF = $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 

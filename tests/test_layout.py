@@ -44,7 +44,8 @@ def test_report_names_its_command_backend_and_widths(built):
         sites = outline(built / "gds" / f"{name}.gds")[1]
         row = re.search(rf"^\| `{name}` \| PDKMaster \| (.+) \| (\d+) \|$", report, re.M)
         assert row and len(row[1]) > 40 and int(row[2]) == sites, f"{name}: no table row of {sites} sites"
-        assert f"| `{name}` | {KLAYOUT_DB_SITES[name]} | {sites} | {sites - KLAYOUT_DB_SITES[name]:+d} |" in report
+        if name in KLAYOUT_DB_SITES:
+            assert f"| `{name}` | {KLAYOUT_DB_SITES[name]} | {sites} | {sites - KLAYOUT_DB_SITES[name]:+d} |" in report
 
 
 def test_report_explains_the_well_of_a_lone_cell(built):

@@ -21,6 +21,12 @@ joins to the VSS rail, so its NMOS bulk is tied inside the cell too. The `tap` c
 PC pad and the substrate to VSS in the same way, at the row ends and at the tap pitch. The `fill` cell carries the
 rails, the row's PC NWell band and the thick-gate oxide only.
 
+The spare `spare_pfal_and2` is the exception among the PFAL cells. It sits idle in a block with its PC pin on the LO
+net of a tie, so a well tie onto its PC pad in the row's shared well would join that row's power clock to LO. It
+therefore carries its PMOS and its NWell tie in an NWell island of its own on its PC pin, at least {spacing:g} um (NW.b1)
+from every other well, and keeps the row's PC NWell whole across its outline in a band and side strips as the tie cell
+does, with no port on them.
+
 The `tie` cell carries its PMOS in a VDD well island of its own, at least {spacing:g} um (NW.b1) from every PC well and
 at least {half:g} um from its VSS edge, so that two ties mirrored across VSS keep NW.b1 too. Its NMOS sits outside every
 well, and it has no substrate tie of its own. Unlike the tie cell of the edtile architecture (section Row template),
