@@ -39,7 +39,7 @@ The residue at the end of recover is the non-adiabatic floor of PFAL. Every PFAL
 Row template
 ------------
 
-The template is defined once, in ``edtile/template.py``, and ``views/lef/pal3v3_site.lef`` is written from it. Its values were frozen after ``pfal_and2`` had been drawn on it. A one-off sketch of ``pfal_mux2`` was reported to fit the template in 21 sites, with its select inputs crossing between the function networks in GatPoly above the PMOS and the PMOS limited to about 0.94 um. Neither the sketch's script nor its run is in the repository, so these figures are not backed here. The crossings of ``pfal_mux2`` and ``pfal_xor2``, whose four inputs all cross, must be checked against the template when those cells are drawn.
+The template is defined once, in ``edtile/template.py``, and ``views/lef/pal3v3_site.lef`` is written from it. Its values were frozen after ``pfal_and2`` had been drawn on it, and ``pfal_xor2``, ``pfal_mux2`` and ``spare_pfal_and2`` were drawn on it unchanged. Where the template limits their device widths is given in `Crossing inputs`_ and `The spare`_ below.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +83,18 @@ Cells
      - power-clocked
      - A A_N B B_N PC Y Y_N VDD VSS
      - Y = A & B
+   * - ``pfal_xor2``
+     - power-clocked
+     - A A_N B B_N PC Y Y_N VDD VSS
+     - Y = A ^ B (XNOR with the output rails taken crossed)
+   * - ``pfal_mux2``
+     - power-clocked
+     - A A_N B B_N S S_N PC Y Y_N VDD VSS
+     - Y = S ? B : A
+   * - ``spare_pfal_and2``
+     - power-clocked spare
+     - A A_N B B_N PC Y Y_N VDD VSS
+     - Y = A & B, placed idle with its PC and inputs on a tie's LO
    * - ``tap``
      - physical
      - PC VDD VSS
@@ -96,7 +108,7 @@ Cells
      - VDD VSS
      - rails, wells and oxide only
 
-Every cell is drawn by PDKMaster's circuit layouter on edtile's own ``pal3v3`` canvas (``edtile/layout/c4m.py``) and written to GDS by pdkmaster-io-klayout, with device sizes read from the hand-written schematics in ``cells/spice/``. The active columns of c4m-flexcell are not used, because they put every PMOS bulk and an NWell tie on VDD. No cell uses the ``klayout.db`` fallback. ``make cells`` writes the list of backends and widths to ``build/report/cells.md``.
+Every cell is drawn by PDKMaster's circuit layouter on edtile's own ``pal3v3`` canvas (``edtile/layout/``, with the canvas, the PFAL gates, the spare and the physical cells in modules of their own) and written to GDS by pdkmaster-io-klayout, with device sizes read from the hand-written schematics in ``cells/spice/``. The active columns of c4m-flexcell are not used, because they put every PMOS bulk and an NWell tie on VDD. No cell uses the ``klayout.db`` fallback. ``make cells`` writes the list of backends and widths to ``build/report/cells.md``.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +122,15 @@ Every cell is drawn by PDKMaster's circuit layouter on edtile's own ``pal3v3`` c
    * - ``pfal_and2``
      - 15
      - 7.20
+   * - ``pfal_xor2``
+     - 22
+     - 10.56
+   * - ``pfal_mux2``
+     - 22
+     - 10.56
+   * - ``spare_pfal_and2``
+     - 24
+     - 11.52
    * - ``tap``
      - 4
      - 1.92
@@ -120,7 +141,19 @@ Every cell is drawn by PDKMaster's circuit layouter on edtile's own ``pal3v3`` c
      - 1
      - 0.48
 
-Every PFAL cell holds an NWell tie onto its own PC pad and a substrate tie onto VSS. LVS of a lone cell then finds the PMOS bulk on PC, and every PFAL cell also ties the row's well right beside its PMOS. One consequence is a rule for the idle spare ``spare_pfal_and2``, which is not drawn yet. Its PC pin sits on the LO net of a tie cell, so a well tie onto its PC pad inside the row's shared well would short that row's power clock to LO. The spare must therefore draw its own NWell island, tied to its own PC pin and 1.8 um from the row's wells, and its PC pad is left out of the strap's via list (second review, case S1).
+Every PFAL cell holds an NWell tie onto its own PC pad and a substrate tie onto VSS. LVS of a lone cell then finds the PMOS bulk on PC, and every PFAL cell but the spare also ties the row's well right beside its PMOS.
+
+Crossing inputs
+~~~~~~~~~~~~~~~
+
+A PFAL gate is drawn with the function network of Y left of the latch and the network of Y_N right of it. Every input of ``pfal_xor2`` and the select pair S and S_N of ``pfal_mux2`` have gates in both networks, so these inputs cross the latch inside the cell. Each crossing input is one Metal1 wire from its leftmost to its rightmost gate, and that wire is its pin. The wires lie in a band above the cross-coupling wires of the latch, 0.29 um high at a pitch of 0.47 um, and each gate of the input rises to its wire in GatPoly. Every vertical connection that passes through the band is GatPoly. The gate lines of the latch already are, and the latch's Y and Y_N columns and the PC column of each network next to the latch pass the band through a GatPoly jumper. The inputs that do not cross (A, B, A_N and B_N of the multiplexer) keep their pads below the band.
+
+The band sets where the PMOS can start. ``pfal_mux2`` has two crossing wires, and its PMOS start at y = 4.40 um as in ``pfal_and2``. ``pfal_xor2`` has four, which raise its PMOS to y = 4.845 um. The drain contacts of the PMOS must stay below the PC pad, which allows a PMOS bottom of at most 4.855 um, so ``pfal_xor2`` keeps 10 nm of height in reserve. By the template's PMOS band (up to y = 6.10 um), ``pfal_xor2`` could take PMOS up to 1.255 um wide and ``pfal_mux2`` up to 1.70 um, so the range of 1.2 um that the generator places is the limit for both. The band also limits the NMOS of ``pfal_xor2``, to 0.51 um for the latch and 1.005 um for a function NMOS on PC. These limits are tested in ``tests/test_c4m_crossing.py``.
+
+The spare
+~~~~~~~~~
+
+``spare_pfal_and2`` exists for metal-only changes. In a block its PC pin and its inputs sit on the LO net of a tie cell, so it draws no power and never resolves a random state. A well tie onto its PC pad inside the row's shared well would join that row's power clock to LO (second review, case S1). The spare therefore draws its two PMOS and their NWell tie in an NWell island of its own on its PC pin, at least 1.8 um (NW.b1) from every other well, and keeps the row's PC NWell whole across its outline in a band along the VDD edge and strips down its side edges, as the tie cell does. The island lies below y = 3.37 um, in the height of the NMOS, between the network of Y and the latch NMOS, and its bottom keeps NW.f1 (0.62 um) from the substrate tie. Its PMOS can therefore be at most 0.94 um wide. The PC pad stays on the PC track, so that a later metal-only change can join it to a strap. The spare's LEF gives PC as USE SIGNAL, so that the router wires it to LO, and the tiler leaves it out of the row's PC net and out of the strap's via list (Design review of the edtile plan, finding F5).
 
 The Verilog model of a PFAL cell captures its function on the rising PC and drives Y = PC & q and Y_N = PC & !q, which matches the transistors inside the stated swing. The sign-off's logic check runs the cells on four-phase vectors (``signoff/logic.toml``). Only the hold step is judged, because the outputs are undriven in recover and wait. At the nominal period the function is judged by the ``pfal_wrong_words`` row of the bench ``benches/pfal_swing.sp``, which counts every word whose raised rail is below half the PC amplitude, or whose other rail is above it, at the end of hold.
 
