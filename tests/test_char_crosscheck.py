@@ -1,6 +1,7 @@
 """Characterisation second measurements"""
 
 import math
+import re
 import time
 
 import pytest
@@ -167,7 +168,9 @@ def gate_estimate(netlist, pin):
     return total
 
 
-@pytest.mark.parametrize("cell,pin", [("pfal_buf", "A"), ("pfal_buf", "A_N"), ("pfal_and2", "A"), ("pfal_and2", "B_N")])
+@pytest.mark.parametrize("cell,pin", [("pfal_buf", "A"), ("pfal_buf", "A_N"), ("pfal_and2", "A"), ("pfal_and2", "B_N"),
+                                      ("pfal_xor2", "A"), ("pfal_xor2", "B_N"), ("pfal_mux2", "S"), ("pfal_mux2", "A_N"),
+                                      ("spare_pfal_and2", "B")])
 def test_input_capacitance_against_gate_area(characterisation, show, cell, pin):
     rows, _ = pfal.read_table(TABLE)
     row = next(row for row in rows if row["cell"] == cell and row["process"] == "tt")
@@ -176,6 +179,34 @@ def test_input_capacitance_against_gate_area(characterisation, show, cell, pin):
     show(f"{cell} {row['corner']} input capacitance of {pin} (fF): table {measured:.4g}, gate area x Cox + "
          f"overlaps + wiring {estimate:.4g}, ratio {ratio_text(measured, estimate)}")
     assert 1 / 1.5 <= measured / estimate <= 1.5
+
+
+def whole_nwell(path):
+    """Area in um2 of every NWell of a layout, merged, tie or no tie."""
+    import klayout.db as db
+
+    layout, top = pfal.read_layout(path)
+    region = db.Region(top.begin_shapes_rec(layout.find_layer(*pfal.LAYERS["NWell"]))).merged()
+    return region.area() * layout.dbu ** 2
+
+
+def test_pc_well_is_the_whole_nwell_but_for_the_spare(characterisation, show):
+    notes = {}
+    for note in pfal.read_table(TABLE)[1]:
+        match = re.match(r"(\w+): NWell ([\d.]+) um2 and ([\d.]+) um", note)
+        if match:
+            notes[match[1]] = pfal.Well(float(match[2]), float(match[3]))
+    for cell in pfal.CELLS:
+        well, untied = characterisation.wells[cell], characterisation.untied[cell]
+        whole = whole_nwell(pfal.ROOT / "build" / "gds" / f"{cell}.gds")
+        show(f"{cell} NWell (um2): on PC {well.area:g}, without a tie {untied:g}, whole {whole:g}; "
+             f"committed table {notes.get(cell, 'no note')}")
+        assert well.area + untied == pytest.approx(whole, abs=1e-3)
+        assert (untied > 0) == cell.startswith("spare_")
+
+    # the figures of the two older cells do not move from those of the committed table
+    for cell in ("pfal_buf", "pfal_and2"):
+        assert characterisation.wells[cell] == notes[cell]
 
 
 def test_well_junction_charge_against_ngspice(characterisation, typical, tmp_path, show):
@@ -229,18 +260,31 @@ def judged_by_ngspice(characterisation, case, folder):
     return misses
 
 
-@pytest.mark.parametrize("cell", ["pfal_buf", "pfal_and2"])
+@pytest.mark.parametrize("cell", pfal.CELLS)
 def test_max_rate_against_runs_at_the_found_and_next_period(characterisation, typical, tmp_path, show, cell):
     rows, _ = pfal.read_table(TABLE)
     row = next(row for row in rows if row["cell"] == cell and row["process"] == "tt")
     found, next_period = float(row["rate_period_ns"]), float(row["first_miss_ns"])
     assert math.isclose(float(row["max_rate_mhz"]), 1e3 / found, rel_tol=5e-3)
 
-    at_found = judged_by_ngspice(characterisation, pfal.Case(cell, typical, pfal.switching_pattern(cell),
-                                                              found * 1e-9), tmp_path / "found")
-    at_next = judged_by_ngspice(characterisation, pfal.Case(cell, typical, pfal.switching_pattern(cell),
-                                                             next_period * 1e-9), tmp_path / "next")
+    at_found = judged_by_ngspice(characterisation, pfal.rate_case(cell, typical, found), tmp_path / "found")
+    at_next = judged_by_ngspice(characterisation, pfal.rate_case(cell, typical, next_period), tmp_path / "next")
     show(f"{cell} {typical.name} maximum rate: table {float(row['max_rate_mhz']):g} MHz; ngspice at the found "
          f"{found:g} ns {at_found or 'no miss'}, at the next {next_period:g} ns {at_next or 'no miss'}")
+    assert not at_found
+    assert at_next
+
+
+def test_mux_rate_on_its_full_sequence(characterisation, typical, tmp_path, show):
+    # the table's rate of the mux comes from its 17-word transitions below 100 ns; the 65 covering words must agree
+    rows, _ = pfal.read_table(TABLE)
+    row = next(row for row in rows if row["cell"] == "pfal_mux2" and row["process"] == "tt")
+    assert row["rate_pattern"] == "transitions"
+    found, next_period = float(row["rate_period_ns"]), float(row["first_miss_ns"])
+    cases = [pfal.Case("pfal_mux2", typical, "vectors", period * 1e-9) for period in (found, next_period)]
+    runs = [characterisation.run_of(case, folder=tmp_path / case.label.replace("/", "_")) for case in cases]
+    at_found, at_next = (pfal.swing_met(execute(run)) for run in runs)
+    show(f"pfal_mux2 {typical.name} on all 65 words: at the table's {found:g} ns {at_found or 'no miss'}, "
+         f"at its first miss {next_period:g} ns {at_next or 'no miss'}; table {row['rate_limit']}")
     assert not at_found
     assert at_next
