@@ -321,6 +321,12 @@ def test_spare_on_a_clock_fails(tmp_path, spare_macros):
         tiler.plan(module, spare_macros)
 
 
+def test_clocked_cell_without_a_lef_fails(tmp_path, macros):
+    module = spare_module(tmp_path)
+    with pytest.raises(tiler.TileError, match="^no LEF for cell spare_pfal_and2$"):
+        tiler.plan(module, macros)
+
+
 def test_spare_before_every_clocked_cell_fails(tmp_path, spare_macros):
     module = spare_module(tmp_path, spare_after=None)
     with pytest.raises(tiler.TileError, match=r"^xs \(spare_pfal_and2\) has its PC on signal l and no clocked cell before it"):

@@ -119,13 +119,14 @@ def _phase_of(instance, macros):
 
 
 def assign_rows(module, macros):
-    """Rows 2k and 2k+1 take the cells on PCk; a cell without a PC pin joins its first load's pair."""
+    """Rows 2k and 2k+1 take the cells on PCk, a spare the pair of the cell listed before it, and a cell
+    without a PC pin its first load's pair."""
     rows = [Row(index, index // 2) for index in range(2 * PHASES)]
     phases = {instance.name: _phase_of(instance, macros) for instance in module.instances}
 
-    # A cell with its PC on a signal net is an idle spare: it has no clock and drives nothing, so no
-    # net ties it to a stage. It takes the stage of the clocked cell listed before it, so the source
-    # puts a spare into a stage by listing it among that stage's cells.
+    # An idle spare has its PC on a signal net and drives nothing, so no net ties it to a stage. It
+    # takes the stage of the clocked cell listed before it, which lets the source put a spare into a
+    # stage by listing it among that stage's cells.
     stage = None
     for instance in module.instances:
         if phases[instance.name] is not None:
