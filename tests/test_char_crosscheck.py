@@ -169,8 +169,8 @@ def gate_estimate(netlist, pin):
 
 
 @pytest.mark.parametrize("cell,pin", [("pfal_buf", "A"), ("pfal_buf", "A_N"), ("pfal_and2", "A"), ("pfal_and2", "B_N"),
-                                      ("pfal_xor2", "A"), ("pfal_xor2", "B_N"), ("pfal_mux2", "S"), ("pfal_mux2", "A_N"),
-                                      ("spare_pfal_and2", "B")])
+                                      ("pfal_xor2", "A"), ("pfal_xor2", "B_N"), ("pfal_mux2", "S"),
+                                      ("pfal_mux2", "A_N"), ("spare_pfal_and2", "B")])
 def test_input_capacitance_against_gate_area(characterisation, show, cell, pin):
     rows, _ = pfal.read_table(TABLE)
     row = next(row for row in rows if row["cell"] == cell and row["process"] == "tt")

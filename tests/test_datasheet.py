@@ -447,7 +447,8 @@ def test_page_of_a_new_cell_holds_every_figure_of_its_rows(new_pages, cell):
                 assert f"- {row[column]}\n" in text, f"{row['corner']} {column} = {row[column]} is not on the page"
     capacitance = table_rows(text, "Input capacitance")
     print(f"{cell}: input capacitance {capacitance}")
-    assert sorted(set(capacitance) - {"Pin"}) == sorted(rail for name in pfal.INPUTS[cell] for rail in (name, f"{name}_N"))
+    rails = [rail for name in pfal.INPUTS[cell] for rail in (name, f"{name}_N")]
+    assert sorted(set(capacitance) - {"Pin"}) == sorted(rails)
 
 
 def test_mux_page_names_its_rate_sequence_and_runs(new_pages):

@@ -119,8 +119,6 @@ def split_well(path):
     A region without a tie reaches no port of the cell, such as the row's band in the outline of the
     spare or the tie cell, which the taps hold on the row's clock. A cell without a tied region fails.
     """
-    import klayout.db as db
-
     layout, top = read_layout(path)
     nwell, ties = nwell_ties(layout, top)
     if nwell.is_empty():
@@ -725,7 +723,8 @@ class Characterisation:
 
         # rows written by another bench or from other inputs would not match the notes
         expected = [f"written by {COMMAND}", *self.method_notes()]
-        found = [note for note in notes if not (LIBRARY_RATE_NOTE.fullmatch(note) or COMPARISON_NOTE.fullmatch(note))]
+        found = [note for note in notes
+                 if not (LIBRARY_RATE_NOTE.fullmatch(note) or COMPARISON_NOTE.fullmatch(note))]
         if found != expected:
             differing = next((note for note, want in zip(found, expected) if note != want),
                              "a note too many or too few")
