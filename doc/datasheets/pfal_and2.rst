@@ -255,7 +255,7 @@ Load on the power clock
 
 The cell loads its phase with the charge that PC delivers into it every cycle. The charge counts only the instants at which PC delivers and includes the extracted wiring on PC, the NWell junction and the charge into the output load. It depends on the data, so it is given for the switching input of the runs above and for the constant input (every input held at 1), each with its effective capacitance (the charge divided by the amplitude). A power-clock generator must deliver the sum of the charge per cycle over every cell on its phase.
 
-The last three rows give the part of the load that does not depend on the data. It is contained in both charges and both effective capacitances and must not be added to them. The wiring is the extracted capacitance on PC, which includes 0.369 fF from PC to VDD. The junction is the kit's ``dsub_2kv_mod`` diode (cj = 99.77 aF/um2, vj = 0.4547 V, m = 0.5, no sidewall term) over the cell's NWell of 21.168 um2, and its figure is its charge from 0 V to the amplitude, divided by the amplitude.
+The last three rows give the part of the load that does not depend on the data. It is contained in both charges and both effective capacitances and must not be added to them. The wiring is the extracted capacitance on PC, which includes 0.369 fF from PC to VDD. The junction is the kit's ``dsub_2kv_mod`` diode (cj = 99.77 aF/um2, vj = 0.4547 V, m = 0.5, no sidewall term) over the cell's NWell that holds a well tie (21.168 um2), and its figure is its charge from 0 V to the amplitude, divided by the amplitude.
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +327,7 @@ Maximum rate
 
 The maximum PC rate of ``pfal_and2`` is 50.0 MHz. It is the least of the rates at the corners below and is set at typ_3p3V_25C.
 
-The maximum PC rate at a corner is 1 over the shortest period of the rate search (100, 50, 40, 30, 20, 15, 10, 7, 5, 3, 2 ns) at which the cell gives the right word and meets the stated swing, at that period and at every longer one. The search runs the periods longest first and stops at the first missed period, and the table gives the first way in which the cell misses there. The rate runs sit beside the runs above, with the period in the folder name (such as ``build/char/typ_3p3V_25C/pfal_and2/vectors_t20ns``). Every other figure of this datasheet is taken at T = 100 ns.
+The maximum PC rate at a corner is 1 over the shortest period of the rate search (100, 50, 40, 30, 20, 15, 10, 7, 5, 3, 2 ns) at which the cell gives the right word and meets the stated swing, at that period and at every longer one. The search runs the periods longest first and stops at the first missed period, and the table gives the first way in which the cell misses there. At T = 100 ns the search takes the runs above, and at every shorter period it runs a word sequence in which every input word follows every other. The rate runs sit beside the runs above, with the period in the folder name (such as ``build/char/typ_3p3V_25C/pfal_and2/vectors_t20ns``). Every other figure of this datasheet is taken at T = 100 ns.
 
 .. list-table::
    :header-rows: 1
@@ -352,6 +352,10 @@ The maximum PC rate at a corner is 1 over the shortest period of the rate search
      -
      - residue 0.522 V is above 0.50 V
      - residue 0.552 V is above 0.50 V
+   * - Word sequence below T
+     -
+     - vectors
+     - vectors
 
 One cycle
 ---------

@@ -3,7 +3,6 @@
 import argparse
 import functools
 import math
-import re
 import shutil
 import sys
 from dataclasses import dataclass
@@ -11,11 +10,10 @@ from pathlib import Path
 
 from edtile.characterise import ngspice
 from edtile.characterise.corners import read_corners
-from edtile.characterise.extracted import NetlistError, read_netlist, spice_number
+from edtile.characterise.extracted import NetlistError, read_netlist
 from edtile.characterise import pfal
-from edtile.characterise.pfal import WELL_MODEL, WELL_MODEL_FILE
+from edtile.characterise.pfal import WELL_MODEL
 from edtile.characterise.run import Run, RunError, run_all
-from edtile.template import LAYERS
 from edtile.tile.lef import LefError, read_macros
 
 PROGRAM = "build/venv/bin/python -m edtile.views.liberty"
@@ -173,14 +171,9 @@ def read_wells(name, gds, netlist, pins):
     if top.name != name:
         raise LibertyError(f"{path}: top cell {top.name}, expected {name}")
 
-    def region(layer):
-        index = layout.find_layer(*LAYERS[layer])
-        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
-
-    nwell = region("NWell")
+    nwell, ties = pfal.nwell_ties(layout, top)
     if nwell.is_empty():
         raise LibertyError(f"{path}: no NWell")
-    ties = (region("Activ") - region("pSD")) & nwell
 
     # find the net that the ties reach
     substrate = {pin.name for pin in pins if pin.name in SUPPLIES and SUPPLIES[pin.name][0] == "primary_ground"}

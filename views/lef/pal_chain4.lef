@@ -9,13 +9,13 @@ END UNITS
 MACRO pal_chain4
   FOREIGN pal_chain4 0 0 ;
   CLASS BLOCK ;
-  SIZE 23.04 BY 57.12 ;
+  SIZE 27.36 BY 57.12 ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  9.5 0 9.7 0.72 ;
+        RECT  10.46 0 10.66 0.72 ;
     END
   END A
   PIN A_N
@@ -23,7 +23,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  13.34 0 13.54 0.72 ;
+        RECT  12.38 0 12.58 0.72 ;
     END
   END A_N
   PIN B
@@ -31,7 +31,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  8.54 0 8.74 0.72 ;
+        RECT  9.5 0 9.7 0.72 ;
     END
   END B
   PIN B_N
@@ -39,7 +39,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  11.42 0 11.62 0.72 ;
+        RECT  13.34 0 13.54 0.72 ;
     END
   END B_N
   PIN C
@@ -47,7 +47,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  7.58 0 7.78 0.72 ;
+        RECT  8.54 0 8.74 0.72 ;
     END
   END C
   PIN C_N
@@ -55,7 +55,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  10.46 0 10.66 0.72 ;
+        RECT  11.42 0 11.62 0.72 ;
     END
   END C_N
   PIN D
@@ -63,7 +63,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  12.38 0 12.58 0.72 ;
+        RECT  15.26 0 15.46 0.72 ;
     END
   END D
   PIN D_N
@@ -71,7 +71,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  16.22 0 16.42 0.72 ;
+        RECT  18.14 0 18.34 0.72 ;
     END
   END D_N
   PIN PC0
@@ -111,7 +111,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  8.54 56.4 8.74 57.12 ;
+        RECT  7.58 56.4 7.78 57.12 ;
     END
   END Y
   PIN Y_N
@@ -119,7 +119,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  10.46 56.4 10.66 57.12 ;
+        RECT  9.5 56.4 9.7 57.12 ;
     END
   END Y_N
   PIN Z
@@ -127,7 +127,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  14.3 56.4 14.5 57.12 ;
+        RECT  8.54 56.4 8.74 57.12 ;
     END
   END Z
   PIN Z_N
@@ -135,7 +135,7 @@ MACRO pal_chain4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  16.22 56.4 16.42 57.12 ;
+        RECT  10.46 56.4 10.66 57.12 ;
     END
   END Z_N
   PIN VDD
@@ -143,6 +143,9 @@ MACRO pal_chain4
     USE POWER ;
     PORT
       LAYER Metal4 ;
+        RECT  21.18 56.92 22.02 57.12 ;
+        RECT  21.18 0 22.02 0.2 ;
+        RECT  21.18 0 22.02 57.12 ;
         RECT  11.58 56.92 12.42 57.12 ;
         RECT  11.58 0 12.42 0.2 ;
         RECT  11.58 0 12.42 57.12 ;
@@ -163,13 +166,13 @@ MACRO pal_chain4
   END VSS
   OBS
     LAYER Metal1 ;
-     RECT  0 0 21.12 57.12 ;
+     RECT  0 0 25.44 57.12 ;
     LAYER Metal2 ;
-     RECT  0 0 21.12 57.12 ;
+     RECT  0 0 25.44 57.12 ;
     LAYER Metal3 ;
-     RECT  0 0 21.12 57.12 ;
+     RECT  0 0 25.44 57.12 ;
     LAYER Metal4 ;
-     RECT  0 0 21.12 57.12 ;
+     RECT  0 0 25.44 57.12 ;
   END
 END pal_chain4
 END LIBRARY
