@@ -18,9 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "tile"
 LEFS = [ROOT / "views" / "lef" / f"{cell}.lef" for cell in ("pfal_buf", "pfal_and2", "tap", "tie", "fill")]
 SITE_LEF = ROOT / "views" / "lef" / "pal3v3_site.lef"
-
-# the three new cells of the chain are not in the views yet, so their LEFs are hand-made stand-ins
-CHAIN_LEFS = [*LEFS, *(CASES / f"{cell}.lef" for cell in ("pfal_xor2", "pfal_mux2", "spare_pfal_and2"))]
+CHAIN_LEFS = [*LEFS, *(ROOT / "views" / "lef" / f"{cell}.lef" for cell in ("pfal_xor2", "pfal_mux2", "spare_pfal_and2"))]
 CHAIN = ROOT / "macro" / "pal_chain4.v"
 DOUBLE_PIN = Path(__file__).parent / "cases" / "chain4" / "double_pin.v"
 HEIGHT = tiler.nm(PAL3V3.height)
