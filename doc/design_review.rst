@@ -82,7 +82,7 @@ Cases of the second review
      - The idle spare in a stage 3 row has its PMOS bulk on its PC pin, which the macro ties to LO, while the row's well is on PC2. A well tie in the spare shorts PC2 to LO, and a label leaves macro LVS with the bulk on PC2 against LO in the schematic. Since every PFAL cell of edtile carries a well tie onto its PC pad, the first failure would appear. The case holds by construction and was not simulated.
      - high
      - ``spare_pfal_and2`` draws its own NWell island tied to its own PC pin, 1.8 um from the row's wells, and its PC pad is left out of the strap's via list.
-     - The rule is in the edtile user guide, section Cells. The cell and the macro LVS that would catch it are not built yet (pending).
+     - The spare's own well is described in the edtile user guide, section The spare, and ``tests/test_c4m_spare.py`` checks that exactly one NWell is tied to its PC pin and keeps 1.8 um from every other well. The routed block ``pal_chain4`` holds the spare idle on the tie's LO in a PC2 row, and its LVS passes. The planted fault ``spare_island_on_row_well`` joins the island to the row's band. The spare's own drc, lvs and abutment pass it, so the block's LVS is what must catch it (``lvs:pal_chain4``). The macro is not built yet (pending).
    * - S2
      - The static reference's peak current is set by the bench's ideal input edges, so the peak ratio can pass falsely. A run of ``benches/review_static_edges.sp`` at tt showed it: one HV inverter (2.4/2.0 um, 20 fF) drew a VDD peak of 0.58 mA with 0.1 ns ideal input edges, 0.29 mA with 1 ns edges, and 0.44 mA when driven by a 0.6/0.5 um HV inverter on its own supply (0.12 ns edge, 90 % to 10 %).
      - high
@@ -130,7 +130,7 @@ Findings of the review after the first cells
      - The idle spare's PC pin sits on the tie's LO net, while the tiler makes every PC pin of a row part of that row's power net, so the spare would join its row's clock and fail macro LVS. Worked from the edtile architecture and the LEFs, not run.
      - high
      - The spare's LEF gives PC as USE SIGNAL, and the tiler leaves it out of the by-row connection of the PC power nets.
-     - Macro LVS and the routed block that first holds the spare. ``pal_chain4`` is routed, but the spare is not drawn yet (pending, ``roadmap:cell:spare_pfal_and2``).
+     - The routed block ``pal_chain4``, which holds the spare with its PC and inputs on the tie's LO, and whose LVS passes. The planted fault ``spare_on_row_clock`` puts the spare's PC into its row's PC net, and the block's LVS must fail on it (``lvs:pal_chain4``). The tiler's tests cover a LEF that gives PC as USE SIGNAL. The macro's LVS is not built yet (pending, ``roadmap:block:edtile_macro``).
 
 Findings of the review of the macro and power-study plans
 ---------------------------------------------------------
@@ -153,7 +153,7 @@ Findings of the review of the macro and power-study plans
      - A spare drawn as ``pfal_and2``, with its NWell tie under its PC pad, shares the stage 3 row's NWell, which the taps hold on PC2. LO and PC2 become one net, and PC2 drives the tie's LO pull-down directly (268 uA at PC2 = 3.3 V, tt, about 44 pJ per cycle).
      - high
      - ``spare_pfal_and2`` draws its PMOS in an NWell island of its own, tied to its own PC pin and at least 1.8 um from the row's wells (NW.b1).
-     - The spare's ``drc`` and ``lvs`` and the macro's LVS. The spare is not drawn yet (pending, ``roadmap:cell:spare_pfal_and2``).
+     - The spare's ``drc``, ``lvs`` and abutment, which pass, and the LVS of the routed block ``pal_chain4``, which holds the spare and passes. The planted fault ``spare_island_on_row_well`` must fail the block's LVS. The macro is not built yet (pending, ``roadmap:block:edtile_macro``).
    * - G3
      - Runs of macro size were not in the CI budget. With the macro function bench, the peak ratio and the swapped-straps entries at two corners each, the macro's logic check run again under a fault whose target is all of ``logic``, the power study in ``make studies`` and ``char_wire_load`` characterising every cell a second time, CI would take roughly 33 to 40 minutes on two cores, outside the project's own aim of 30.
      - medium

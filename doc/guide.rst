@@ -160,11 +160,11 @@ The Verilog model of a PFAL cell captures its function on the rising PC and driv
 Characterisation
 ----------------
 
-``make char`` characterises the power-clocked cells on the netlists that ``signoff extract`` writes to ``build/extracted/``, never on the schematics, and writes the Liberty of the static cells. Each ngspice run is one deck in its own folder under ``build/char/``, on one thread, and the runner (``edtile/characterise/run.py``) keeps as many runs going as ``make`` is given cores. The runs of the power-clocked cells go in rounds. The first round holds the switching and the constant run of each cell and corner at T = 100 ns, and each later round holds the next shorter period of every rate search that has not yet missed. The build of this commit runs 30 decks of the power-clocked cells in 7 rounds and 6 decks of the static cells. A missing netlist, an ngspice error or an output that cannot be read stops ``make char`` with the deck's path, and nothing is written to the table or the Liberty files. ``make views`` copies the results into ``views/tables/``, ``views/lib/`` and ``doc/datasheets/``, and the ``rebuilt`` check of the sign-off compares the committed table, Liberty files and datasheets with the ones that ``make char`` has just written.
+``make char`` characterises the power-clocked cells on the netlists that ``signoff extract`` writes to ``build/extracted/``, never on the schematics, and writes the Liberty of the static cells. Each ngspice run is one deck in its own folder under ``build/char/``, on one thread, and the runner (``edtile/characterise/run.py``) keeps as many runs going as ``make`` is given cores. The runs of the power-clocked cells go in rounds. The first round holds the switching and the constant run of each cell and corner at T = 100 ns, and each later round holds the next shorter period of every rate search that has not yet missed. The build of this commit runs 75 decks of the power-clocked cells in 7 rounds and 6 decks of the static cells. Each round starts its longest decks first. A missing netlist, an ngspice error or an output that cannot be read stops ``make char`` with the deck's path, and nothing is written to the table or the Liberty files. ``make views`` copies the results into ``views/tables/``, ``views/lib/`` and ``doc/datasheets/``, and the ``rebuilt`` check of the sign-off compares the committed table, Liberty files and datasheets with the ones that ``make char`` has just written.
 
-Each power-clocked cell (``python -m edtile.characterise.pfal``) sits on PC1 of the nominal four-phase clocks. Its inputs are shaped as outputs of a stage on PC0 by ``edtile/clocks.py``, valid through evaluate and 00 through every recover. It drives one extracted ``pfal_buf`` on PC2 and 2 fF of wiring on each output rail. The cell and its load have supplies of their own, so that the VDD figures are the cell's alone. ``pfal_buf`` runs six alternating words, and ``pfal_and2`` runs 17 words in which every input vector follows every other. Each cell also runs a constant word (A = 1, or AB = 11) for the peak current and the energy of a cell whose output does not change.
+Each power-clocked cell (``python -m edtile.characterise.pfal``) sits on PC1 of the nominal four-phase clocks. Its inputs are shaped as outputs of a stage on PC0 by ``edtile/clocks.py``, valid through evaluate and 00 through every recover. It drives one extracted ``pfal_buf`` on PC2 and 2 fF of wiring on each output rail. The cell and its load have supplies of their own, so that the VDD figures are the cell's alone. ``pfal_buf`` runs six alternating words. The two-input cells (``pfal_and2``, ``pfal_xor2`` and ``spare_pfal_and2``) run 17 words in which every input vector follows every other, and ``pfal_mux2`` runs 65 such words over its three inputs. Each cell also runs a constant word (every input at 1) for the peak current and the energy of a cell whose output does not change. The spare's PC is driven as a clock, exactly as that of ``pfal_and2``, although it sits idle in a block.
 
-Magic's extraction leaves out the NWell-to-substrate junction, and on ``pal3v3`` that junction hangs on the power clock. The benches therefore add one diode from VSS to each PC net for each cell on it, sized by the area of the cell's drawn NWell. The kit's model of the plain NWell-to-substrate junction is ``dsub_2kv_mod`` in its ESD diode models (the substrate diode of ``diodevdd_2kv``, whose NWell is on VDD), with 99.77 aF/um2 at zero bias, vj = 0.4547 V and m = 0.5. The model has no sidewall term, so the well's perimeter changes no figure. The kit's process specification gives no NWell junction figure. From 0 V to 3.3 V the junction of ``pfal_buf`` (15.5 um2) takes 2.64 fC, which a one-ramp ngspice run of the diode alone agrees with within 0.3 % (``tests/test_char_crosscheck.py``).
+Magic's extraction leaves out the NWell-to-substrate junction, and on ``pal3v3`` that junction hangs on the power clock. The benches therefore add one diode from VSS to each PC net for each cell on it, sized by the area of the cell's drawn NWell regions that hold a well tie (n+ Activ outside pSD). A region without a tie reaches no port of the cell and is left out, which matters for the spare, whose outline carries 18.7 um2 of the row's well in its band and strips besides its own island of 6.83 um2. The kit's model of the plain NWell-to-substrate junction is ``dsub_2kv_mod`` in its ESD diode models (the substrate diode of ``diodevdd_2kv``, whose NWell is on VDD), with 99.77 aF/um2 at zero bias, vj = 0.4547 V and m = 0.5. The model has no sidewall term, so the well's perimeter changes no figure. The kit's process specification gives no NWell junction figure. From 0 V to 3.3 V the junction of ``pfal_buf`` (15.5 um2) takes 2.64 fC, which a one-ramp ngspice run of the diode alone agrees with within 0.3 % (``tests/test_char_crosscheck.py``).
 
 The table ``views/tables/pfal_cells.csv`` holds one row for each cell and corner, with every figure rounded to three significant digits. Its notes name the generator, the load, the junction model and each cell's NWell and PC-to-VDD capacitance.
 
@@ -188,13 +188,13 @@ The table ``views/tables/pfal_cells.csv`` holds one row for each cell and corner
    * - PC load
      - the charge that PC delivers per cycle in the switching run and in the constant run, the extracted capacitance on PC, and the junction's charge from 0 V to the amplitude over the amplitude
 
-The steady-state window is the last two periods of the alternating words and the last 16 periods of the covering words, whose last word equals the first, so that each window ends in the state it began in.
+The steady-state window is the last two periods of the alternating words and the last 16 periods of the covering words (64 for ``pfal_mux2``), whose last word equals the first, so that each window ends in the state it began in.
 
 The energy rule follows the design review (findings F3 and F4). A power-clock generator can take energy back, so PC is integrated signed. A DC rail with its decoupling absorbs the displacement charge that the wells couple into it and hands it back a cycle later, so VDD is integrated over the whole window and taken once where the sum is positive, and a DC source is never credited for energy that it takes net. The extracted cells couple PC into VDD through the well under the VDD rail (0.285 fF in ``pfal_buf``). Taken instant by instant, the positive part of that current costs 3.10 fJ per cycle at ``typ_3p3V_25C``, while the window figure is 0 fJ. The table and the datasheets give the window figure first and the instant-by-instant figure beside it.
 
 The input sources stand for a stage on PC0, which would take back what they receive, so they are counted signed. The PC2 stage that the cell drives hands energy back to the cell through its gates, and the cell hands energy on to its inputs. In the run of ``pfal_buf`` at ``typ_3p3V_25C`` PC1 delivered 1.62 fJ per cycle, the load handed 6.55 fJ into Y and Y_N, and the input sources took 6.83 fJ back, which leaves 1.34 fJ of heat in the cell. In a long chain every stage both receives and hands on such energy, so the heat is the figure to use per cell. ``tests/test_char.py`` tests the rule on a VDD current whose net per cycle follows the data (+1.45, +0.04 and -1.48 fJ) and sums to nearly zero over the window, and on a cell that hands energy back to its input sources.
 
-The residue sets the maximum rate. At short ramps the falling rail cannot follow PC down through the PMOS, and the residue passes the stated 0.5 V before any word goes wrong. At ``typ_3p3V_25C`` both cells pass at 20 ns and miss at 15 ns (residue 0.506 V for ``pfal_buf``), so their maximum rate is 50 MHz. At ``slow_3p0V_125C`` they pass at 15 ns and miss at 10 ns, so the maximum rate there is 66.7 MHz. The residue limit is absolute, and the slow corner's lower supply leaves a lower residue, so the slow corner is not the worst for rate. The rate of the library is the least over the corners, 50 MHz for both cells, set by ``typ_3p3V_25C``. The table's notes and the datasheets give it with the corner that sets it.
+The residue sets the maximum rate. At short ramps the falling rail cannot follow PC down through the PMOS, and the residue passes the stated 0.5 V before any word goes wrong. At ``typ_3p3V_25C`` all five cells pass at 20 ns and miss at 15 ns (residue 0.506 V for ``pfal_buf``), so their maximum rate is 50 MHz. At ``slow_3p0V_125C`` they pass at 15 ns and miss at 10 ns, so the maximum rate there is 66.7 MHz. The residue limit is absolute, and the slow corner's lower supply leaves a lower residue, so the slow corner is not the worst for rate. The rate of the library is the least over the corners, 50 MHz for every cell, set by ``typ_3p3V_25C``. Below T = 100 ns the rate search of ``pfal_mux2`` runs a closed sequence of 17 words in which every input word follows a word of each output level once, so that it still holds every input word and every output transition, because its 65 covering words would take most of the characterisation's time. ``tests/test_char_crosscheck.py`` runs the mux's rate on all 65 words and finds the same passing and missing periods at both corners. The table's notes and the datasheets give it with the corner that sets it.
 
 Each kind of figure that the sign-off does not simulate again is compared once with a second calculation or simulation (``tests/test_char_crosscheck.py`` and ``tests/test_char_second.py``). Both files print every compared pair and its ratio past pytest's capture, so the log of every ``make test`` carries them. The agreement below is that of ``pytest tests/test_char_crosscheck.py tests/test_char_second.py`` at commit ef2ce15.
 
