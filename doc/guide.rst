@@ -260,9 +260,9 @@ The Liberty files ``views/lib/edtile_typ_3p3V_25C.lib`` and ``views/lib/edtile_s
 Blocks
 ------
 
-A block is written by hand as structural Verilog over the library cells and built by ``make block``. The tiler (``python -m edtile.tile``) places it on ``pal3v3`` rows and draws its power-clock wiring, OpenROAD draws the DC grid and routes the signals (``edtile/tile/route.tcl``), and KLayout writes the GDS with the cells as drawn (``edtile/tile/merge.py``). The first block is ``pal_chain4`` (``macro/pal_chain4.v``), a chain of ``pfal_and2`` and ``pfal_buf`` over the four phases. It gives Y = A & B & C & D and Z = A & B & C in dual rail, one period after the word enters on PC0, and a ``tie`` holds the unused input of its last AND gate. It is the rehearsal of ``edtile_macro``, which will use the same tiler, scripts and sign-off settings.
+A block is written by hand as structural Verilog over the library cells and built by ``make block``. The tiler (``python -m edtile.tile``) places it on ``pal3v3`` rows and draws its power-clock wiring, OpenROAD draws the DC grid and routes the signals (``edtile/tile/route.tcl``), and KLayout writes the GDS with the cells as drawn (``edtile/tile/merge.py``). The first block is ``pal_chain4`` (``macro/pal_chain4.v``), a chain over the four phases that uses every row cell of the library. Stage 1 holds ``pfal_xor2`` with its output rails taken crossed (A XNOR B), a ``pfal_and2`` (B & C) and a ``pfal_buf`` (D), stage 2 a ``pfal_mux2`` selected by D and a buffer, stage 3 a ``pfal_and2``, a buffer and the idle ``spare_pfal_and2`` with its PC and inputs on the LO net of a ``tie``, and stage 4 two buffers. It gives Y = D ? B & C : A XNOR B and Z = B & C & D in dual rail, one period after the word enters on PC0. It is the rehearsal of ``edtile_macro``, which will use the same tiler, scripts and sign-off settings.
 
-Each power clock PCk has a pair of rows, row 2k in orientation N and row 2k+1 in FS. The two rows of a pair share their VDD rail and one NWell, so they take the same phase, and pairs of different phases face each other across VSS, where their wells are 7.56 um apart (NW.b1 asks for 1.8 um). A cell is placed in the pair of the clock on its PC pin, and a cell without one, such as the tie, joins the pair of the first clocked cell that it feeds. Within a pair the cells are shared between the two rows, widest first into the lighter row, and each row keeps them in source order. Every row starts and ends with a ``tap``, and the tiler adds a tap wherever the next cell would leave two taps more than 30 um apart, centre to centre. Fill cells bring every row to the length of the longest.
+Each power clock PCk has a pair of rows, row 2k in orientation N and row 2k+1 in FS. The two rows of a pair share their VDD rail and one NWell, so they take the same phase, and pairs of different phases face each other across VSS, where their wells are 7.56 um apart (NW.b1 asks for 1.8 um). A cell is placed in the pair of the clock on its PC pin, and a cell without one, such as the tie, joins the pair of the first clocked cell or spare that it feeds. A cell whose LEF gives PC as USE SIGNAL, such as the spare, has its PC on a signal net. It takes the stage of the clocked cell listed just before it in the structural source, and the tiler leaves its PC out of the row's PC net and out of the via stacks. Within a pair the cells are shared between the two rows, widest first into the lighter row, and each row keeps them in source order. Every row starts and ends with a ``tap``, and the tiler adds a tap wherever the next cell would leave two taps more than 30 um apart, centre to centre. Fill cells bring every row to the length of the longest.
 
 The tiler writes the placement as DEF (``build/BLOCK/placed.def``) with the power-clock wiring as special nets, so that the router treats it as fixed power wiring.
 
@@ -288,7 +288,7 @@ A bare Via1 and Via2 stack leaves about 0.06 um2 of Metal2, below the 0.144 um2 
 
 OpenROAD reads the tiler's DEF, takes the routing tracks from the technology LEF (``make_tracks`` for each layer, which gives Metal2 tracks on the cell edges), and routes the signals on Metal2 to Metal4 with ``global_route`` and ``detailed_route``. It writes the ODB, the routed DEF and the block's abstract (CLASS BLOCK, with every used layer covered by an obstruction, from ``write_abstract_lef``), which ``make block`` copies to ``build/lef`` with a note of its generator. The ``rebuilt`` check compares the committed ``views/lef/BLOCK.lef`` with that copy. The merge reads the routed DEF with the cells' GDS in place of their abstracts. It then checks that every instance's boundary lies where the DEF puts it, because in an earlier probe a stream-out placed every flipped instance one row too low (edtile architecture, section The macro).
 
-``pal_chain4`` measures 23.04 x 57.12 um, with 8 rows of 34 sites. It holds 104 instances (9 PFAL cells, the tie, 16 taps and 78 fill cells) and 25 PC via stacks, and the router left no violation (Sign-off notes, section Routed block pal_chain4, which also gives its sign-off results).
+``pal_chain4`` measures 27.36 x 57.12 um, with 8 rows of 43 sites. It holds 139 instances (9 clocked PFAL cells, the spare, the tie, 16 taps and 112 fill cells) and 25 PC via stacks, and the router left no violation (Sign-off notes, section Routed block pal_chain4, which also gives its sign-off results).
 
 The tap check (``make taps``, or ``python -m edtile.tile.taps DEF LEF...``) reads the placed DEF and the cell LEFs with KLayout's LEF/DEF reader, which the merge's placement check also uses. It checks the project's tap policy. It flags every row that does not start and end with a tap or has two taps more than 30 um apart, centre to centre, and every cell off the row grid, in the wrong orientation for its row, or overlapping another. It ends with ``tap check failed`` and exits 1 when it finds anything, and exits 2 when it cannot read its inputs. The kit's latch-up distance (LU.a and LU.b, 20 um) is a DRC rule, which the sign-off judges on the routed GDS, so the tap check does not judge it again.
 

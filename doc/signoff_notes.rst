@@ -121,7 +121,7 @@ Routed block pal_chain4
 
 ``pal_chain4`` is built by ``make block`` (edtile user guide, section Blocks) and signed off twice. The ``[routed]`` item of ``signoff/edtile.toml`` points at its ODB and merged GDS, and ``signoff/pal_chain4.toml`` lists it as a cell with ``row = false``. Its layout is the routed GDS, and its schematic is ``build/pal_chain4/pal_chain4.spice``, which ``python -m edtile.tile.netlist`` writes from ``macro/pal_chain4.v`` with one subcircuit call for each instance, so its LVS is against the structural source and not against the routed database. Its Verilog is the structural source over the cell models.
 
-The whole ``signoff run signoff/edtile.toml`` at commit 68a1503 on 8 cores gave these items for the block:
+The whole ``signoff run signoff/edtile.toml`` at commit 0632370 on 8 cores gave these items for the block, with ``pfal_xor2``, ``pfal_mux2`` and the idle ``spare_pfal_and2`` in it:
 
 .. list-table::
    :header-rows: 1
@@ -130,32 +130,32 @@ The whole ``signoff run signoff/edtile.toml`` at commit 68a1503 on 8 cores gave 
      - Result
      - Time (s)
    * - routed
-     - uses every row cell as now drawn, LVS of the routed GDS with 64 devices matching, no KLayout DRC violation
-     - 14
+     - uses every row cell as now drawn, LVS of the routed GDS with 80 devices matching, no KLayout DRC violation
+     - 7
    * - drc
      - no violation in ``pal_chain4`` (the check runs every cell)
-     - 14
+     - 7
    * - lvs
-     - 64 devices and 18 ports match, in the port order of the configuration
-     - 2
+     - 80 devices and 18 ports match, in the port order of the configuration
+     - 1
    * - pex
-     - 100.4 fF of wiring in the extracted netlist
-     - 2
+     - 132.4 fF of wiring in the extracted netlist
+     - 1
    * - lef
-     - 18 pins, 23.04 by 57.12 um, no metal outside a PIN or OBS
+     - 18 pins, 27.36 by 57.12 um, no metal outside a PIN or OBS
      - 0.5
    * - logic
-     - Y, Y_N, Z and Z_N agree with the structural model on 15 judged steps at both corners
-     - 34 (all cells)
+     - Y, Y_N, Z and Z_N agree with the structural model on 10 judged steps at both corners
+     - 17 (all cells)
    * - spec
      - ``chain4_wrong_words`` reads 0 at both corners
-     - 43 (all benches)
+     - 22 (all benches)
 
-The block measures 23.04 x 57.12 um (1316 um2). OpenROAD placed its pins, drew its DC grid and routed it with no violation in 1.9 s on 8 threads (``route.tcl`` in ``build/pal_chain4/route.log``, same commit), and ``make block`` took 3 s from the tiler to the abstract.
+The block measures 27.36 x 57.12 um (1563 um2). OpenROAD placed its pins, drew its DC grid and routed it with no violation in 1.5 s on 8 threads (``route.tcl`` in ``build/pal_chain4/route.log``, from ``make block`` at the same commit).
 
-The logic check of the block follows design review finding R8. Its vectors come from ``python -m edtile.characterise.benches --vectors``, one line for each quarter period, with every clock and input rail at its level at the end of that quarter. The inputs rise in PC0's wait and fall to 00 in its hold, and only the hold of PC3 is judged, one period after its word entered. The first of the 16 words is not judged, because it starts from power-up. With ``step_ns = 3000`` the check simulates 198 us of the block, and ``signoff run signoff/edtile.toml --only logic`` took 28 s on 8 cores for all cells and ended ``SIGNOFF PARTIAL`` with 23 of 23 items passed.
+The logic check of the block follows design review finding R8. Its vectors come from ``python -m edtile.characterise.benches --vectors``, one line for each quarter period, with every clock and input rail at its level at the end of that quarter. The inputs rise in PC0's wait and fall to 00 in its hold, and only the hold of PC3 is judged, one period after its word entered. The first of the 11 words is not judged, because it starts from power-up. With ``step_ns = 3000`` the check simulates 138 us of the block.
 
-The function bench ``benches/pal_chain4_function.sp`` runs the extracted block on PWL four-phase clocks at T = 100 ns, each clock through a 10 ohm resistor for the output resistance of its generator, with the inputs shaped as outputs of a stage on PC3. It judges Y and Z of 15 words at the end of PC3's hold. The words repeat and change, give each free ``pfal_and2`` all four of its vectors, and take Y and Z through every transition (design review finding R9). ``s4_and`` sees only 01 and 11, because the tie holds its B input at 1.
+The function bench ``benches/pal_chain4_function.sp`` runs the extracted block on PWL four-phase clocks at T = 100 ns, each clock through a 10 ohm resistor for the output resistance of its generator, with the inputs shaped as outputs of a stage on PC3. It judges Y and Z of 10 words at the end of PC3's hold. The words give both free ``pfal_and2`` and the ``pfal_xor2`` all four of their vectors and the ``pfal_mux2`` all eight, and take the output of every PFAL cell, Y and Z among them, through every transition (design review finding R9). ``tests/test_chain4.py`` checks this against the vectors that each gate's inputs can take over all 16 input words. The spare sits idle with its PC and inputs on the tie's LO.
 
 Planted faults of the block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -182,9 +182,17 @@ The same run reported these entries of the ``faults`` check:
      - caught by ``lvs:pal_chain4``, devices wired differently
    * - ``swapped_stage_straps_function``
      - the same
-     - caught by ``chain4_wrong_words``, 15 wrong words at both corners
+     - caught by ``chain4_wrong_words``, 10 wrong words at both corners
+   * - ``spare_on_row_clock``
+     - the tiler puts the spare's PC into its row's PC net as for any PFAL cell
+     - caught by ``lvs:pal_chain4``, PC2 holds the spare's devices and LO is unmatched
+   * - ``spare_island_on_row_well``
+     - the spare's NWell island reaches up into the row's band, as the well of a spare drawn like ``pfal_and2`` would
+     - caught by ``lvs:pal_chain4``, PC2 holds the spare's devices and LO is unmatched
 
-The two rows of a pair share one NWell, and the well is on the power clock through the NWell tie of every PFAL cell and tap. A single row on another phase therefore shorts two clocks through the well, and LVS reports the short. ``signoff`` then cannot extract the block, so the function row has no netlist and ends in an error, which the ``faults`` check does not count as a catch. The entry stays in as a listed miss (``edtile:faults:wrong_phase_strap_function``). The entry ``swapped_stage_straps_function`` shows the bench failing on an extracted block whose stage runs on the wrong phase. A one-off schematic run of the same bench with stage 3 on PC0 (plain ngspice at both corners, outside the sign-off, and its script is not in the repository) gave 7 wrong words at ``typ_3p3V_25C`` and none at ``slow_3p0V_125C``, so a stage two quarters early is not caught at the slow corner by these words. This is the case that design review finding R9 saw pass, and it stays open on the pending row of the macro's fault.
+The spare's own ``drc``, ``lvs`` and ``abutment`` pass ``spare_island_on_row_well``, because island, band and strips then form one NWell on PC, which no spacing rule refuses, and the PMOS bulk is on PC in the schematic either way. Only a block that holds the spare on LO shows the short to the row's clock, so the entry names the block's LVS.
+
+The two rows of a pair share one NWell, and the well is on the power clock through the NWell tie of every PFAL cell and tap. A single row on another phase therefore shorts two clocks through the well, and LVS reports the short. ``signoff`` then cannot extract the block, so the function row has no netlist and ends in an error, which the ``faults`` check does not count as a catch. The entry stays in as a listed miss (``edtile:faults:wrong_phase_strap_function``). The entry ``swapped_stage_straps_function`` shows the bench failing on an extracted block whose stage runs on the wrong phase. A one-off schematic run of the bench of the earlier chain of ``pfal_and2`` and ``pfal_buf`` (commit d9fbb4d) with stage 3 on PC0 (plain ngspice at both corners, outside the sign-off, and its script is not in the repository) gave 7 wrong words at ``typ_3p3V_25C`` and none at ``slow_3p0V_125C``, so a stage two quarters early was not caught at the slow corner by those words. That run has not been repeated on the present chain. This is the case that design review finding R9 saw pass, and it stays open on the pending row of the macro's fault.
 
 Time of the CI stages
 ---------------------
