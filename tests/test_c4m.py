@@ -8,16 +8,11 @@ import pytest
 
 from edtile.layout import c4m, canvas
 from edtile.template import DEVICE_WIDTHS, LAYERS, PAL3V3
+from layout_shapes import VIA_Y, nm, pin_misses, pins, read, region
 
 CASES = Path(__file__).parent / "cases"
-SUPPLIES = {"PC", "VDD", "VSS"}
 # the cells whose layouts these tests check; test_c4m_crossing.py and test_c4m_spare.py hold the others
 FIRST = ("pfal_buf", "pfal_and2", "tap", "tie", "fill")
-VIA_X, VIA_Y = 105, 145  # half the Metal1 a Via1 needs, across and along a pad
-
-
-def nm(microns):
-    return int(round(microns * 1000))
 
 
 def variant(tmp_path, cell, **widths):
@@ -29,26 +24,6 @@ def variant(tmp_path, cell, **widths):
     path = tmp_path / f"{cell}_{'_'.join(f'{k}{v}' for k, v in widths.items())}.spice"
     path.write_text(text)
     return path
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def pins(layout):
-    """{label: pin box in nm} of the top cell."""
-    top = layout.top_cell()
-    boxes = [shape.box for shape in top.shapes(layout.layer(*LAYERS["Metal1.pin"])).each()]
-    found = {}
-    for shape in top.shapes(layout.layer(*LAYERS["Metal1.text"])).each():
-        if shape.is_text():
-            point = shape.text.trans.disp
-            inside = [box for box in boxes if box.contains(db.Point(point.x, point.y))]
-            assert inside, f"label {shape.text.string} lies on no pin shape"
-            found[shape.text.string] = inside[0]
-    return found
 
 
 @pytest.fixture(scope="module")
@@ -100,18 +75,8 @@ def test_every_port_has_metal_pin_and_label(drawn):
 
 
 def test_each_signal_pin_crosses_a_metal2_track(drawn):
-    pitch, offset = nm(PAL3V3.m2_pitch), nm(PAL3V3.m2_offset)
-    avoid = [nm(PAL3V3.pc_track), nm(PAL3V3.vbias_track)]
     for (cell, case), (layout, plan) in drawn.items():
-        for port, box in pins(layout).items():
-            if port in SUPPLIES:
-                continue
-            y = box.center().y
-            tracks = [offset + k * pitch for k in range(box.right // pitch + 1)]
-            room = [x for x in tracks if box.left <= x - VIA_X and x + VIA_X <= box.right and box.bottom <= y - VIA_Y
-                    and y + VIA_Y <= box.top]
-            assert room, f"{cell} ({case}): pin {port} at {box} has no Via1 on a Metal2 track"
-            assert min(abs(y - track) for track in avoid) >= nm(PAL3V3.track_pitch), f"{cell} ({case}): pin {port} at y = {y} nm"
+        assert not pin_misses(layout, f"{cell} ({case})")
 
 
 @pytest.mark.parametrize("name", ["dcdb_pfal_buf", "decap", "taps"])
@@ -196,10 +161,6 @@ def test_garbled_schematics_fail(tmp_path):
 
 
 # physical and static cells
-
-def region(layout, layer):
-    return db.Region(layout.top_cell().shapes(layout.layer(*LAYERS[layer]))).merged()
-
 
 def test_physical_cell_widths(drawn):
     most = {"tap": 4, "tie": 15, "fill": 1}

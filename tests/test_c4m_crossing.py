@@ -9,17 +9,12 @@ import pytest
 from edtile import schematic
 from edtile.layout import c4m, canvas, pfal
 from edtile.template import DEVICE_WIDTHS, LAYERS, PAL3V3
+from layout_shapes import SUPPLIES, nm, pin_misses, pins, read, region
 
 CASES = Path(__file__).parent / "cases"
-SUPPLIES = {"PC", "VDD", "VSS"}
 CELLS = ("pfal_xor2", "pfal_mux2")
 CROSSING = {"pfal_xor2": ["A", "A_N", "B", "B_N"], "pfal_mux2": ["S", "S_N"]}
 FUNCTION = [f"XF{k}" for k in range(1, 9)]
-VIA_X, VIA_Y = 105, 145  # half the Metal1 a Via1 needs, across and along a pad
-
-
-def nm(microns):
-    return int(round(microns * 1000))
 
 
 def variant(tmp_path, cell, **widths):
@@ -33,32 +28,11 @@ def variant(tmp_path, cell, **widths):
     return path
 
 
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def region(layout, layer):
-    return db.Region(layout.top_cell().shapes(layout.layer(*LAYERS[layer]))).merged()
-
-
 def labels(layout):
     """{label: point} of the top cell's Metal1 labels."""
     top = layout.top_cell()
     return {shape.text.string: db.Point(shape.text.x, shape.text.y)
             for shape in top.shapes(layout.layer(*LAYERS["Metal1.text"])).each() if shape.is_text()}
-
-
-def pins(layout):
-    """{label: pin box in nm} of the top cell."""
-    boxes = [shape.box for shape in layout.top_cell().shapes(layout.layer(*LAYERS["Metal1.pin"])).each()]
-    found = {}
-    for text, point in labels(layout).items():
-        inside = [box for box in boxes if box.contains(point)]
-        assert inside, f"label {text} lies on no pin shape"
-        found[text] = inside[0]
-    return found
 
 
 def walk(layout, point):
@@ -111,18 +85,8 @@ def test_every_port_has_metal_pin_and_label(drawn):
 
 
 def test_each_signal_pin_crosses_a_metal2_track(drawn):
-    pitch, offset = nm(PAL3V3.m2_pitch), nm(PAL3V3.m2_offset)
-    avoid = [nm(PAL3V3.pc_track), nm(PAL3V3.vbias_track)]
     for (cell, case), (layout, plan) in drawn.items():
-        for port, box in pins(layout).items():
-            if port in SUPPLIES:
-                continue
-            y = box.center().y
-            tracks = [offset + k * pitch for k in range(box.right // pitch + 1)]
-            room = [x for x in tracks if box.left <= x - VIA_X and x + VIA_X <= box.right and box.bottom <= y - VIA_Y
-                    and y + VIA_Y <= box.top]
-            assert room, f"{cell} ({case}): pin {port} at {box} has no Via1 on a Metal2 track"
-            assert min(abs(y - track) for track in avoid) >= nm(PAL3V3.track_pitch), f"{cell} ({case}): pin {port} at y = {y} nm"
+        assert not pin_misses(layout, f"{cell} ({case})")
 
 
 def test_each_input_reaches_exactly_its_gates_and_crossers_span_the_latch(drawn):

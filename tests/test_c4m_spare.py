@@ -7,18 +7,13 @@ import klayout.db as db
 import pytest
 
 from edtile.layout import c4m, spare
-from edtile.template import LAYERS, PAL3V3
+from edtile.template import PAL3V3
+from layout_shapes import VIA_Y, nm, pin_misses, pins, region
 
 CASES = Path(__file__).parent / "cases"
 CELL = "spare_pfal_and2"
-SUPPLIES = {"PC", "VDD", "VSS"}
-VIA_X, VIA_Y = 105, 145  # half the Metal1 a Via1 needs, across and along a pad
 WELL_SPACE = 1800  # NW.b1, between wells on different clocks
 MOST_PMOS = 0.94  # um, the widest PMOS whose island keeps NW.b1 below the row's band
-
-
-def nm(microns):
-    return int(round(microns * 1000))
 
 
 def variant(tmp_path, **widths):
@@ -30,24 +25,6 @@ def variant(tmp_path, **widths):
     path = tmp_path / f"{CELL}_{'_'.join(f'{k}{v}' for k, v in widths.items())}.spice"
     path.write_text(text)
     return path
-
-
-def region(layout, layer):
-    return db.Region(layout.top_cell().shapes(layout.layer(*LAYERS[layer]))).merged()
-
-
-def pins(layout):
-    """{label: pin box in nm} of the top cell."""
-    top = layout.top_cell()
-    boxes = [shape.box for shape in top.shapes(layout.layer(*LAYERS["Metal1.pin"])).each()]
-    found = {}
-    for shape in top.shapes(layout.layer(*LAYERS["Metal1.text"])).each():
-        if shape.is_text():
-            point = shape.text.trans.disp
-            inside = [box for box in boxes if box.contains(db.Point(point.x, point.y))]
-            assert inside, f"label {shape.text.string} lies on no pin shape"
-            found[shape.text.string] = inside[0]
-    return found
 
 
 def wells(layout):
@@ -96,18 +73,8 @@ def test_every_port_has_metal_pin_and_label(drawn):
 
 
 def test_each_signal_pin_crosses_a_metal2_track(drawn):
-    pitch, offset = nm(PAL3V3.m2_pitch), nm(PAL3V3.m2_offset)
-    avoid = [nm(PAL3V3.pc_track), nm(PAL3V3.vbias_track)]
     for case, (layout, plan) in drawn.items():
-        for port, box in pins(layout).items():
-            if port in SUPPLIES:
-                continue
-            y = box.center().y
-            tracks = [offset + k * pitch for k in range(box.right // pitch + 1)]
-            room = [x for x in tracks if box.left <= x - VIA_X and x + VIA_X <= box.right and box.bottom <= y - VIA_Y
-                    and y + VIA_Y <= box.top]
-            assert room, f"{case}: pin {port} at {box} has no Via1 on a Metal2 track"
-            assert min(abs(y - track) for track in avoid) >= nm(PAL3V3.track_pitch), f"{case}: pin {port} at y = {y} nm"
+        assert not pin_misses(layout, case)
 
 
 def test_pc_pad_on_the_pc_track(drawn):
