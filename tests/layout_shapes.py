@@ -1,5 +1,7 @@
 """Shapes of drawn cells for the layout tests"""
 
+import re
+
 import klayout.db as db
 
 from edtile.template import LAYERS, PAL3V3
@@ -53,3 +55,14 @@ def pin_misses(layout, name):
         if min(abs(y - track) for track in avoid) < nm(PAL3V3.track_pitch):
             misses.append(f"{name}: pin {port} at y = {y} nm lies within a track of PC or VBIAS")
     return misses
+
+
+def resized(source, folder, **widths):
+    """A copy of the schematic at source, in folder, with some devices' w (um) changed."""
+    text = source.read_text()
+    for device, w in widths.items():
+        text, count = re.subn(rf"^({device} .*?)w=\S+", rf"\g<1>w={w}u", text, flags=re.M)
+        assert count == 1, f"{device} is not in {source}"
+    path = folder / f"{source.stem}_{'_'.join(f'{k}{v}' for k, v in widths.items())}.spice"
+    path.write_text(text)
+    return path

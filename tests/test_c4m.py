@@ -1,6 +1,5 @@
 """PDKMaster backend tests"""
 
-import re
 from pathlib import Path
 
 import klayout.db as db
@@ -8,7 +7,7 @@ import pytest
 
 from edtile.layout import c4m, canvas
 from edtile.template import DEVICE_WIDTHS, LAYERS, PAL3V3
-from layout_shapes import VIA_Y, nm, pin_misses, pins, read, region
+from layout_shapes import VIA_Y, nm, pin_misses, pins, read, region, resized
 
 CASES = Path(__file__).parent / "cases"
 # the cells whose layouts these tests check; test_c4m_crossing.py and test_c4m_spare.py hold the others
@@ -17,13 +16,7 @@ FIRST = ("pfal_buf", "pfal_and2", "tap", "tie", "fill")
 
 def variant(tmp_path, cell, **widths):
     """The test case of cell with some devices' w (um) changed."""
-    text = (CASES / f"c4m_{cell}.spice").read_text()
-    for device, w in widths.items():
-        text, count = re.subn(rf"^({device} .*?)w=\S+", rf"\g<1>w={w}u", text, flags=re.M)
-        assert count == 1, f"{device} is not in the test case of {cell}"
-    path = tmp_path / f"{cell}_{'_'.join(f'{k}{v}' for k, v in widths.items())}.spice"
-    path.write_text(text)
-    return path
+    return resized(CASES / f"c4m_{cell}.spice", tmp_path, **widths)
 
 
 @pytest.fixture(scope="module")

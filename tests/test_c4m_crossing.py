@@ -1,6 +1,5 @@
 """PFAL cells whose inputs cross the latch"""
 
-import re
 from pathlib import Path
 
 import klayout.db as db
@@ -9,7 +8,7 @@ import pytest
 from edtile import schematic
 from edtile.layout import c4m, canvas, pfal
 from edtile.template import DEVICE_WIDTHS, LAYERS, PAL3V3
-from layout_shapes import SUPPLIES, nm, pin_misses, pins, read, region
+from layout_shapes import SUPPLIES, nm, pin_misses, pins, read, region, resized
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ("pfal_xor2", "pfal_mux2")
@@ -19,13 +18,7 @@ FUNCTION = [f"XF{k}" for k in range(1, 9)]
 
 def variant(tmp_path, cell, **widths):
     """The committed schematic of cell with some devices' w (um) changed."""
-    text = (c4m.SPICE / f"{cell}.spice").read_text()
-    for device, w in widths.items():
-        text, count = re.subn(rf"^({device} .*?)w=\S+", rf"\g<1>w={w}u", text, flags=re.M)
-        assert count == 1, f"{device} is not in {cell}"
-    path = tmp_path / f"{cell}_{'_'.join(f'{k}{v}' for k, v in widths.items())}.spice"
-    path.write_text(text)
-    return path
+    return resized(c4m.SPICE / f"{cell}.spice", tmp_path, **widths)
 
 
 def labels(layout):

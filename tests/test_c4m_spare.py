@@ -1,6 +1,5 @@
 """Spare PFAL gate tests"""
 
-import re
 from pathlib import Path
 
 import klayout.db as db
@@ -8,7 +7,7 @@ import pytest
 
 from edtile.layout import c4m, spare
 from edtile.template import PAL3V3
-from layout_shapes import VIA_Y, nm, pin_misses, pins, region
+from layout_shapes import VIA_Y, nm, pin_misses, pins, region, resized
 
 CASES = Path(__file__).parent / "cases"
 CELL = "spare_pfal_and2"
@@ -18,13 +17,7 @@ MOST_PMOS = 0.94  # um, the widest PMOS whose island keeps NW.b1 below the row's
 
 def variant(tmp_path, **widths):
     """The test case with some devices' w (um) changed."""
-    text = (CASES / f"c4m_{CELL}.spice").read_text()
-    for device, w in widths.items():
-        text, count = re.subn(rf"^({device} .*?)w=\S+", rf"\g<1>w={w}u", text, flags=re.M)
-        assert count == 1, f"{device} is not in the test case"
-    path = tmp_path / f"{CELL}_{'_'.join(f'{k}{v}' for k, v in widths.items())}.spice"
-    path.write_text(text)
-    return path
+    return resized(CASES / f"c4m_{CELL}.spice", tmp_path, **widths)
 
 
 def wells(layout):
