@@ -17,7 +17,7 @@ make test    # the project's own tests (pytest)
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction, abutment and LEF of every cell, originality of the cells that hold devices, the logic of `pfal_buf`, `pfal_and2`, `tie` and `pal_chain4` (benches stand in for `tap` and `fill`, which have no logic), the routed block, and the specification's rows |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, abutment and LEF of every cell, originality of the cells that hold devices, the logic of the five PFAL cells, `tie` and `pal_chain4` (benches stand in for `tap` and `fill`, which have no logic), the routed block, and the specification's rows |
 | OpenROAD | the DC grid, pin placement and routing of the blocks |
 | ngspice 45 with the kit's OSDI models | characterisation, the studies and benches |
 | KLayout 0.30, Magic, Netgen | called by `signoff` |
