@@ -20,6 +20,19 @@ TIME_STEP = 0.1e-9
 FIRST_CYCLE = 1
 
 
+# inputs of the swing bench, one bit of each word, in the order of the word
+SWING_INPUTS = ("a", "b", "s")
+
+# inputs that each cell takes, in the order of its ports, and its function of the word (A, B, S)
+CELL_FUNCTIONS = {
+    "pfal_buf": (("a",), lambda a, b, s: a),
+    "pfal_and2": (("a", "b"), lambda a, b, s: a & b),
+    "pfal_xor2": (("a", "b"), lambda a, b, s: a ^ b),
+    "pfal_mux2": (("a", "b", "s"), lambda a, b, s: b if s else a),
+    "spare_pfal_and2": (("a", "b"), lambda a, b, s: a & b),
+}
+
+
 @dataclass(frozen=True)
 class Stage:
     """One PFAL cell under test, its input rails and its output rails."""
@@ -29,23 +42,41 @@ class Stage:
     inputs: tuple
     outputs: tuple
 
+    def __post_init__(self):
+        if self.cell not in CELL_FUNCTIONS:
+            raise ValueError(f"{self.instance}: no function known for {self.cell}")
+        inputs, _ = CELL_FUNCTIONS[self.cell]
+        if self.inputs != inputs:
+            raise ValueError(f"{self.instance}: {self.cell} takes inputs {' '.join(inputs)}, "
+                             f"got {' '.join(self.inputs) or 'none'}")
+
     def bit(self, word):
-        if self.cell == "pfal_buf":
-            return word[0]
-        if self.cell == "pfal_and2":
-            return word[0] & word[1]
-        raise ValueError(f"no function known for {self.cell}")
+        """The bit of Y for a word (A, B, S)."""
+        if len(word) != len(SWING_INPUTS):
+            raise ValueError(f"a word of the swing bench needs {len(SWING_INPUTS)} bits, got {word}")
+        _, function = CELL_FUNCTIONS[self.cell]
+        return function(*word)
+
+    def cards(self):
+        """The instance card of the cell on PC1 and that of its pfal_buf load on PC2."""
+        true_rail, false_rail = self.outputs
+        rails = " ".join(f"{name} {name}_n" for name in self.inputs)
+        return [f"{self.instance} {rails} pc1 {true_rail} {false_rail} vdd 0 {self.cell}",
+                f"{self.instance}load {true_rail} {false_rail} pc2 {true_rail}l {true_rail}l_n vdd 0 pfal_buf"]
 
 
 SWING_STAGES = (
     Stage("xbuf", "pfal_buf", ("a",), ("y", "y_n")),
     Stage("xand", "pfal_and2", ("a", "b"), ("z", "z_n")),
+    Stage("xxor", "pfal_xor2", ("a", "b"), ("x", "x_n")),
+    Stage("xmux", "pfal_mux2", ("a", "b", "s"), ("m", "m_n")),
+    Stage("xspare", "spare_pfal_and2", ("a", "b"), ("w", "w_n")),
 )
 
 
 def swing_words():
-    """Words (A, B) of the swing bench: every vector of pfal_and2 follows every vector once."""
-    return covering_words(2)
+    """Words (A, B, S) of the swing bench: every vector follows every vector once, and so every (A, B) does."""
+    return covering_words(len(SWING_INPUTS))
 
 
 def swing_instants(words, clocks=None):
@@ -98,7 +129,7 @@ def swing_control(words, stages=SWING_STAGES):
         f"compose hold values {numbers(hold)}",
         f"compose recover values {numbers(recover)}",
     ]
-    lines += [f"compose {stage.cell}_bits values {' '.join(str(stage.bit(word)) for word in judged)}"
+    lines += [f"compose {stage.instance}_bits values {' '.join(str(stage.bit(word)) for word in judged)}"
               for stage in stages]
     lines += [
         "let errors = 0",
@@ -111,7 +142,7 @@ def swing_control(words, stages=SWING_STAGES):
     ]
     for index, stage in enumerate(stages):
         true_rail, false_rail = stage.outputs
-        lines += judge_rails(stage.cell, true_rail, false_rail, f"{stage.cell}_bits", "let errors = errors + 1")
+        lines += judge_rails(stage.cell, true_rail, false_rail, f"{stage.instance}_bits", "let errors = errors + 1")
         lines += [
             f"  meas tran true_recover find v({true_rail}) at=$&t_recover",
             f"  meas tran false_recover find v({false_rail}) at=$&t_recover",
@@ -153,13 +184,24 @@ def swing_control(words, stages=SWING_STAGES):
     return lines
 
 
-def swing_bench(words=None):
-    """The pfal_swing deck: pfal_buf and pfal_and2 on PC1, each loaded by a pfal_buf on PC2."""
+def cell_list(names):
+    names = list(dict.fromkeys(names))
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def swing_bench(words=None, stages=SWING_STAGES):
+    """The pfal_swing deck: every stage on PC1, each loaded by a pfal_buf on PC2."""
     words = words or swing_words()
+    for kind, names in (("instance", [stage.instance for stage in stages]),
+                        ("output rail", [rail for stage in stages for rail in stage.outputs])):
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise ValueError(f"swing stages repeat the {kind} {' '.join(repeated)}")
     clocks = FourPhase(PERIOD, 1.0)
     stop = clocks.evaluate_start(DUT_PHASE, len(words))
     lines = [
-        "pfal swing: levels and function of pfal_buf and pfal_and2 on four-phase clocks at T = 100 ns",
+        f"pfal swing: levels and function of {cell_list(stage.cell for stage in stages)} on four-phase clocks "
+        "at T = 100 ns",
         f"* written by {PROGRAM} --out benches",
         "",
         "* power clocks of the cells and of their loads, 25 ns ramps",
@@ -168,22 +210,19 @@ def swing_bench(words=None):
         "vdd vdd 0 {vdd}",
         "",
         "* inputs shaped as outputs of a stage on PC0, one word per period, 00 in every recover",
-        "* words AB: " + " ".join(f"{a}{b}" for a, b in words),
+        f"* words {''.join(SWING_INPUTS).upper()}: " + " ".join("".join(map(str, word)) for word in words),
     ]
-    for bit, name in enumerate(("a", "b")):
+    for bit, name in enumerate(SWING_INPUTS):
         lines += clocks.input_sources(name, [word[bit] for word in words], DUT_PHASE, name, f"{name}_n", "vdd")
+    lines += ["", "* cells under test on PC1, each loaded by a pfal_buf on PC2"]
+    for stage in stages:
+        lines += stage.cards()
     lines += [
-        "",
-        "* cells under test on PC1, each loaded by a pfal_buf on PC2",
-        "xbuf a a_n pc1 y y_n vdd 0 pfal_buf",
-        "xbufload y y_n pc2 yl yl_n vdd 0 pfal_buf",
-        "xand a a_n b b_n pc1 z z_n vdd 0 pfal_and2",
-        "xandload z z_n pc2 zl zl_n vdd 0 pfal_buf",
         "",
         f".tran {TIME_STEP:.3g} {stop:.9g}",
         "",
     ]
-    lines += swing_control(words)
+    lines += swing_control(words, stages)
     lines += ["", ".end"]
     return "\n".join(lines) + "\n"
 
