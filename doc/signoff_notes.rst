@@ -38,7 +38,49 @@ The ``tap`` and ``fill`` cells have no logic. Each has a bench (``benches/tap_is
 Stated swing on the extracted cells
 -----------------------------------
 
-The bench ``benches/pfal_swing.sp`` runs ``pfal_buf`` and ``pfal_and2`` on PC1 of the nominal four-phase clocks (T = 100 ns, 25 ns ramps), each loaded by a ``pfal_buf`` on PC2, on the netlists that ``signoff`` extracts. It is written by ``build/venv/bin/python -m edtile.characterise.benches --out benches``, and the ``rebuilt`` check compares the committed deck with the one that ``make benches`` writes. Its inputs are shaped by ``edtile/clocks.py`` as outputs of a stage on PC0, one pulse per word, valid through evaluate and 00 through every recover. The 17 words AB = 00, 00, 01, 00, 10, 00, 11, 01, 01, 10, 01, 11, 10, 10, 11, 11, 00 put every vector of ``pfal_and2`` after every other, and ``pfal_buf`` takes A. The first word starts from the operating point and is not judged. For each of the other 16 words the bench samples both rails of each cell at the end of hold (PC1 at its peak, inputs 00) and at the end of recover (PC1 at 0 V). It judges the rail that the word should raise, so an inverted output shows as a wrong word, a low high and a high low.
+The bench ``benches/pfal_swing.sp`` runs ``pfal_buf``, ``pfal_and2``, ``pfal_xor2``, ``pfal_mux2`` and ``spare_pfal_and2`` on PC1 of the nominal four-phase clocks (T = 100 ns, 25 ns ramps), each loaded by its own ``pfal_buf`` on PC2, on the netlists that ``signoff`` extracts. The spare's PC is driven as a clock here, as in its characterisation and logic check, although in a block it sits idle on the LO of a tie. The bench is written by ``build/venv/bin/python -m edtile.characterise.benches --out benches``, and the ``rebuilt`` check compares the committed deck with the one that ``make benches`` writes. Its inputs are shaped by ``edtile/clocks.py`` as outputs of a stage on PC0, one pulse per word, valid through evaluate and 00 through every recover.
+
+The 65 words ABS are the de Bruijn sequence of order 2 over the eight vectors, closed by its first word (000). They put every vector after every other, so every AB vector also follows every other. ``pfal_buf`` takes A, ``pfal_and2``, ``pfal_xor2`` and ``spare_pfal_and2`` take A and B, and ``pfal_mux2`` takes A, B and S (Y = S ? B : A). The first word starts from the operating point and is not judged. For each of the other 64 words the bench samples both rails of every cell at the end of hold (PC1 at its peak, inputs 00) and at the end of recover (PC1 at 0 V). It judges the rail that the word should raise, so an inverted output shows as a wrong word, a low high and a high low. A wrong word is counted once for each cell that gives it.
+
+``signoff run signoff/edtile.toml --only spec,rebuilt`` on the work tree of commit d9717a0, with the cells rebuilt and extracted by ``make cells benches extract``, gave these figures. One run of the deck on one thread takes about 63 s at ``typ_3p3V_25C`` (``ngspice -b`` with the extracted netlists), against 6 s for the earlier deck with two cells and 17 words. The cell that sets each figure is read from the measures that the log of each corner prints for every cell and word.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - typ_3p3V_25C
+     - slow_3p0V_125C
+     - Set by
+     - Limit
+   * - ``pfal_wrong_words``
+     - words whose raised rail is below half the PC amplitude, or whose other rail is above it
+     - 0
+     - 0
+     - none
+     - at most 0
+   * - ``pfal_residue``
+     - highest rail at the end of recover (V)
+     - 0.3422
+     - 0.2951
+     - ``spare_pfal_and2`` at both corners
+     - at most 0.5
+   * - ``pfal_highest_low``
+     - highest low rail at the end of hold (V)
+     - 6.56e-05
+     - 9.29e-05
+     - ``spare_pfal_and2`` at both corners
+     - at most 0.5
+   * - ``pfal_lowest_high``
+     - lowest high rail at the end of hold, as a share of the PC amplitude
+     - 0.99990
+     - 0.99982
+     - ``pfal_mux2`` at both corners
+     - at least 0.9
+
+Every row is met at both corners with every cell in. Under the planted fault ``and2_cross_cut_swing`` (``tests/faults/and2_cross_cut.patch``, with ``pfal_and2`` rebuilt and extracted again), ``signoff run signoff/edtile.toml --only spec`` counted 64 wrong words at both corners, every judged word of ``pfal_and2`` and none of the other cells.
+
+The table below records the repair of the bench when it held ``pfal_buf`` and ``pfal_and2`` only, over 17 words AB.
 
 .. list-table::
    :header-rows: 1
