@@ -19,7 +19,7 @@ Findings of the first review
      - With the PFAL PMOS bulk on VDD, the falling rail stops at about 1 V in recover, and the next evaluate shorts PC to VSS through the latch.
      - high
      - Every PFAL PMOS has its bulk on its row's power clock. Rows of a pair share the phase, wells on different clocks keep 1.8 um apart, and cells that need a PMOS on VDD draw their own well island.
-     - The schematic study (``make studies``, reported in Schematic study of the PFAL cells) at both corners, both data patterns and both bulk choices. The specification row ``pfal_residue`` holds the highest rail of ``pfal_buf`` and ``pfal_and2`` at the end of recover at or below 0.5 V at both corners, on the extracted layout (bench ``benches/pfal_swing.sp``, inputs 00 in every recover), which is below the HV NMOS threshold of about 0.6 V that the study measured.
+     - The schematic study (``make studies``, reported in Schematic study of the PFAL cells) at both corners, both data patterns and both bulk choices. The specification row ``pfal_residue`` holds the highest rail of ``pfal_buf``, ``pfal_and2``, ``pfal_xor2``, ``pfal_mux2`` and ``spare_pfal_and2`` at the end of recover at or below 0.5 V at both corners, on the extracted layout (bench ``benches/pfal_swing.sp``, inputs 00 in every recover), which is below the HV NMOS threshold of about 0.6 V that the study measured.
    * - R2
      - The Equation (1) check and a fit of a/T + b fail on a correct cell, because E(T) has a minimum, and a comparison with R C^2 V^2 misses the second ramp.
      - medium

@@ -34,7 +34,7 @@ A power clock is a trapezoid in four equal quarters of its period T: evaluate (r
      - valid again (the next word)
      - residue on the old high rail, both rails undriven
 
-The residue at the end of recover is the non-adiabatic floor of PFAL. Every PFAL output therefore has a stated swing. Its highest 0 is 0.5 V, and its lowest 1 is 90 % of the PC amplitude. These two values are the ``pfal_highest_low`` and ``pfal_lowest_high`` rows of the sign-off configuration, and the study and the measurement code read them from there. The highest 0 lies above the largest residue at either locked corner, which was 0.37 V in the schematic study and 0.33 V on the extracted layout (``pfal_residue`` row of the sign-off at ``typ_3p3V_25C``, in the run recorded in Sign-off notes, section Stated swing on the extracted cells), and below the HV NMOS threshold of about 0.6 V. The benches and the sign-off configuration drive the inputs as the protocol does, valid in evaluate and 00 in recover.
+The residue at the end of recover is the non-adiabatic floor of PFAL. Every PFAL output therefore has a stated swing. Its highest 0 is 0.5 V, and its lowest 1 is 90 % of the PC amplitude. These two values are the ``pfal_highest_low`` and ``pfal_lowest_high`` rows of the sign-off configuration, and the study and the measurement code read them from there. The highest 0 lies above the largest residue at either locked corner, which was 0.37 V in the schematic study and 0.34 V on the extracted layout (``pfal_residue`` row of the sign-off at ``typ_3p3V_25C``, in the run recorded in Sign-off notes, section Stated swing on the extracted cells), and below the HV NMOS threshold of about 0.6 V. The benches and the sign-off configuration drive the inputs as the protocol does, valid in evaluate and 00 in recover.
 
 Row template
 ------------
