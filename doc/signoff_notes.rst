@@ -31,7 +31,7 @@ The logic check drives every input with a straight ramp whose 20 % to 80 % time 
            note: run on the configured vectors only: pfal_buf, pfal_and2
            note: steps that Verilog gives as x, or that are marked ?, were not compared: pfal_buf, pfal_and2
 
-The planted fault ``and2_cross_cut`` (``tests/faults/and2_cross_cut.patch``) cuts the cross-coupling of ``pfal_and2`` in the schematic and the layout alike. LVS still passes. It has two entries. ``signoff run signoff/edtile.toml --only faults -v`` reported that the logic check caught the first, with Y at 1.19 V where the model gives 1 (at least 2.97 V) at ``typ_3p3V_25C``, and that the row ``pfal_wrong_words`` caught the second, with 16 wrong words at both corners on the bench of two cells and 17 words. With every PFAL cell in the bench over 65 words, the whole ``signoff run signoff/edtile.toml`` on the work tree of commit 15f33a0 (8 cores) reported 64 wrong words at both corners, all of them from ``pfal_and2``, and took 4.3 minutes, of which the ``faults`` check took 164 s.
+The planted fault ``and2_cross_cut`` (``tests/faults/and2_cross_cut.patch``) cuts the cross-coupling of ``pfal_and2`` in the schematic and the layout alike. LVS still passes. It has two entries. ``signoff run signoff/edtile.toml --only faults -v`` reported that the logic check caught the first, with Y at 1.19 V where the model gives 1 (at least 2.97 V) at ``typ_3p3V_25C``, and that the row ``pfal_wrong_words`` caught the second, with 16 wrong words at both corners on the bench of two cells and 17 words. With every PFAL cell in the bench over 65 words, the whole ``signoff run signoff/edtile.toml`` on the work tree of commit 15f33a0 (8 cores) reported 64 wrong words at both corners and took 4.3 minutes, of which the ``faults`` check took 164 s.
 
 The ``tap`` and ``fill`` cells have no logic. Each has a bench (``benches/tap_isolation.sp``, ``benches/fill_isolation.sp``) that drives one port at the supply with the others at 0 V and bounds the current at 1 nA. The extraction is C only and does not report the NWell-to-substrate diode, so on the drawn cells these benches print 0 A. They find a resistor, diode or transistor that joins the ports in the extracted netlist, and nothing else. A short or an open is found by LVS first. ``tests/test_benches.py`` runs the same decks on fixture cells in ``tests/cases/isolation/`` whose resistor draws 1.01 nA at 3.3 V, which the bench flags, and 0.99 nA, which it passes, at the supplies of both corners.
 
