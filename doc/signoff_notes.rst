@@ -239,7 +239,7 @@ The two rows of a pair share one NWell, and the well is on the power clock throu
 Time of the CI stages
 ---------------------
 
-``.ci/run`` prints the time of every stage (Design review of the edtile plan, finding R10). The CI budget of the specification is for a two-core machine. The runs below were made on a fresh clone of the repository (``git clone``, then ``HOME=/nonexistent CI=true bash .ci/run``) on an 8-core machine of the project, pinned to cores 0 and 1 with ``taskset -c 0,1``, so ``nproc`` gave 2 to the characterisation, the study, OpenROAD and ``signoff``. During the run of commit 397e2bc the other cores ran only short pytest runs of the tiler, during the run of commit 151a2a2 they ran one ``signoff run --only faults`` of the work tree and pytest runs, pinned to cores 2 to 7, and during the run of commit 05c2e26 they ran nothing of the project.
+``.ci/run`` prints the time of every stage (Design review of the edtile plan, finding R10). The CI budget of the specification is for a two-core machine. The runs below were made on a fresh clone of the repository (``git clone``, then ``HOME=/nonexistent CI=true bash .ci/run``) on an 8-core machine of the project, pinned to cores 0 and 1 with ``taskset -c 0,1``, so ``nproc`` gave 2 to the characterisation, the study, OpenROAD and ``signoff``. During the run of commit 397e2bc the other cores ran only short pytest runs of the tiler, during the run of commit 151a2a2 they ran one ``signoff run --only faults`` of the work tree and pytest runs, pinned to cores 2 to 7, and during the runs of commits 05c2e26 and 1e8fee4 they ran nothing of the project.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +248,10 @@ Time of the CI stages
      - Commit 397e2bc (s)
      - Commit 151a2a2 (s)
      - Commit 05c2e26 (s)
-     - Counted by, at commit 05c2e26
+     - Commit 1e8fee4 (s)
+     - Counted by, at commit 1e8fee4
    * - packages
+     - 0
      - 0
      - 0
      - 0
@@ -258,46 +260,55 @@ Time of the CI stages
      - 43
      - 41
      - 31
+     - 28
      - 33 pinned packages from the registry
    * - cells
      - 6
      - 4
      - 3
-     - 5 cells, their LEF and the 2 generated benches
+     - 3
+     - 8 cells, their LEF and the 2 generated benches
    * - extract
      - 6
      - 7
      - 5
-     - 5 cells
+     - 6
+     - 8 cells
    * - char
      - (no stage)
      - 109
      - 61
-     - 30 ngspice runs of the power-clocked cells in 7 rounds (48 before the rate search stopped at its first miss) and 6 of the static cells, with the cells and extraction made again
+     - 172
+     - 75 ngspice runs of the five power-clocked cells in 7 rounds and 6 of the static cells, with the cells and extraction made again
    * - macro
      - 4
      - 3
      - 2
+     - 3
      - one OpenROAD run of ``pal_chain4``, with the tiler, the tap check and the merge
    * - studies
      - 51
      - 44
      - 35
-     - 30 ngspice runs of the schematic study
+     - 61
+     - 34 ngspice runs of the schematic study
    * - signoff
      - 261
      - 347
      - 140
-     - every check, 9 planted-fault entries, 4 of which route the block again, one of which characterises ``pfal_buf`` again and one of which runs the logic of ``pfal_and2`` alone
+     - 336
+     - every check and 11 planted-fault entries, 6 of which route the block again, one of which characterises ``pfal_buf`` again and one of which runs the stated-swing bench of the five cells again
    * - test
      - 17
      - 58
      - 50
-     - 631 tests and 7 expected failures, with the ngspice runs of the second measurements of the characterisation and the study
+     - 163
+     - 831 tests and 7 expected failures, with the ngspice runs of the second measurements of the characterisation and the study
    * - total
      - 388
      - 613
      - 327
+     - 772
      -
 
-On two cores the whole run of commit 05c2e26 took 5.5 minutes of the 60 that the specification allows. Characterisation took 61 s of its budget of 10 minutes. The ``faults`` check took 69 s, against 256 s in the run of commit 151a2a2, where ``char_wire_load`` characterised every cell with every period of the rate search and ``and2_cross_cut`` ran the whole logic check. ``signoff`` runs checks side by side, so its check times overlap. The run of commit 151a2a2 shared the machine with another sign-off run, so part of its difference comes from load, not from the narrowed faults.
+On two cores the whole run of commit 1e8fee4 took 12.9 minutes of the 60 that the specification allows, against 5.5 minutes at commit 05c2e26, before ``pfal_xor2``, ``pfal_mux2`` and ``spare_pfal_and2`` were added. Its characterisation took 172 s for five cells, against 61 s for two, and its ``faults`` check took 182 s. Of the fault entries only ``and2_cross_cut_swing`` runs the stated-swing bench, which now runs five cells over 65 words at both corners. On 8 cores the ``faults`` check took 46 s in the whole sign-off of commit 0632370, before the bench grew, and 164 s on the work tree of commit 15f33a0, after it. At commit 05c2e26 the characterisation took 61 s of its budget of 10 minutes. The ``faults`` check took 69 s, against 256 s in the run of commit 151a2a2, where ``char_wire_load`` characterised every cell with every period of the rate search and ``and2_cross_cut`` ran the whole logic check. ``signoff`` runs checks side by side, so its check times overlap. The run of commit 151a2a2 shared the machine with another sign-off run, so part of its difference comes from load, not from the narrowed faults.
