@@ -66,3 +66,15 @@ def resized(source, folder, **widths):
     path = folder / f"{source.stem}_{'_'.join(f'{k}{v}' for k, v in widths.items())}.spice"
     path.write_text(text)
     return path
+
+
+def draw_cases(draw, cells, cases, out):
+    """{(cell, case): (layout, plan)} of each cell drawn from its committed schematic ("built") and its test case."""
+    drawn = {}
+    for cell in cells:
+        for case in ("built", "case"):
+            folder = out / case
+            plan = draw(cell, folder, None if case == "built" else cases / f"c4m_{cell}.spice")
+            print(f"drew {cell} from the {case} schematic, {plan.sites} sites, {len(plan.transistors)} transistors")
+            drawn[cell, case] = (read(folder / f"{cell}.gds"), plan)
+    return drawn

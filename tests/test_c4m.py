@@ -7,7 +7,7 @@ import pytest
 
 from edtile.layout import c4m, canvas
 from edtile.template import DEVICE_WIDTHS, LAYERS, PAL3V3
-from layout_shapes import VIA_Y, nm, pin_misses, pins, read, region, resized
+from layout_shapes import VIA_Y, draw_cases, nm, pin_misses, pins, region, resized
 
 CASES = Path(__file__).parent / "cases"
 # the cells whose layouts these tests check; test_c4m_crossing.py and test_c4m_spare.py hold the others
@@ -21,16 +21,7 @@ def variant(tmp_path, cell, **widths):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    out = tmp_path_factory.mktemp("c4m")
-    cells = {}
-    for cell in FIRST:
-        for case in ("built", "case"):
-            schematic = None if case == "built" else CASES / f"c4m_{cell}.spice"
-            folder = out / case
-            plan = c4m.draw(cell, folder, schematic)
-            print(f"drew {cell} from the {case} schematic, {plan.sites} sites")
-            cells[cell, case] = (read(folder / f"{cell}.gds"), plan)
-    return cells
+    return draw_cases(c4m.draw, FIRST, CASES, tmp_path_factory.mktemp("c4m"))
 
 
 def test_one_top_cell_named_as_the_cell(drawn):

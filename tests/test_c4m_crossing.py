@@ -8,7 +8,7 @@ import pytest
 from edtile import schematic
 from edtile.layout import c4m, canvas, pfal
 from edtile.template import DEVICE_WIDTHS, LAYERS, PAL3V3
-from layout_shapes import SUPPLIES, nm, pin_misses, pins, read, region, resized
+from layout_shapes import SUPPLIES, draw_cases, nm, pin_misses, pins, region, resized
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ("pfal_xor2", "pfal_mux2")
@@ -46,16 +46,7 @@ def walk(layout, point):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    out = tmp_path_factory.mktemp("crossing")
-    cells = {}
-    for cell in CELLS:
-        for case in ("built", "case"):
-            spice = None if case == "built" else CASES / f"c4m_{cell}.spice"
-            folder = out / case
-            plan = c4m.draw(cell, folder, spice)
-            print(f"drew {cell} from the {case} schematic, {plan.sites} sites, {len(plan.transistors)} transistors")
-            cells[cell, case] = (read(folder / f"{cell}.gds"), plan)
-    return cells
+    return draw_cases(c4m.draw, CELLS, CASES, tmp_path_factory.mktemp("crossing"))
 
 
 def test_one_top_cell_of_whole_sites(drawn):

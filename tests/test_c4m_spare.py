@@ -7,7 +7,7 @@ import pytest
 
 from edtile.layout import c4m, spare
 from edtile.template import PAL3V3
-from layout_shapes import VIA_Y, nm, pin_misses, pins, region, resized
+from layout_shapes import VIA_Y, draw_cases, nm, pin_misses, pins, region, resized
 
 CASES = Path(__file__).parent / "cases"
 CELL = "spare_pfal_and2"
@@ -32,17 +32,8 @@ def wells(layout):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    out = tmp_path_factory.mktemp("spare")
-    cells = {}
-    for case in ("built", "case"):
-        schematic = None if case == "built" else CASES / f"c4m_{CELL}.spice"
-        folder = out / case
-        plan = c4m.draw(CELL, folder, schematic)
-        layout = db.Layout()
-        layout.read(str(folder / f"{CELL}.gds"))
-        print(f"drew {CELL} from the {case} schematic, {plan.sites} sites")
-        cells[case] = (layout, plan)
-    return cells
+    cases = draw_cases(c4m.draw, [CELL], CASES, tmp_path_factory.mktemp("spare"))
+    return {case: found for (cell, case), found in cases.items()}
 
 
 def test_outline_is_whole_sites(drawn):

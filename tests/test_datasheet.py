@@ -36,11 +36,11 @@ def write_inputs(folder, table_text=None, trace_text=None):
     return folder / "pfal_cells.csv", folder / "traces"
 
 
-def set_figure(table_text, corner, column, value):
-    """The table text with one figure of the pfal_buf row at corner replaced."""
+def set_figure(table_text, corner, column, value, cell="pfal_buf"):
+    """The table text with one figure of a cell's row at corner replaced."""
     lines = []
     for line in table_text.splitlines():
-        if line.startswith(f"pfal_buf,{corner},"):
+        if line.startswith(f"{cell},{corner},"):
             fields = line.split(",")
             fields[pfal.COLUMNS.index(column)] = value
             line = ",".join(fields)
@@ -460,29 +460,18 @@ def test_mux_page_names_its_rate_sequence_and_runs(new_pages):
     print("the mux names its transitions runs, the xor its vectors runs")
 
 
-def set_new_figure(text, cell, corner, column, value):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith(f"{cell},{corner},"):
-            fields = line.split(",")
-            fields[pfal.COLUMNS.index(column)] = value
-            line = ",".join(fields)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 NEW_FAULTS = {
     "mux at one corner only": (replace_line(NEW_TABLE_TEXT, "pfal_mux2,slow", ""), "pfal_mux2 has no row at slow"),
     "spare twice at one corner": (NEW_TABLE_TEXT.replace("spare_pfal_and2,slow_3p0V_125C,ss,3.00,125,",
                                                          "spare_pfal_and2,typ_3p3V_25C,tt,3.30,25.0,"),
                                   "spare_pfal_and2 has two rows at typ_3p3V_25C"),
-    "mux with a word for cin_s_ff": (set_new_figure(NEW_TABLE_TEXT, "pfal_mux2", "typ_3p3V_25C", "cin_s_ff", "big"),
+    "mux with a word for cin_s_ff": (set_figure(NEW_TABLE_TEXT, "typ_3p3V_25C", "cin_s_ff", "big", cell="pfal_mux2"),
                                      "cin_s_ff: 'big' is not a number"),
-    "mux without cin_s_n_ff": (set_new_figure(NEW_TABLE_TEXT, "pfal_mux2", "slow_3p0V_125C", "cin_s_n_ff", ""),
+    "mux without cin_s_n_ff": (set_figure(NEW_TABLE_TEXT, "slow_3p0V_125C", "cin_s_n_ff", "", cell="pfal_mux2"),
                                "cin_s_n_ff: '' is not a number"),
-    "xor with a select pin": (set_new_figure(NEW_TABLE_TEXT, "pfal_xor2", "typ_3p3V_25C", "cin_s_ff", "1.00"),
+    "xor with a select pin": (set_figure(NEW_TABLE_TEXT, "typ_3p3V_25C", "cin_s_ff", "1.00", cell="pfal_xor2"),
                               "cin_s_ff is given, but pfal_xor2 has no such pin"),
-    "unknown rate sequence": (set_new_figure(NEW_TABLE_TEXT, "pfal_mux2", "typ_3p3V_25C", "rate_pattern", "random"),
+    "unknown rate sequence": (set_figure(NEW_TABLE_TEXT, "typ_3p3V_25C", "rate_pattern", "random", cell="pfal_mux2"),
                               "unknown input pattern 'random' in rate_pattern"),
     "short spare row": (replace_line(NEW_TABLE_TEXT, "spare_pfal_and2,slow", "spare_pfal_and2,slow_3p0V_125C,ss"),
                         "does not have the table's"),
