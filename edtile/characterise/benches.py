@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from edtile.clocks import FourPhase, covering_words, protocol_vectors, source
+from edtile.functions import INPUTS, function
 from edtile.tile import verilog
 
 PROGRAM = "build/venv/bin/python -m edtile.characterise.benches"
@@ -23,15 +24,6 @@ FIRST_CYCLE = 1
 # inputs of the swing bench, one bit of each word, in the order of the word
 SWING_INPUTS = ("a", "b", "s")
 
-# inputs that each cell takes, in the order of its ports, and its function of the word (A, B, S)
-CELL_FUNCTIONS = {
-    "pfal_buf": (("a",), lambda a, b, s: a),
-    "pfal_and2": (("a", "b"), lambda a, b, s: a & b),
-    "pfal_xor2": (("a", "b"), lambda a, b, s: a ^ b),
-    "pfal_mux2": (("a", "b", "s"), lambda a, b, s: b if s else a),
-    "spare_pfal_and2": (("a", "b"), lambda a, b, s: a & b),
-}
-
 
 @dataclass(frozen=True)
 class Stage:
@@ -43,9 +35,9 @@ class Stage:
     outputs: tuple
 
     def __post_init__(self):
-        if self.cell not in CELL_FUNCTIONS:
+        if self.cell not in INPUTS:
             raise ValueError(f"{self.instance}: no function known for {self.cell}")
-        inputs, _ = CELL_FUNCTIONS[self.cell]
+        inputs = tuple(name.lower() for name in INPUTS[self.cell])
         if self.inputs != inputs:
             raise ValueError(f"{self.instance}: {self.cell} takes inputs {' '.join(inputs)}, "
                              f"got {' '.join(self.inputs) or 'none'}")
@@ -54,8 +46,7 @@ class Stage:
         """The bit of Y for a word (A, B, S)."""
         if len(word) != len(SWING_INPUTS):
             raise ValueError(f"a word of the swing bench needs {len(SWING_INPUTS)} bits, got {word}")
-        _, function = CELL_FUNCTIONS[self.cell]
-        return function(*word)
+        return function(self.cell, tuple(word[SWING_INPUTS.index(name)] for name in self.inputs))
 
     def cards(self):
         """The instance card of the cell on PC1 and that of its pfal_buf load on PC2."""

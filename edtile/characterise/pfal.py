@@ -18,6 +18,7 @@ from edtile.characterise.corners import Corner, CornerError, read_corners
 from edtile.characterise.extracted import NetlistError, read_netlist, spice_number
 from edtile.characterise.run import Run, RunError, run_all
 from edtile.clocks import FourPhase, covering_words, pwl
+from edtile.functions import INPUTS, function
 from edtile.template import LAYERS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,8 +26,6 @@ COMMAND = ("build/venv/bin/python -m edtile.characterise.pfal --extracted build/
            "--out build/char --table build/tables/pfal_cells.csv")
 
 CELLS = ("pfal_buf", "pfal_and2", "pfal_xor2", "pfal_mux2", "spare_pfal_and2")
-INPUTS = {"pfal_buf": ("A",), "pfal_and2": ("A", "B"), "pfal_xor2": ("A", "B"), "pfal_mux2": ("A", "B", "S"),
-          "spare_pfal_and2": ("A", "B")}
 LOAD_CELL = "pfal_buf"
 
 # cells whose energy and peak PC current the table's notes set beside those of the reference
@@ -241,18 +240,6 @@ def rate_pattern(cell):
     if pattern == "vectors" and len(covering_words(len(INPUTS[cell]))) > RATE_WORDS:
         return "transitions"
     return pattern
-
-
-def function(cell, word):
-    if cell == "pfal_buf":
-        return word[0]
-    if cell in ("pfal_and2", "spare_pfal_and2"):
-        return word[0] & word[1]
-    if cell == "pfal_xor2":
-        return word[0] ^ word[1]
-    if cell == "pfal_mux2":
-        return word[1] if word[2] else word[0]
-    raise ValueError(f"no function known for {cell}")
 
 
 @functools.lru_cache(maxsize=None)

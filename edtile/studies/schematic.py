@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from edtile import schematic as schematics
+from edtile import functions, schematic as schematics
 from edtile.characterise import measure, ngspice
 from edtile.characterise.corners import Corner, read_corners
 from edtile.characterise.run import Run, RunError, run_all
@@ -29,16 +29,9 @@ STEADY_CYCLES = 2
 BUFFER_WORDS = 6
 RATIOS = (1, 2, 3, 4, 5, 6)
 
-# inputs and function of each cell the study drives
-GATES = {
-    "pfal_buf": (("a",), lambda a: a),
-    "pfal_and2": (("a", "b"), lambda a, b: a & b),
-    "pfal_xor2": (("a", "b"), lambda a, b: a ^ b),
-    "pfal_mux2": (("a", "b", "s"), lambda a, b, s: b if s else a),
-}
-
 # the gates beside pfal_and2, run at their committed sizes only
 NEW_GATES = ("pfal_xor2", "pfal_mux2")
+STUDY_CELLS = ("pfal_buf", "pfal_and2", *NEW_GATES)
 
 # pfal_and2 words (A, B), every vector following every vector once
 AND2_WORDS = covering_words(2)
@@ -142,9 +135,9 @@ def sized(cell, ratio):
 
 
 def inputs(cell):
-    if cell not in GATES:
+    if cell not in STUDY_CELLS:
         raise ValueError(f"the study has no inputs or function for cell {cell}")
-    return GATES[cell][0]
+    return tuple(name.lower() for name in functions.INPUTS[cell])
 
 
 def words(case):
@@ -171,7 +164,7 @@ def input_words(case):
 
 def expected(case, word):
     if case.pattern == "vectors":
-        return GATES[case.cell][1](*word)
+        return functions.function(case.cell, word)
     return word
 
 
