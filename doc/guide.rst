@@ -194,7 +194,7 @@ The energy rule follows the design review (findings F3 and F4). A power-clock ge
 
 The input sources stand for a stage on PC0, which would take back what they receive, so they are counted signed. The PC2 stage that the cell drives hands energy back to the cell through its gates, and the cell hands energy on to its inputs. In the run of ``pfal_buf`` at ``typ_3p3V_25C`` PC1 delivered 1.62 fJ per cycle, the load handed 6.55 fJ into Y and Y_N, and the input sources took 6.83 fJ back, which leaves 1.34 fJ of heat in the cell. In a long chain every stage both receives and hands on such energy, so the heat is the figure to use per cell. ``tests/test_char.py`` tests the rule on a VDD current whose net per cycle follows the data (+1.45, +0.04 and -1.48 fJ) and sums to nearly zero over the window, and on a cell that hands energy back to its input sources.
 
-The residue sets the maximum rate. At short ramps the falling rail cannot follow PC down through the PMOS, and the residue passes the stated 0.5 V before any word goes wrong. At ``typ_3p3V_25C`` all five cells pass at 20 ns and miss at 15 ns (residue 0.506 V for ``pfal_buf``), so their maximum rate is 50 MHz. At ``slow_3p0V_125C`` they pass at 15 ns and miss at 10 ns, so the maximum rate there is 66.7 MHz. The residue limit is absolute, and the slow corner's lower supply leaves a lower residue, so the slow corner is not the worst for rate. The rate of the library is the least over the corners, 50 MHz for every cell, set by ``typ_3p3V_25C``. Below T = 100 ns the rate search of ``pfal_mux2`` runs a closed sequence of 17 words in which every input word follows a word of each output level once, so that it still holds every input word and every output transition, because its 65 covering words would take most of the characterisation's time. ``tests/test_char_crosscheck.py`` runs the mux's rate on all 65 words and finds the same passing and missing periods at both corners. The table's notes and the datasheets give it with the corner that sets it.
+The residue sets the maximum rate. At short ramps the falling rail cannot follow PC down through the PMOS, and the residue passes the stated 0.5 V before any word goes wrong. At ``typ_3p3V_25C`` all five cells pass at 20 ns and miss at 15 ns (residue 0.506 V for ``pfal_buf``), so their maximum rate is 50 MHz. At ``slow_3p0V_125C`` they pass at 15 ns and miss at 10 ns, so the maximum rate there is 66.7 MHz. The residue limit is absolute, and the slow corner's lower supply leaves a lower residue, so the slow corner is not the worst for rate. The rate of the library is the least over the corners, 50 MHz for every cell, set by ``typ_3p3V_25C``. This rate holds for the load of the measured figures, one extracted ``pfal_buf`` on the next phase and 2 fF of wiring on each rail. A rail that drives more is left with a higher residue, so its rate is lower. ``pal_chain4``, whose rail ``d1`` drives the select pair of ``pfal_mux2`` and a ``pfal_buf``, fails the stated residue on its inner nets at T = 20 ns at ``typ_3p3V_25C``, with every word right. The project's benches run the block at T = 100 ns only, so none of them shows this. Below T = 100 ns the rate search of ``pfal_mux2`` runs a closed sequence of 17 words in which every input word follows a word of each output level once, so that it still holds every input word and every output transition, because its 65 covering words would take most of the characterisation's time. ``tests/test_char_crosscheck.py`` runs the mux's rate on all 65 words and finds the same passing and missing periods at both corners. The table's notes and the datasheets give it with the corner that sets it.
 
 Each kind of figure that the sign-off does not simulate again is compared once with a second calculation or simulation (``tests/test_char_crosscheck.py`` and ``tests/test_char_second.py``). Both files print every compared pair and its ratio past pytest's capture, so the log of every ``make test`` carries them. The agreement below is that of ``pytest tests/test_char_crosscheck.py tests/test_char_second.py`` at commit ef2ce15.
 

@@ -152,7 +152,8 @@ def test_rate_is_the_least_over_the_corners(tmp_path, typ_rate, slow_rate, least
     table, _ = write_inputs(tmp_path / "in", table_text)
     text = written_page(tmp_path, table)
     sentence = (f"The maximum PC rate of ``pfal_buf`` is {least} MHz. It is the least of the rates at the corners "
-                f"below and is set at {corner}.")
+                f"below and is set at {corner}. This rate holds for the load of the measured figures, one extracted "
+                "``pfal_buf`` on the next phase and 2 fF of wiring on each rail.")
     print(f"typ {typ_rate} MHz, slow {slow_rate} MHz: {sentence}")
     assert sentence in text
     assert table_rows(text, "Maximum rate")["Maximum PC rate"] == ["MHz", typ_rate, slow_rate]

@@ -291,7 +291,7 @@ The input capacitance of a pin is the charge that its driver delivers during the
 Maximum rate
 ------------
 
-The maximum PC rate of ``pfal_buf`` is 50.0 MHz. It is the least of the rates at the corners below and is set at typ_3p3V_25C.
+The maximum PC rate of ``pfal_buf`` is 50.0 MHz. It is the least of the rates at the corners below and is set at typ_3p3V_25C. This rate holds for the load of the measured figures, one extracted ``pfal_buf`` on the next phase and 2 fF of wiring on each rail. A rail that drives more is left with a higher residue, so its rate is lower, and ``pal_chain4`` fails the stated residue on its inner nets at T = 20 ns at ``typ_3p3V_25C``, with every word right.
 
 The maximum PC rate at a corner is 1 over the shortest period of the rate search (100, 50, 40, 30, 20, 15, 10, 7, 5, 3, 2 ns) at which the cell gives the right word and meets the stated swing, at that period and at every longer one. The search runs the periods longest first and stops at the first missed period, and the table gives the first way in which the cell misses there. At T = 100 ns the search takes the runs above, and at every shorter period it runs the input word alternating between 1 and 0 from cycle to cycle. The rate runs sit beside the runs above, with the period in the folder name (such as ``build/char/typ_3p3V_25C/pfal_buf/alternating_t20ns``). Every other figure of this datasheet is taken at T = 100 ns.
 

@@ -623,7 +623,10 @@ def page(cell, rows, bench, stated, trace, command):
     lines += heading("Maximum rate", "-")
     lines += [
         f"The maximum PC rate of ``{name}`` is {pfal.significant(rate)} MHz. It is the least of the rates at the "
-        f"corners below and is set at {slowest}.",
+        f"corners below and is set at {slowest}. This rate holds for the load of the measured figures, one "
+        f"extracted ``{bench.load_cell}`` on the next phase and {bench.wire_ff} fF of wiring on each rail. A rail "
+        "that drives more is left with a higher residue, so its rate is lower, and ``pal_chain4`` fails the stated "
+        "residue on its inner nets at T = 20 ns at ``typ_3p3V_25C``, with every word right.",
         "",
         "The maximum PC rate at a corner is 1 over the shortest period of the rate search "
         f"({', '.join(bench.rate_periods)} ns) at which the cell gives the right word and meets the stated swing, "
